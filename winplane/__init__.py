@@ -1,0 +1,1 @@
+"""Layout primitives for readout cells under a pixel, in sky130."""
