@@ -1,0 +1,324 @@
+Design review
+=============
+
+Before any design work, the Winplane plan (the Winplane architecture) went with the requirements
+and the locked limits to reviewers who had no part in it. They worked concrete cases through the
+plan at the worst corner, with real loads, and reported only faults they could show. The plan was
+then fixed, and no limit was eased. Each finding below keeps the run that covers its fix. "Not
+built yet" in the last column means the run is still to come, and the column takes the run's
+name when it lands.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 24 7 24 24 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Run
+   * - 1
+     - The comparison period (10 us to 20 us) was shorter than the comparator's decision time.
+       With 0.6 mV of overdrive a hand-sized schematic of the topology took 116 us (ff_1v62) to
+       230 us (ss_1v98). The delay is not a constant offset, because the overdrive a comparison
+       has seen depends on the plane, and a model of the Gray conversion still left 2.0 LSB after
+       the fit at 20 us.
+     - blocker
+     - T_c is set by a decision bench. The overdrive that decides within T_c must stay below the
+       2 LSB RAMP step from both plane histories, with a target T_c of at most 20 us. The levers
+       are a restoring trip within about 0.15 V of COMP's resting rail, a small C_out, a bleed on
+       the Wilson input node and a tail of up to about 87 nA. Cases 2 and 3 of the second review
+       tighten this rule.
+     - Decision bench on the extracted tile at every corner and crossing, and conversion levels
+       0.2 LSB to 1.8 LSB from thresholds of the finest planes and from codes 63, 127 and 191 at
+       tt, ss_1v62 and ss_1v98.
+     - not built yet
+   * - 2
+     - The noise that the autozero loop leaves on V5 when AZ opens (4kT/(κC) and more) was
+       missing from the budget. At ss_1v62 it came to 0.81 mV at 100 fF and 0.33 mV at 1 pF,
+       against an LSB of about 1.2 mV. Because ``trnoise`` does not repeat between runs, the codes
+       row would have passed or failed by chance.
+     - blocker
+     - A noise table in the sizing notes holds the total at or below 0.15 LSB at every corner,
+       through the photodiode's own capacitance, gate area against flicker noise and the window.
+       The autozero sample enters the conversion bench per pixel as a ``trrandom`` step and the
+       decision noise as ``trnoise``, both sized from ``.noise`` and compared once with the hand
+       figure. Levels are applied as photocurrent.
+     - Autozero-loop ``.noise`` at every corner against 4kT/(κC), and 20 conversion runs at
+       ss_1v62 outside CI with no miss and a scatter of code minus fit of at most 0.15 LSB.
+     - not built yet
+   * - 3
+     - On a 2-core machine the model loading alone of the roughly 560 ngspice runs that the
+       limits imply took about 42 minutes, and the conversions at the T_c of finding 1 would have
+       gone past 60 minutes.
+     - blocker
+     - The budget is kept in CPU-minutes for 2 and 8 cores (about 113 CPU-minutes, 59 minutes on
+       2 cores). Each offset run autozeroes and searches the trip in one run, the ``trnoise``
+       step follows the decision bandwidth, both 1.4 V rows read one bench, and T_c is at most
+       20 us.
+     - The whole of CI under ``taskset -c 0,1`` and on 8 cores, with the wall times entered in
+       the budget table on each landing.
+     - not built yet
+   * - 4
+     - The dummies of the p-channel pair were tied to VDD inside an n-well that floats with the
+       pair's source. With V5 at 0.2 V their p+ diffusion is forward-biased by about 0.79 V into
+       the well, the tail node is clamped, and the static, offset and codes rows fail. DRC passes,
+       LVS drops the shorted dummies, and the old check only asked that dummies exist.
+     - blocker
+     - Every dummy has its gate, source and drain on the net of the ring around it. In a floating
+       well the ring and the dummies are on S, a p+ ring to VSS surrounds the well, and
+       ``wp_pair_p`` has no VDD port. Even finger counts put S next to each dummy. The layout
+       check requires every dummy terminal on the ring's net.
+     - In part. The dummies of ``wp_pair_n`` and ``wp_wilson_n`` have gate, source and drain on
+       VSS, the net of their p+ ring, and signoff's LVS of both cells passes. The test
+       ``test_end_dummies_sit_on_the_ring`` also checks the dummy nets of both cells in CI. The
+       layout check
+       that enforces the rule and its planted fault ``dummy_off_ring_net`` come with the next step
+       of Release 1, together with ``wp_pair_p`` and its floating well, which is not drawn yet,
+       its DC bench at 85 C (S at 1.0 V, VDD at 1.98 V, under 1 nA from VDD) and the static row at
+       ss_1v98.
+     - signoff run signoff/primitives.toml in CI (in part), the rest not built yet
+   * - 5
+     - M5 as a p-channel capacitor on VDD sits at its threshold at the dark end of the window at
+       ff_1v62, so its capacitance changes about two-fold across the range and 1.3 LSB to 2.7 LSB
+       of bend remain after the fit.
+     - serious
+     - M5 is an n-channel capacitor with its gate on VDD and its source and drain on V5, in
+       strong inversion over the whole range (at least 0.27 V of overdrive at slow and cold), and
+       C_5 is at most 0.3 C_d.
+     - The sizing code prints C_5 at both ends of the window at every corner, checked once
+       against an ac run on the extracted tile, and the conversion bench runs at ff_1v62 and at
+       the slow-cold crossing.
+     - not built yet
+   * - 6
+     - With a rising RAMP the latch writes only once RAMP is below V5. A saturated pixel (node
+       near -0.3 V, V5 at 0.14 V or below) is never reached and reads the previous pixel's bits
+       (code 0 or 170).
+     - serious
+     - RAMP steps down from above the reset level, and the latch writes while RAMP is above V5
+       through a non-inverting restoring stage, so the autozero loop stays negative. A saturated
+       pixel writes to the end of the plane and stores one end code, a dark pixel the other.
+       Case 4 of the second review adds that RAMP and BITX must then hold until the last row is
+       read.
+     - Conversion cases at ss_1v62 and ff_1v62 with the pixel forced to -0.3 V and to 0 V and a
+       dark pixel, each after a neighbour whose last bit was 1 and from both power-on states of
+       the storage node.
+     - not built yet
+   * - 7
+     - The latch must hold from its decision to the end of the plane (up to 128 T_c) at the
+       binding 85 C corners, not only in the stretch row. A long M1 leaks more in this kit: at ss
+       and 85 C it passes 1.0 pA to 1.7 pA at L = 1 to 2 against 28 fA to 49 fA at L = 0.15, and
+       4.5 pA to 9.8 pA at the ff 85 C crossing. At L = 2 a 1.2 fF node droops 0.2 V in about
+       240 us.
+     - serious
+     - M1's L is chosen from its simulated off current at ss 85 C and at the ff 85 C crossing,
+       and the storage node is sized so that C_st is at least I_off x 128 T_c x 0.5 / ΔV for both
+       stored levels. The second review adds the node's junction leakage to I_off.
+     - Retention bench over 128 T_c with BITX toggling at ss_1v62, ss_1v98 and the ff 85 C
+       crossing, and a conversion level at the bottom of the range.
+     - not built yet
+   * - 8
+     - Equation (6) of the paper overstates the gain. With V_E of about 6 V it predicts about
+       70 dB at L = 1, while the hand-sized schematic gave 53.7 dB (ff_1v62) to 60 dB. Clearing
+       60 dB at ff_1v62 took a Wilson of W=20 L=2 and a load of L=16, with C_out of 58 fF to
+       94 fF and about 416 um2 of gate in the Wilson and load alone.
+     - serious
+     - The sizing code calibrates V_E and C_out from ac runs at ss_1v62, ff_1v62 and ff_1v98,
+       varies the Wilson output L and the load L separately, and writes an area table with the
+       kit's spacings before layout.
+     - The sizing code against the ac bench at every corner within a tolerance that catches
+       6 dB, the extracted ``mcbs_comparator`` at 60 dB or more at ff_1v62 and 1 MHz or more at
+       ss_1v62, and ``mcbs_core.area_um2`` at most 600.
+     - not built yet
+   * - 9
+     - Widening in weak inversion gains only n U_T ln(ratio), about 70 mV for the n-channel and
+       50 mV for the p-channel device at -20 C going to W/L = 10. At the slow-cold crossing
+       V_GS,n + V_SG,p is then about 1.42 V against 1.40 V, and no autozero level fits. Wide
+       Wilson devices also bring the mirror's poles near 0.6 MHz, so equation (7) overstates the
+       GBW about two-fold.
+     - serious
+     - The pair and the Wilson are sized for the slow-cold crossing (W/L near 30) with U_T at
+       each corner's temperature, the sizing code models the mirror poles, and the area row is
+       checked again.
+     - The sizing code prints an autozero margin of at least 50 mV at every corner and crossing,
+       the offset bench runs at the slow-cold crossing, and the ac bench GBW is held to the
+       sizing code's prediction.
+     - not built yet
+   * - 10
+     - Rows for unbuilt parts were keyed as the project's own, which signoff ignores, so a
+       configuration added before its tile is drawn would fail outright. There was no locked
+       pending list, and signoff never reports a stale row of the project's own.
+     - serious
+     - A locked pending list exists. Binding items use signoff's own keys, so a partial
+       configuration ends SIGNOFF OPEN, and cells not drawn yet are listed with ``layout = ""``.
+       The ``unbuilt:``, ``stretch:`` and ``crossing:`` rows cover only what signoff cannot see,
+       and every review reads them against what is built.
+     - The undrawn cells are listed with ``layout = ""`` and the unmet items stand in
+       ``signoff/pending``. ``signoff/mcbs.toml``, whose cells are all undrawn, ends SIGNOFF OPEN
+       with every row on the pending list. Removing the row ``mcbs:spec:offset*`` from a copy of
+       the list turned that run to SIGNOFF FAIL (one run outside CI).
+     - signoff run signoff/primitives.toml in CI, and signoff run signoff/mcbs.toml in CI
+   * - 11
+     - The ``tail_shrunk`` fault at a quarter width leaves 12.5 nA of tail against 25 nA of load
+       on the same VBP, so COMP sticks at a rail, no GBW is measured and the run is voided
+       rather than caught.
+     - minor
+     - The patch narrows the tail only as far as the sizing code says still balances (about
+       0.55 of its width, G_m about a fifth), so the GBW falls below 1 MHz with the comparator
+       alive.
+     - The fault run prints ``gbw_mhz`` below 1 at one or more corners with no voided run.
+     - not built yet
+
+The review also found these to hold: the comparator polarity (RAMP non-inverting, autozero
+feedback negative), the read of a stored one (about 0.87 V at 1.62 V) at all five corners, the
+Release 1 flow for a pair, a clean failure of the offset row under ``autozero_open`` (raw offset
+about 12 mV at 3 sigma), and the static current of about 1.5 I_tail + 10 nA, which leaves room
+for a tail of about 87 nA.
+
+Second review
+-------------
+
+A second reading of the plan raised six more cases. We ran each at one block and one corner where
+a simulation serves, and worked the rest by hand. The decks, the Gray-code model and their printed
+figures are in ``doc/review_runs`` (``run.sh`` runs them all, each ngspice run on one thread), with
+one results text per case. None of the parts concerned is built yet, so each rule below stands in
+the reason of the pending row of the part it binds, named in the last column. A new ``unbuilt:``
+key would fail signoff's lock check, because the project's list may only narrow the locked one.
+LSB figures take the 1.2 mV LSB at 1.62 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 20 28 9 28 12
+
+   * - No.
+     - Case
+     - Run and figure
+     - Verdict
+     - Rule for the part
+     - Status
+   * - 1
+     - While one pixel's V5 is held for 5.1 ms, the other three keep discharging. Once a pixel
+       node reaches VSS or goes below it, its off select switch (gate at 0 V, source on the
+       pixel node) leaks V5 away.
+     - In ``select_leak_ss.sp`` (ss, 85 C, W = 0.42, V5 at 0.4 V) an L = 0.15 switch leaks 20 fA
+       with its source at 0 V (0.34 mV over 5.1 ms on 0.3 pF) and 13.4 pA at -0.2 V (228 mV),
+       which is 680 times more, not 90. At L = 1 it leaks 1.26 pA at 0 V (21 mV). At the ff 85 C
+       crossing a node at 0 V costs 37 mV per switch. At 85 C the photodiode's own dark current
+       holds an unselected node near 0 V and only about 60 nA of light reaches -0.2 V, while at
+       tt and 27 C 1 nA does (``select_leak_tt.sp``, 220 mV per switch). In ``gray_planes.py`` a
+       steady droop of 1 LSB over the conversion leaves 1.09 LSB of code error after the fit.
+     - holds
+     - Every pixel node is clamped at or above about +0.1 V, below the input window. There an
+       L = 0.15 switch leaks about 11 fA at ss 85 C and 0.10 pA at the ff 85 C crossing. The select
+       switches stay at L = 0.15. The conversion bench keeps all four photocurrents flowing for
+       the whole conversion and puts a bright neighbour (1 nA) beside a mid-scale pixel. V5 is
+       also held to the droop rule below.
+     - not built yet (``unbuilt:mcbs:mcbs_tile``, ``mcbs:spec:codes*``)
+   * - 2
+     - Before a decision COMP rests at VDD. The first device of the restoring stage is a
+       p-channel input from VDD against a few nA, so it trips a whole V_SG below the rail, far
+       from the 0.15 V that a 20 us decision needs.
+     - In ``restoring_trip_ss.sp`` (ss, 85 C, 1.62 V) V_SG at 3 nA is 0.62 V to 0.68 V for W of
+       0.42 to 1 and L of 1 to 2 (0.83 V to 0.88 V at ff and -20 C). By hand, with G_m of
+       0.49 uS and T_c of 20 us, the overdrive that decides is 3.6 mV to 6.5 mV for C_out of
+       58 fF to 94 fF, against 2.4 mV to 3.2 mV for 2 LSB. A trip 0.15 V below the rail would
+       give 0.88 mV to 1.43 mV.
+     - holds
+     - The restoring stage trips within 0.15 V of COMP's resting level at every corner and
+       crossing. A wider input device cannot do it (three to four decades of width), so COMP's
+       high level is clamped just above the trip by a bias that tracks it, or the stage is
+       changed. The decision bench runs on the schematic at every corner before layout.
+     - not built yet (``unbuilt:mcbs:decision_bench``)
+   * - 3
+     - The 2 LSB rule bounds each plane's deciding overdrive but not the difference between
+       planes. If the MSB plane needs 1.8 LSB, because its Wilson input has collapsed, and the
+       fine planes 0.3 LSB, a pixel 126.5 LSB below the start misses only the MSB decision and
+       reads 129.
+     - ``gray_planes.py`` gives a worst code error after the fit of 2.99 LSB in that case, and
+       3.47 LSB for the worst planes that the 2 LSB rule allows. A spread of 0.25 LSB between
+       planes leaves 0.74 LSB and a spread of 0.5 LSB leaves 0.99 LSB.
+     - holds
+     - The deciding overdrives of any two planes, from both plane histories, differ by at most
+       0.25 LSB at every corner, as printed by the decision bench. The conversion bench adds
+       levels 0.5 LSB and 1.5 LSB on the undecided side of thresholds 64, 128 and 192.
+     - not built yet (``unbuilt:mcbs:decision_bench``, ``mcbs:spec:codes*``)
+   * - 4
+     - A pixel below a plane's last threshold is never passed, so its write device stays on and
+       its latch follows BITX while the rows are read. In the MSB plane that is half of all
+       codes. If BITX moves on to the next plane before the reads, code 200 reads 55. Raising
+       RAMP for the next plane opens every write device in the array.
+     - Worked by hand and printed by ``gray_planes.py``. Of the 256 codes, 128 have a latch that
+       RAMP never passes in at least one plane, and code 200 with its MSB latch at 0 reads 55.
+     - holds
+     - RAMP and BITX keep their final values of a plane until the last row of that plane is
+       read, and the port table of ``mcbs_tile`` says so. The conversion bench reads with both
+       held, and the Release 3 pattern test places pixels that are never passed in the last row
+       read.
+     - not built yet (``unbuilt:mcbs:datasheet``, ``mcbs:spec:codes*``, ``readout:spec:pattern*``)
+   * - 5
+     - When S_k opens after sampling, the switch's thermal noise is frozen on V5 with a variance
+       of kT C_d / (C_5 (C_d + C_5)). The noise table has no such term, and C_5 is bounded only
+       from above.
+     - ``sampling_ktc.sp`` (85 C, C_d of 1 pF) integrates 0.212 mV at C_5 = 0.1 pF and 0.113 mV
+       at 0.3 pF with ``.noise``, equal to the formula and the same for 10 kohm and 100 kohm of
+       switch resistance, against a total budget of 0.18 mV.
+     - holds
+     - The noise table carries this term at each corner's temperature, and C_5 gets a lower
+       bound from it beside its upper bound of 0.3 C_d. With C_d of 1 pF even C_5 = 0.3 pF takes
+       0.113 mV and leaves 0.14 mV for every other term, so C_d is sized with this term counted.
+       The conversion bench adds it per pixel as a ``trrandom`` step on V5 when S_k opens after
+       sampling.
+     - not built yet (``unbuilt:mcbs:noise``)
+   * - 6
+     - The requirement limits the tile area without the photodiodes, but the row measures
+       ``mcbs_core``, which leaves out the spacing around the junctions and any ring, rail or
+       unused space at the tile pitch.
+     - By hand, four 30 um junctions with the 0.27 um diffusion-to-tap spacing add 130.8 um2, so
+       a 590 um2 core makes a tile without junctions of at least 720.8 um2 while the row prints
+       590 um2.
+     - holds
+     - The locked row stays. A check of our own takes the ``mcbs_tile`` pitch area minus the four
+       drawn junction areas, which must be at most 600 um2, and the area table uses that
+       figure.
+     - not built yet (``mcbs:spec:area*``)
+
+Found while running the cases
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The decks of case 1 also printed three figures that the plan does not carry. They come from the
+kit's junction models, which have no process corner, so ss and ff print the same values.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Case
+     - Run and figure
+     - Rule for the part
+   * - Every diffusion on V5 leaks into the substrate, whatever the pixel nodes do. V5 carries
+       four select drains, the autozero switch and M5.
+     - In ``select_leak_ss.sp`` a drawn minimum drain (W = 0.42, 0.12 um2) leaks 0.30 pA at
+       85 C, which is 5.0 mV over 5.1 ms on 0.3 pF (about 4 LSB). In ``gray_planes.py`` a steady
+       droop of 4 LSB leaves 2.50 LSB after the fit, and 0.25 LSB leaves 0.64 LSB. With several
+       such diffusions on V5 the codes row would fail at ss_1v62 and ss_1v98 as the plan stands,
+       so we rate this a blocker.
+     - V5 droops by at most 0.25 LSB over one conversion (about 18 fA in all on 0.3 pF) at every
+       corner and at the ff 85 C crossing, counting the off switches and every junction on V5,
+       as printed by a hold bench on the extracted tile. One minimum diffusion alone would need
+       about 5 pF to stay within it, so the hold capacitance, the diffusions on V5 and the
+       conversion time are chosen together. Carried in ``mcbs:spec:codes*``.
+   * - The storage node of the latch is M1's diffusion as well.
+     - ``select_leak_ss.sp`` prints about 0.30 pA at 85 C for a minimum drain, six to ten times
+       the channel leakage of M1 at L = 0.15 (28 fA to 49 fA).
+     - The I_off of the storage-node rule is M1's channel and junction leakage together. With
+       0.3 pA, T_c of 20 us and ΔV of 0.2 V, C_st is at least 1.9 fF. Carried in
+       ``unbuilt:mcbs:sizing``.
+   * - The photodiode's own reverse current is large at 85 C.
+     - ``select_leak_ss.sp`` prints 0.43 nA for a 30 um junction at 0.4 V, which discharges
+       1 pF by about 0.43 V/ms (``select_leak_tt.sp`` prints 1.8 pA at 27 C).
+     - At 85 C the conversion bench integrates for a short enough time that the dark discharge
+       leaves its levels inside the window. Carried in ``mcbs:spec:codes*``.
