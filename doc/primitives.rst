@@ -122,8 +122,8 @@ Figures
    * - Figure
      - Value
      - Run
-   * - ``ratio_error_pct``, worst of five corners
-     - -0.035 % at ff_1v62 (range -0.035 % to 0.016 %)
+   * - ``ratio_error_pct`` at tt, ss_1v62, ss_1v98, ff_1v62, ff_1v98
+     - -0.008 %, -0.011 %, 0.016 %, -0.035 %, -0.004 %
      - ``signoff run signoff/primitives.toml``, extracted netlist
    * - area
      - 179.06 um2
@@ -131,6 +131,36 @@ Figures
    * - wiring capacitance
      - 19.0 fF
      - the same run (``wp_wilson_n.wiring_fF``)
+
+Crossings
+~~~~~~~~~
+
+The binding corners pair slow with hot and fast with cold. The other crossings ran once outside
+CI on the extracted cell, with the corners of ``doc/crossings/primitives.toml`` and
+``signoff sim doc/crossings/primitives.toml wilson --corner NAME``. Every one stays well inside the
+limit, so no ``crossing:`` row is needed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Process, supply, temperature, passives
+     - ``ratio_error_pct``
+   * - ``ss_1v62_cold``
+     - ss, 1.62 V, -20 C, slow
+     - -0.047 %
+   * - ``ff_1v62_hot``
+     - ff, 1.62 V, 85 C, fast
+     - 0.002 %
+   * - ``ss_fastrc``
+     - ss, 1.62 V, 85 C, fast
+     - -0.011 %
+   * - ``ff_slowrc``
+     - ff, 1.62 V, -20 C, slow
+     - -0.035 %
+
+Note that the bench is an operating point, so the passives enter it only through the extracted
+wiring and the last two rows equal their binding corners.
 
 wp_pair_n
 ---------
@@ -188,5 +218,5 @@ have their own diffusion because S is not VSS.
 Not yet measured
 ----------------
 
-The crossing runs (ss at 1.62 V and -20 C, ff at 1.62 V and 85 C, and the passives flipped) have
-not been made for these cells. No bench measures ``wp_pair_n`` yet, and no layout picture is built.
+No bench measures ``wp_pair_n`` yet, so it has no crossing runs either, and no layout picture is
+built.
