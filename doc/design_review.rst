@@ -62,7 +62,8 @@ Findings
        20 us.
      - The whole of CI under ``taskset -c 0,1`` and on 8 cores, with the wall times entered in
        the budget table on each landing.
-     - not built yet
+     - In part. ``.ci/run`` on a fresh clone took 36 s on 8 cores and 34 s on 2, entered in the
+       CI budget. The benches that carry the budget are not built yet.
    * - 4
      - The dummies of the p-channel pair were tied to VDD inside an n-well that floats with the
        pair's source. With V5 at 0.2 V their p+ diffusion is forward-biased by about 0.79 V into
