@@ -37,14 +37,12 @@ def test_overdrive_at_the_step_and_just_past_it():
 
 
 def test_worst_error_takes_the_largest_in_either_order():
+    # residuals orthogonal to 1 and to the level leave the fit on the line, so the worst is 2.5 by hand
     level = numpy.array([0.0, 1.0, 2.0, 3.0, 4.0])
-    high_first = numpy.array([0.0, 2.0, 2.0, 3.0, 4.0])
-    high_last = numpy.array([0.0, 1.0, 2.0, 2.0, 4.0])
-    for codes in (high_first, high_last, high_first[::-1], high_last[::-1]):
-        levels = level if codes[0] <= codes[-1] else level[::-1]
-        fit = numpy.polyfit(levels, codes, 1)
-        expected = numpy.max(numpy.abs(codes - numpy.polyval(fit, levels)))
-        assert gray_planes.worst_error(levels, codes) == pytest.approx(expected)
+    residual = numpy.array([2.0, -2.5, -1.0, 1.5, 0.0])
+    for pattern in (residual, residual[::-1]):
+        assert gray_planes.worst_error(level, level + pattern) == pytest.approx(2.5)
+    assert gray_planes.worst_error(level, level) == pytest.approx(0.0, abs=1e-12)
 
 
 def test_wider_spread_between_planes_is_worse():
