@@ -4,19 +4,20 @@ PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)
 export OMP_NUM_THREADS := 1
 
-CELLS := wp_pair_n wp_wilson_n
-BENCHES := wilson
+CELLS := wp_pair_n wp_pair_p wp_mirror_n wp_cascode_p wp_switch_n wp_wilson_n wp_array_2x2
+BENCHES := wilson well switch
 
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 DECKS := $(BENCHES:%=build/bench/%.spice)
+PICTURES := $(CELLS:%=build/pictures/%.png)
 SOURCES := $(wildcard winplane/*.py winplane/cells/*.py)
 
-.PHONY: all build layouts netlists signoff test clean
+.PHONY: all build layouts netlists pictures check-layout signoff test clean
 
 all: build signoff
 
-build: layouts netlists
+build: layouts netlists pictures
 
 layouts: $(GDS)
 
@@ -24,6 +25,14 @@ netlists: $(NETLISTS) $(DECKS)
 
 build/gds/%.gds: $(SOURCES)
 	$(PYTHON) -m winplane.cells $*
+
+pictures: $(PICTURES)
+
+build/pictures/%.png: build/gds/%.gds winplane/picture.py
+	$(PYTHON) -m winplane.picture $< --out build/pictures
+
+check-layout: $(GDS)
+	$(PYTHON) -m winplane.check $(GDS)
 
 build/netlist/%.spice: xschem/%.sch xschem/*.sym winplane/netlist.py
 	$(PYTHON) -m winplane.netlist $< $@ --subckt

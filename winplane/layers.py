@@ -21,6 +21,9 @@ LABELS = {LI: LI_LABEL, MET1: MET1_LABEL, MET2: MET2_LABEL}
 
 GRID = 5
 
+# GDS property on each device instance that carries its schematic name
+DEVICE_PROPERTY = 1
+
 # contacts and vias
 LICON_SIZE = 170            # licon.1
 LICON_SPACE = 170           # licon.2
@@ -37,6 +40,7 @@ MET1_VIA1_END = 85          # via.5a
 MET2_VIA1 = 55              # m2.4
 MET2_VIA1_END = 85          # m2.5
 MET1_SPACE = 140            # m1.2
+MET1_MIN_AREA = 83000       # m1.6, in nm2
 MET2_SPACE = 140            # m2.2
 
 # diffusion and implants
@@ -46,6 +50,7 @@ IMPLANT_ENCLOSURE = 125     # nsd.5a, psd.5a
 NWELL_TAP_ENCLOSURE = 180   # nwell.5 around n+ tap
 NWELL_DIFF_ENCLOSURE = 180  # difftap.8, p+ diff in n-well
 NWELL_SPACE_NDIFF = 340     # difftap.9, n+ diff to n-well
+NWELL_SPACE_PTAP = 400      # own margin over difftap.11, p+ tap to n-well 0.13
 
 # own choices for wiring
 TRACK_WIDTH = VIA1_SIZE + 2 * MET2_VIA1                 # 260

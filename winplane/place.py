@@ -101,11 +101,17 @@ def strip_width(print_):
     return print_.strips[0].left - print_.diff.left + print_.strips[0].right - print_.diff.left
 
 
+def _pads_clear(before, print_, x):
+    """Whether a device at x keeps li1 spacing between its first gate pad and the last one before it."""
+    return before.moved(before.print_.pads[-1]).right + layers.LI_SPACE <= x + print_.pads[0].left
+
+
 def place_row(slots, prints, y_diff_bottom):
     """Places slots left to right with their diffusion bottoms at y.
 
-    Neighbours share the end strip where the facing nets agree and the widths match;
-    otherwise their diffusions keep the spacing rule apart.
+    Neighbours share the end strip where the facing nets agree, the widths match and their gate
+    pads keep li1 spacing; otherwise their diffusions keep the spacing rule apart. Short gates
+    (under about 0.3 um) have pads wider than the gate pitch, so such devices never share.
     """
     placed = []
     x_right = None
@@ -119,9 +125,9 @@ def place_row(slots, prints, y_diff_bottom):
             shared = (before.slot.strips[-1] == slot.strips[0]
                       and before.slot.device.w == slot.device.w
                       and before.slot.device.kind == slot.device.kind)
-            if shared:
-                overlap = strip_width(print_)
-                x = x_right - overlap - print_.diff.left
+            x = x_right - strip_width(print_) - print_.diff.left
+            if shared and _pads_clear(before, print_, x):
+                pass
             else:
                 x = x_right + layers.DIFF_SPACE - print_.diff.left
         x = layers.snap(x)

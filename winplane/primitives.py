@@ -30,7 +30,8 @@ class Plan:
     ports: list
     ring_net: str
     groups: list
-    well: bool = False
+    well: bool = False          # p-channel rows in one n-well, tied by an n+ ring on ring_net
+    outer_ring: str = ""        # net of a p+ ring in the substrate around the well
     notes: dict = field(default_factory=dict)
 
 
@@ -78,9 +79,14 @@ def _gate_bars(placed):
 
 
 def _tie_dummy(shapes, item, ring_net, outer_left):
-    """Joins a dummy's gate pad to both of its strips on li1."""
+    """Joins a dummy's gate pad to both of its strips on li1, and widens its lone met1 pad to the
+    minimum area where a short gate leaves it too small."""
     strips = item.strips()
     _, pad, _ = item.pads()[0]
+    _, _, metal = item.pads()[0]
+    if metal.width() * metal.height() < layers.MET1_MIN_AREA:
+        grow = layers.snap(layers.MET1_MIN_AREA / metal.height() / 2 - metal.width() / 2 + layers.GRID)
+        shapes.add(layers.MET1, metal.enlarged(grow, 0), ring_net)
     outer = strips[0][1] if outer_left else strips[-1][1]
     inner = strips[-1][1] if outer_left else strips[0][1]
     low = outer.top - 200
@@ -128,7 +134,8 @@ def assemble(plan, out_dir="build/gds", cache=magic.CACHE):
     for placed in rows:
         implant = db.Box()
         for item in placed:
-            top.insert(db.CellInstArray(cells[item.slot.device].cell_index(), db.Trans(item.x, item.y)))
+            instance = top.insert(db.CellInstArray(cells[item.slot.device].cell_index(), db.Trans(item.x, item.y)))
+            instance.set_property(layers.DEVICE_PROPERTY, item.slot.name)
             implant += item.moved(item.print_.implant)
         layer = layers.NSDM if placed[0].slot.device.kind == "nfet_01v8" else layers.PSDM
         shapes.add(layer, implant)
@@ -186,7 +193,16 @@ def assemble(plan, out_dir="build/gds", cache=magic.CACHE):
     keepout = devices_box + shapes.bbox()
     inner = keepout.enlarged(layers.RING_CLEARANCE, layers.RING_CLEARANCE)
     inner = db.Box(*(layers.snap(v) for v in (inner.left, inner.bottom, inner.right, inner.top)))
-    center = ring.tap_ring(shapes, inner, plan.ring_net, "p")
+    center = ring.tap_ring(shapes, inner, plan.ring_net, "n" if plan.well else "p")
+    outer_center = None
+    if plan.well:
+        well = inner.enlarged(layers.TAP_WIDTH + layers.NWELL_TAP_ENCLOSURE, layers.TAP_WIDTH + layers.NWELL_TAP_ENCLOSURE)
+        shapes.add(layers.NWELL, well, plan.ring_net)
+        if plan.outer_ring:
+            gap = layers.NWELL_SPACE_PTAP
+            outer_center = ring.tap_ring(shapes, well.enlarged(gap, gap), plan.outer_ring, "p")
+    elif plan.outer_ring:
+        raise ValueError(f"{plan.name}: an outer ring is drawn only around a well")
     for (net, y), xs in taps.items():
         if net == plan.ring_net:
             route.via1(shapes, center.left, y, net)
@@ -209,6 +225,8 @@ def assemble(plan, out_dir="build/gds", cache=magic.CACHE):
     for port in plan.ports:
         if port == plan.ring_net:
             shapes.label(layers.MET1, port, center.left, center.center().y)
+        elif port == plan.outer_ring:
+            shapes.label(layers.MET1, port, outer_center.left, outer_center.center().y)
         elif port in first:
             box = first[port]
             shapes.label(layers.MET2, port, box.center().x, box.center().y)
@@ -267,3 +285,124 @@ def wilson_n(name="wp_wilson_n", w=2.0, l=1.0):
     groups = [Group("mirror", "n", ["M1", "M2"], ["DML", "DMR"]),
               Group("cascode", "n", ["M3", "M4"], ["DCL", "DCR"])]
     return Plan(name, [mirror, cascode], ["IIN", "IOUT", "VSS"], "VSS", groups)
+
+
+def pair_p(name="wp_pair_p", w=2.0, l=1.0):
+    """A p-channel pair, A B B A, in an n-well floated on S. The dummies and the n+ ring sit on S,
+    so no p+ diffusion in the well can forward-bias into it, and a p+ ring to VSS closes the well."""
+    unit = Device("pfet_01v8", w, l, 2)
+    row = [
+        dummy("DL", unit, "S"),
+        Slot("MA", unit, "GA", ["S", "DA", "S"]),
+        Slot("MB", unit, "GB", ["S", "DB", "S"]),
+        Slot("MB", unit, "GB", ["S", "DB", "S"]),
+        Slot("MA", unit, "GA", ["S", "DA", "S"]),
+        dummy("DR", unit, "S"),
+    ]
+    groups = [Group("pair", "p", ["MA", "MB"], ["DL", "DR"])]
+    return Plan(name, [row], ["DA", "DB", "GA", "GB", "S", "VSS"], "S", groups, well=True, outer_ring="VSS")
+
+
+def mirror_n(name="wp_mirror_n", w=2.0, l=1.0):
+    """An n-channel 1:2 mirror, the output's two units on either side of the diode-connected input."""
+    unit = Device("nfet_01v8", w, l, 2)
+    row = [
+        dummy("DL", unit, "VSS"),
+        Slot("M2", unit, "IIN", ["VSS", "IOUT", "VSS"]),
+        Slot("M1", unit, "IIN", ["VSS", "IIN", "VSS"]),
+        Slot("M2", unit, "IIN", ["VSS", "IOUT", "VSS"]),
+        dummy("DR", unit, "VSS"),
+    ]
+    groups = [Group("mirror", "n", ["M1", "M2"], ["DL", "DR"])]
+    return Plan(name, [row], ["IIN", "IOUT", "VSS"], "VSS", groups)
+
+
+def cascode_p(name="wp_cascode_p", w=2.0, l=2.0):
+    """A p-channel cascode source in an n-well on VDD: the current source below, its cascode above."""
+    unit = Device("pfet_01v8", w, l, 2)
+    source = [dummy("DBL", unit, "VDD"), Slot("MB", unit, "VB", ["VDD", "MID", "VDD"]), dummy("DBR", unit, "VDD")]
+    cascode = [dummy("DCL", unit, "VDD"), Slot("MC", unit, "VBC", ["MID", "OUT", "MID"]), dummy("DCR", unit, "VDD")]
+    groups = [Group("source", "p", ["MB"], ["DBL", "DBR"]),
+              Group("cascode", "p", ["MC"], ["DCL", "DCR"])]
+    return Plan(name, [source, cascode], ["OUT", "VB", "VBC", "VDD"], "VDD", groups, well=True)
+
+
+def switch_n(name="wp_switch_n", w=1.0, l=0.15):
+    """An n-channel switch with a half-width dummy on the held side B, driven by the complement clock.
+
+    The switch is two one-finger halves. At the minimum length the gate pads are wider than the
+    finger pitch, so every device here stands on its own diffusion.
+    """
+    unit = Device("nfet_01v8", w, l, 1)
+    row = [
+        dummy("DL", unit, "VSS"),
+        Slot("MS", unit, "CK", ["B", "A"]),
+        Slot("MS", unit, "CK", ["A", "B"]),
+        Slot("MD", unit, "CKB", ["B", "B"]),
+        dummy("DR", unit, "VSS"),
+    ]
+    groups = [Group("switch", "n", ["MS", "MD"], ["DL", "DR"])]
+    return Plan(name, [row], ["A", "B", "CK", "CKB", "VSS"], "VSS", groups)
+
+
+# mirrors of the four tiles, bottom left first
+QUADRANTS = [(0, 0, False, False), (1, 0, True, False), (0, 1, False, True), (1, 1, True, True)]
+
+
+def array_2x2(name, tile_plan, out_dir="build/gds", cache=magic.CACHE):
+    """A tile abutted to itself in all four mirrors, with the tap rings of neighbours laid on each other.
+
+    The tile is kept as one subcell without labels; its ports are labelled again in the top cell with
+    the tile's index (DA0 ... S3), except the ring's net, which every tile shares.
+    """
+    tile_path = assemble(tile_plan, Path(out_dir) / f"{name}_tile", cache)
+    tile_groups = json.loads(tile_path.with_suffix(".json").read_text())["groups"]
+
+    layout = db.Layout()
+    layout.dbu = 0.001
+    source = db.Layout()
+    source.read(str(tile_path))
+    tile = layout.create_cell(f"{name}_tile")
+    tile.copy_tree(source.cell(tile_plan.name))
+    labels = []
+    for layer in layers.LABELS.values():
+        index = layout.find_layer(*layer)
+        if index is None:
+            continue
+        labels += [(layer, shape.text) for shape in tile.shapes(index).each() if shape.is_text()]
+        tile.shapes(index).clear()
+
+    # pitch from the tap ring, so that neighbours share it
+    tap = db.Region(tile.begin_shapes_rec(layout.layer(*layers.TAP))).bbox()
+    top = layout.create_cell(name)
+    groups = []
+    for index, (column, row, mirror_x, mirror_y) in enumerate(QUADRANTS):
+        if mirror_x and mirror_y:
+            trans = db.Trans(db.Trans.R180, 2 * tap.right - layers.TAP_WIDTH, 2 * tap.top - layers.TAP_WIDTH)
+        elif mirror_x:
+            trans = db.Trans(db.Trans.M90, 2 * tap.right - layers.TAP_WIDTH, 0)
+        elif mirror_y:
+            trans = db.Trans(db.Trans.M0, 0, 2 * tap.top - layers.TAP_WIDTH)
+        else:
+            trans = db.Trans()
+        instance = top.insert(db.CellInstArray(tile.cell_index(), trans))
+        instance.set_property(layers.DEVICE_PROPERTY, f"X{index}")
+        for layer, text in labels:
+            port = text.string if text.string == tile_plan.ring_net else f"{text.string}{index}"
+            if index and port == tile_plan.ring_net:
+                continue
+            top.shapes(layout.layer(*layer)).insert(db.Text(port, trans * text.trans))
+        for group in tile_groups:
+            groups.append({**group, "name": f"X{index}/{group['name']}",
+                           "devices": [f"X{index}/{device}" for device in group["devices"]],
+                           "dummies": [f"X{index}/{device}" for device in group["dummies"]]})
+
+    origin = top.bbox()
+    top.transform(db.Trans(-origin.left, -origin.bottom))
+    out = Path(out_dir)
+    layout.write(str(out / f"{name}.gds"))
+    (out / f"{name}.json").write_text(json.dumps({"cell": name, "groups": groups,
+                                                  "pitch_um": [(tap.width() - layers.TAP_WIDTH) / 1000,
+                                                               (tap.height() - layers.TAP_WIDTH) / 1000]},
+                                                 indent=2) + "\n")
+    return out / f"{name}.gds"

@@ -9,7 +9,7 @@ export OMP_NUM_THREADS=1
 scratch=$(mktemp -d)
 trap 'rm -rf "$scratch"' EXIT
 
-for deck in select_leak_ss select_leak_ff select_leak_tt restoring_trip_ss restoring_trip_ff sampling_ktc; do
+for deck in select_leak_ss select_leak_ff select_leak_tt restoring_trip_ss restoring_trip_ff sampling_ktc well_dummy_vdd; do
     echo "== $deck.sp"
     if ! (cd "$scratch" && ngspice -b "$here/$deck.sp" > "$scratch/log" 2>&1); then
         cat "$scratch/log"

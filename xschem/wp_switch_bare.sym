@@ -1,0 +1,27 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -60 -40 60 -40 {}
+L 4 60 -40 60 40 {}
+L 4 60 40 -60 40 {}
+L 4 -60 40 -60 -40 {}
+L 4 -80 0 -60 0 {}
+L 4 60 0 80 0 {}
+L 4 0 -60 0 -40 {}
+L 4 0 40 0 60 {}
+B 5 -82.5 -2.5 -77.5 2.5 {name=A dir=inout}
+B 5 77.5 -2.5 82.5 2.5 {name=B dir=inout}
+B 5 -2.5 -62.5 2.5 -57.5 {name=CK dir=inout}
+B 5 -2.5 57.5 2.5 62.5 {name=VSS dir=inout}
+T {@symname} 0 -5 0 0 0.25 0.25 {hcenter=true}
+T {@name} 65 -55 0 0 0.2 0.2 {}
+T {A} -55 -5 0 0 0.2 0.2 {}
+T {B} 55 -5 0 1 0.2 0.2 {}
+T {CK} -5 -35 0 0 0.2 0.2 {}
+T {VSS} 5 25 2 1 0.2 0.2 {}
