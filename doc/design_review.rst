@@ -74,15 +74,18 @@ Findings
        well the ring and the dummies are on S, a p+ ring to VSS surrounds the well, and
        ``wp_pair_p`` has no VDD port. Even finger counts put S next to each dummy. The layout
        check requires every dummy terminal on the ring's net.
-     - In part. The dummies of ``wp_pair_n`` and ``wp_wilson_n`` have gate, source and drain on
-       VSS, the net of their p+ ring, and signoff's LVS of both cells passes. The test
-       ``test_end_dummies_sit_on_the_ring`` also checks the dummy nets of both cells in CI. The
-       layout check
-       that enforces the rule and its planted fault ``dummy_off_ring_net`` come with the next step
-       of Release 1, together with ``wp_pair_p`` and its floating well, which is not drawn yet,
-       its DC bench at 85 C (S at 1.0 V, VDD at 1.98 V, under 1 nA from VDD) and the static row at
-       ss_1v98.
-     - signoff run signoff/primitives.toml in CI (in part), the rest not built yet
+     - In part. ``wp_pair_p`` is drawn with its dummies and n+ ring on S, in an n-well that floats
+       on S, with a p+ ring to VSS outside the well and no VDD port. The layout check holds every
+       dummy terminal on the net of its ring, and the planted fault ``dummy_off_ring_net`` (the
+       dummies of ``wp_pair_p`` tied over the n+ ring to VSS) is caught. The floating-well bench
+       on the extracted ``wp_pair_p`` (S at 1.0 V from VDD, pair off, 85 C at the ss corners)
+       draws at most 0.65 pA from VDD, held under 1 nA by a goal. That bench cannot see a
+       diffusion on VDD, because the bench's own S source returns its forward current:
+       ``doc/review_runs/well_dummy_vdd.sp`` forward-biases such a dummy with 1.96 mA while the
+       current from VDD stays at 24 fA. The layout check therefore carries the rule. The static
+       row at ss_1v98 comes with the tile.
+     - signoff run signoff/primitives.toml in CI (faults and the ``well_leakage`` goal),
+       well_dummy_vdd.sp outside CI, the static row not built yet
    * - 5
      - M5 as a p-channel capacitor on VDD sits at its threshold at the dark end of the window at
        ff_1v62, so its capacitance changes about two-fold across the range and 1.3 LSB to 2.7 LSB
@@ -161,7 +164,10 @@ Findings
      - The undrawn cells are listed with ``layout = ""`` and the unmet items stand in
        ``signoff/pending``. ``signoff/mcbs.toml``, whose cells are all undrawn, ends SIGNOFF OPEN
        with every row on the pending list. Removing the row ``mcbs:spec:offset*`` from a copy of
-       the list turned that run to SIGNOFF FAIL (one run outside CI).
+       the list turned that run to SIGNOFF FAIL (one run outside CI). ``signoff/primitives.toml``
+       now lists all seven Release 1 cells with their layouts and ends SIGNOFF PASS, and the
+       pending list keeps two Release 1 rows (the datasheet's missing figures and the missed
+       stretch row of the injection bench), each with its reason.
      - signoff run signoff/primitives.toml in CI, and signoff run signoff/mcbs.toml in CI
    * - 11
      - The ``tail_shrunk`` fault at a quarter width leaves 12.5 nA of tail against 25 nA of load

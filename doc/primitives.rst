@@ -2,29 +2,90 @@ Winplane primitives
 ===================
 
 The Release 1 cells are small analog building blocks drawn with the kit's own devices. Magic draws
-each transistor (``sky130_fd_pr__nfet_01v8`` here) with its top gate contacts only, and klayout.db
-places the devices in rows, wires them and closes a p+ tap ring around them. This datasheet covers
-the two cells built so far, ``wp_wilson_n`` and ``wp_pair_n``. The other five cells of Release 1
-are listed in ``signoff/pending``.
+each transistor (``sky130_fd_pr__nfet_01v8`` and ``sky130_fd_pr__pfet_01v8``) with its top gate
+contacts only, and klayout.db places the devices in rows, wires them and closes a tap ring around
+each matched group. Every figure below comes from ``signoff run signoff/primitives.toml`` on the
+extracted cells unless the table says otherwise. That run ends SIGNOFF PASS with all seven cells
+clean in DRC, LVS and extraction.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Function
+     - Ports
+     - Area (um2)
+     - Wiring (fF)
+   * - ``wp_pair_n``
+     - n-channel matched pair
+     - DA DB GA GB S VSS
+     - 108.27
+     - 10.3
+   * - ``wp_pair_p``
+     - p-channel matched pair in an n-well floated on S
+     - DA DB GA GB S VSS
+     - 149.90
+     - 25.0
+   * - ``wp_mirror_n``
+     - n-channel 1:2 mirror
+     - IIN IOUT VSS
+     - 81.28
+     - 7.7
+   * - ``wp_wilson_n``
+     - n-channel 1:2 Wilson mirror
+     - IIN IOUT VSS
+     - 179.06
+     - 19.0
+   * - ``wp_cascode_p``
+     - p-channel cascode current source
+     - OUT VB VBC VDD
+     - 135.88
+     - 25.7
+   * - ``wp_switch_n``
+     - n-channel switch with a half-width charge-cancelling dummy
+     - A B CK CKB VSS
+     - 35.14
+     - 2.4
+   * - ``wp_array_2x2``
+     - ``wp_pair_n`` abutted to itself in all four mirrors
+     - DA0 ... S3, VSS
+     - 403.14
+     - 40.8
+
+``make`` also writes a picture of every cell to ``build/pictures/NAME.png``.
 
 How a cell is drawn
 -------------------
 
 Devices sit in rows with their diffusion bottoms aligned. Two neighbours share their end strip
-(one source or drain contact column) when the facing strips are on the same net. Otherwise their
-diffusions keep the 0.27 um spacing, and one n+ implant is drawn over the whole row so that the
-gaps do not break the implant spacing rule.
+(one source or drain contact column) when the facing strips are on the same net and their gate
+pads keep the li1 spacing. Otherwise their diffusions keep the 0.27 um spacing, and one implant is
+drawn over the whole row so that the gaps do not break the implant spacing rule. Below a gate
+length of about 0.3 um the gate contact pad is wider than the finger pitch, so such devices are
+drawn with one finger each on their own diffusion (``wp_switch_n``). Magic places the pads of a
+short multi-finger device alternately above and below the row, which the placer does not handle,
+so a short device of several fingers is drawn as one-finger units.
 
 Every row of a matched group ends in a single-finger dummy of the group's finger width and length
 at both ends. The dummy's gate pad and both of its strips are joined on li1, and an li1 jumper takes
-them to the ring, so every dummy terminal is on the ring's net (VSS). LVS drops these shorted
-devices, which is why the schematics carry no dummies.
+them to the ring, so every dummy terminal is on the ring's net. LVS drops these shorted devices,
+which is why the schematics carry no dummies. Where a short dummy's lone met1 pad would be under
+the minimum area (m1.6), it is widened.
+
+n-channel groups sit in a p+ tap ring on VSS. p-channel groups sit in one n-well closed by an n+
+tap ring on the well's net. For ``wp_cascode_p`` that net is VDD. For ``wp_pair_p`` it is the
+common source S, so the well floats with the pair, its dummies and n+ ring are on S, and a p+ ring
+on VSS surrounds the well 0.4 um outside it. A dummy on any other net than its ring would
+forward-bias into a floating well (design review, finding 4).
 
 Wiring runs on channels. The source and drain strips of a row drop on met1 stubs to met2 tracks
 below the row, and the gate pads are joined by a met1 bar and rise to met2 tracks above it. A net
 that has tracks in more than one channel gets a met1 column on the left side of the cell. Tracks
-of the ring's net end on the ring. Ports are labelled on their first met2 track, and VSS on the
-ring's met1.
+of the ring's net end on the ring. Ports are labelled on their first met2 track, and the ring
+nets on the ring's met1.
+
+Each device instance carries its schematic name as a GDS property (attribute 1), and
+``build/gds/NAME.json`` lists the matched groups by those names. The layout check reads both.
 
 Note that Magic's ``w`` is the width of one finger, while the schematic's ``W`` is the total width
 (``nf`` times ``w``).
@@ -215,8 +276,276 @@ have their own diffusion because S is not VSS.
      - 10.3 fF
      - the same run (``wp_pair_n.wiring_fF``)
 
+wp_pair_p
+---------
+
+The comparator's input pair. It is drawn as A B B A like ``wp_pair_n``, with p-channel units of
+two fingers (W = 4, L = 1), so the strip next to each dummy is S and the dummies share the pair's
+diffusion. The n-well holds the whole group and its n+ ring on S, so the body of both devices is S.
+VSS reaches only the p+ ring outside the well.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - W (um)
+     - L (um)
+     - Fingers
+     - Nets (D G S B)
+   * - MA
+     - 8
+     - 1
+     - 4
+     - DA GA S S
+   * - MB
+     - 8
+     - 1
+     - 4
+     - DB GB S S
+
+Floating-well bench
+~~~~~~~~~~~~~~~~~~~
+
+``xschem/well_tb.sch`` holds S at 1.0 V through a source from VDD, with both gates on S (the pair
+off) and both drains at 0.2 V, and prints ``vdd_na``, the current drawn from VDD. The bench lowers
+gmin to 1 fS, because the default 1 pS across every junction passes several picoamperes on its own.
+A stretch row ``well_leakage`` makes ``signoff`` run the bench, and a goal holds it under 1 nA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ``vdd_na``
+   * - tt
+     - 7.5e-6
+   * - ss_1v62
+     - 6.5e-4
+   * - ss_1v98
+     - 6.5e-4
+   * - ff_1v62
+     - 6.6e-6
+   * - ff_1v98
+     - 6.4e-6
+
+At 85 C the figure is the reverse leakage of the drain junctions (0.8 V from the well), which the
+kit models the same at ss and ff. The extracted netlist has no n-well to substrate junction, so
+that leakage is not in the figure. Note also what the bench cannot see. The cell has no VDD port,
+so no diffusion in it can sit on VDD, and if one did, its forward current would flow from VDD into
+S and back through the bench's own S source without changing ``vdd_na``. The run
+``doc/review_runs/well_dummy_vdd.sp`` shows this at ss, 85 C and 1.98 V: a dummy with its
+diffusions on VDD forward-biases with 1.96 mA, and the current from VDD stays at 24 fA in both
+cases. A dummy off its ring net is therefore caught by the layout check, not by this bench.
+
+wp_mirror_n
+-----------
+
+An n-channel 1:2 mirror. M1 is diode-connected on IIN, and M2 is two units of M1's size placed
+on either side of it, so the row reads M2 M1 M2 between the dummies and the output is centred on
+the input. Every unit is W = 4, L = 1 in two fingers, as in ``wp_wilson_n``. No bench measures
+this cell yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - W (um)
+     - L (um)
+     - Fingers
+     - Nets (D G S)
+   * - M1
+     - 4
+     - 1
+     - 2
+     - IIN IIN VSS
+   * - M2
+     - 8
+     - 1
+     - 4
+     - IOUT IIN VSS
+
+wp_cascode_p
+------------
+
+A p-channel cascode current source, the comparator's load. The current source MB is the lower
+row and its cascode MC the upper one, each with its own dummies on VDD, in one n-well with an n+
+ring on VDD. The cell has no VSS port, so it has no p+ ring. No bench measures this cell yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - W (um)
+     - L (um)
+     - Fingers
+     - Nets (D G S B)
+   * - MB
+     - 4
+     - 2
+     - 2
+     - MID VB VDD VDD
+   * - MC
+     - 4
+     - 2
+     - 2
+     - OUT VBC MID VDD
+
+wp_switch_n
+-----------
+
+An n-channel switch between A and B with a half-width dummy MD on the held side B. MD's source and
+drain are both on B and its gate is the complement clock CKB, so when CK falls and CKB rises, MD
+takes up about the channel charge that the switch leaves on B. Every device is a one-finger unit
+of W = 1, L = 0.15 on its own diffusion (see above), and the switch is two such units in parallel.
+It becomes the autozero switch of the MCBS tile.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - W (um)
+     - L (um)
+     - Fingers
+     - Nets (D G S)
+   * - MS
+     - 2
+     - 0.15
+     - 2 (two units)
+     - A CK B
+   * - MD
+     - 1
+     - 0.15
+     - 1
+     - B CKB B
+
+Injection bench
+~~~~~~~~~~~~~~~
+
+``xschem/switch_tb.sch`` drives A from a 0.5 V source and holds B on 50 fF, opens the switch at
+100 ns (CK falls and CKB rises, 1 ns edges), and reads B at 290 ns. It does this for the extracted
+cell and for ``wp_switch_bare``, a bench-only copy with the dummy removed, which is simulated from
+its schematic (``signoff`` notes it as kit devices in no layout). ``injection_ratio`` is the step
+with the dummy over the step without it, and the stretch row ``switch_injection`` asks for at most
+0.3.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Step with dummy (mV)
+     - Step without (mV)
+     - ``injection_ratio``
+   * - tt
+     - +4.43
+     - -20.78
+     - 0.213
+   * - ss_1v62
+     - +1.43
+     - -20.06
+     - 0.071
+   * - ss_1v98
+     - +6.51
+     - -21.62
+     - 0.301 (missed)
+   * - ff_1v62
+     - +2.33
+     - -20.02
+     - 0.116
+   * - ff_1v98
+     - +8.24
+     - -20.83
+     - 0.396 (missed)
+
+The dummy overcorrects, and more so at the high supply. With A held by a source, more than half of
+the switch's channel charge leaves through A during a 1 ns edge, while MD draws its full channel
+charge from B, and both grow with the gate swing. The step without the dummy agrees with a hand
+figure: half the channel charge, W L C_ox (V_GS - V_T) / 2 with C_ox of about 8.4 fF/um2 and 0.75 V
+of overdrive at tt, plus the gate overlap coupling about 0.5 fC once the channel is off, gives
+about 1.45 fC or 28 mV on 50 fF against the simulated 20.8 mV. The stretch row stays in
+``signoff/pending`` with these figures.
+
+wp_array_2x2
+------------
+
+``wp_pair_n`` abutted to itself in all four mirrors (tile 0 as drawn at the bottom left, tile 1
+mirrored left to right, tile 2 mirrored top to bottom, tile 3 turned by 180 degrees). The pitch is
+the distance between the centre lines of the tile's tap ring (15.77 um by 5.93 um), so neighbours
+lay their rings on each other and share them. The tile is one subcell without labels, and the top
+cell labels every port again with the tile's index (DA0 to S3) and VSS once. This cell is signed
+off on its own because ``signoff`` checks abutment only for row cells.
+
+The layout check
+----------------
+
+``make check-layout`` runs ``python -m winplane.check`` over every cell. It takes only the group
+membership and polarity from ``build/gds/NAME.json`` and finds everything else in the GDS. A gate
+(poly over diffusion) belongs to a group's device when it lies wholly inside that device
+instance's bounding box. For each row of a group's gates, the nearest gate beyond each end must
+lie within 1.5 um, must not belong to the group, and must have exactly the W and L of the end gate.
+A closed ring of tap with the group's implant (p+ for an n-channel group, n+ in n-well for a
+p-channel group) must enclose the group and these dummies, and the innermost such ring is the
+group's ring. Every dummy's gate, source and drain must be on that ring's net, from klayout.db's
+layout-to-netlist extraction. A finding names the cell, the group, the row and what is wrong, and
+an input that can't be read (missing or garbled GDS or JSON, a device named in the JSON that is not
+drawn) ends the check with status 2.
+
+Three planted faults prove it in ``signoff``. Each is a patch in ``tests/faults/`` that
+``signoff`` applies to a copy of the project before it runs ``make check-layout``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Patch
+     - The check says
+   * - ``pair_without_dummies``
+     - ``wp_pair_n`` is drawn without its end dummies
+     - ``no dummy``
+   * - ``pair_without_ring``
+     - ``wp_pair_n`` loses the tap diffusion of its ring
+     - ``no closed``
+   * - ``dummy_off_ring_net``
+     - the dummies of ``wp_pair_p`` are tied over the n+ ring to the p+ ring on VSS
+     - ``not on the ring net``
+
+All three are caught in ``signoff run signoff/primitives.toml``.
+
+Crossings
+---------
+
+The binding corners pair slow with hot and fast with cold. Every primitive bench ran once outside
+CI at the other crossings on the extracted cells, with the corners of
+``doc/crossings/primitives.toml`` and ``signoff sim doc/crossings/primitives.toml BENCH --corner
+NAME``. No case misses, so no ``crossing:`` row is needed. The Wilson figures are in its own
+section above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Process, supply, temperature, passives
+     - ``well.vdd_na``
+     - ``switch.injection_ratio``
+   * - ``ss_1v62_cold``
+     - ss, 1.62 V, -20 C, slow
+     - 6.6e-6
+     - 0.053
+   * - ``ff_1v62_hot``
+     - ff, 1.62 V, 85 C, fast
+     - 6.6e-4
+     - 0.125
+   * - ``ss_fastrc``
+     - ss, 1.62 V, 85 C, fast
+     - 6.5e-4
+     - 0.071
+   * - ``ff_slowrc``
+     - ff, 1.62 V, -20 C, slow
+     - 6.6e-6
+     - 0.116
+
 Not yet measured
 ----------------
 
-No bench measures ``wp_pair_n`` yet, so it has no crossing runs either, and no layout picture is
-built.
+No bench measures ``wp_pair_n``, ``wp_mirror_n``, ``wp_cascode_p`` or ``wp_array_2x2`` yet, so the
+datasheet gives no offset, mismatch, ratio, compliance or output resistance for them. The crossing
+runs of the injection bench all sit at 1.62 V, where the row is met, so the misses at 1.98 V are
+not crossings but binding corners of a stretch row.

@@ -31,11 +31,13 @@ make test   # the tests
 
 | folder | contents |
 |---|---|
-| `winplane/` | the Magic driver (`magic`), layers and rules (`layers`), rows (`place`), wiring (`route`), tap rings (`ring`), the Release 1 generators (`primitives`) and one entry per signed-off cell (`cells`) |
+| `winplane/` | the Magic driver (`magic`), layers and rules (`layers`), rows (`place`), wiring (`route`), tap rings (`ring`), the Release 1 generators (`primitives`), one entry per signed-off cell (`cells`), the layout check (`check`, `connectivity`) and layout pictures (`picture`) |
 | `xschem/` | cell schematics and symbols, and testbenches (`NAME_tb.sch`) |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `tests/` | pytest, with inputs we write in `tests/cases/`, files taken from elsewhere in `tests/fixtures/` and planted fault patches in `tests/faults/` |
 | `doc/` | datasheets and the design review |
 | `build/` | everything built (never committed) |
 
-A cell is built with `python -m winplane.cells NAME`, which writes `build/gds/NAME.gds` and its match groups in `build/gds/NAME.json`. Device GDS files are cached in `build/devices/` under a hash of their parameters, so one Magic run draws only what is new.
+A cell is built with `python -m winplane.cells NAME`, which writes `build/gds/NAME.gds` and its match groups in `build/gds/NAME.json`, and `make` also writes a picture of each cell to `build/pictures/NAME.png`. Device GDS files are cached in `build/devices/` under a hash of their parameters, so one Magic run draws only what is new.
+
+`make check-layout` runs our own layout check (`python -m winplane.check build/gds/NAME.gds`) over every cell. It fails a matched group whose rows do not end in dummies of the group's size, that no closed tap ring of the right implant encloses, or whose dummies are not on the ring's net. `signoff` plants three faults in a copy of the project to show that it does (`tests/faults/`).
