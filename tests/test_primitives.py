@@ -36,6 +36,13 @@ def region(path, *layer_list):
     return found.merged()
 
 
+def placed_row(plan, cache):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    _, prints = primitives.load_devices(layout, [slot.device for slot in plan.rows[0]], cache)
+    return place.place_row(plan.rows[0], prints, 0)
+
+
 def labels(path):
     layout = db.Layout()
     layout.read(str(path))
@@ -80,11 +87,7 @@ def test_outer_ring_needs_a_well(cache, tmp_path):
 
 
 def test_pair_p_dummies_share_the_source_diffusion(cache):
-    layout = db.Layout()
-    layout.dbu = 0.001
-    plan = primitives.pair_p()
-    _, prints = primitives.load_devices(layout, [slot.device for slot in plan.rows[0]], cache)
-    placed = place.place_row(plan.rows[0], prints, 0)
+    placed = placed_row(primitives.pair_p(), cache)
     pairs = [(left, right) for left, right, _ in place.shared_diffusion(placed)]
     assert ("DL", "MA") in pairs and ("MA", "DR") in pairs
 
@@ -92,11 +95,7 @@ def test_pair_p_dummies_share_the_source_diffusion(cache):
 # Short gates
 
 def test_short_gates_never_share_diffusion(cache):
-    layout = db.Layout()
-    layout.dbu = 0.001
-    plan = primitives.switch_n()
-    _, prints = primitives.load_devices(layout, [slot.device for slot in plan.rows[0]], cache)
-    placed = place.place_row(plan.rows[0], prints, 0)
+    placed = placed_row(primitives.switch_n(), cache)
     assert place.shared_diffusion(placed) == []
     pads = sorted((item.moved(pad) for item in placed for pad in item.print_.pads), key=lambda box: box.left)
     assert all(right.left - left.right >= layers.LI_SPACE for left, right in zip(pads, pads[1:]))

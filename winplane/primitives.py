@@ -246,17 +246,21 @@ def assemble(plan, out_dir="build/gds", cache=magic.CACHE):
     return out / f"{plan.name}.gds"
 
 
-def pair_n(name="wp_pair_n", w=2.0, l=1.0):
-    """An n-channel pair, A B B A in units of two fingers of w, with end dummies."""
-    unit = Device("nfet_01v8", w, l, 2)
-    row = [
-        dummy("DL", unit, "VSS"),
+def _pair_row(unit, dummy_net):
+    """A B B A in units of two fingers, so that S lies next to each end dummy."""
+    return [
+        dummy("DL", unit, dummy_net),
         Slot("MA", unit, "GA", ["S", "DA", "S"]),
         Slot("MB", unit, "GB", ["S", "DB", "S"]),
         Slot("MB", unit, "GB", ["S", "DB", "S"]),
         Slot("MA", unit, "GA", ["S", "DA", "S"]),
-        dummy("DR", unit, "VSS"),
+        dummy("DR", unit, dummy_net),
     ]
+
+
+def pair_n(name="wp_pair_n", w=2.0, l=1.0):
+    """An n-channel pair with end dummies on VSS, each on its own diffusion because S is not VSS."""
+    row = _pair_row(Device("nfet_01v8", w, l, 2), "VSS")
     groups = [Group("pair", "n", ["MA", "MB"], ["DL", "DR"])]
     return Plan(name, [row], ["DA", "DB", "GA", "GB", "S", "VSS"], "VSS", groups)
 
@@ -288,17 +292,10 @@ def wilson_n(name="wp_wilson_n", w=2.0, l=1.0):
 
 
 def pair_p(name="wp_pair_p", w=2.0, l=1.0):
-    """A p-channel pair, A B B A, in an n-well floated on S. The dummies and the n+ ring sit on S,
-    so no p+ diffusion in the well can forward-bias into it, and a p+ ring to VSS closes the well."""
-    unit = Device("pfet_01v8", w, l, 2)
-    row = [
-        dummy("DL", unit, "S"),
-        Slot("MA", unit, "GA", ["S", "DA", "S"]),
-        Slot("MB", unit, "GB", ["S", "DB", "S"]),
-        Slot("MB", unit, "GB", ["S", "DB", "S"]),
-        Slot("MA", unit, "GA", ["S", "DA", "S"]),
-        dummy("DR", unit, "S"),
-    ]
+    """A p-channel pair in an n-well floated on S. The dummies and the n+ ring sit on S, so no p+
+    diffusion in the well can forward-bias into it, and a p+ ring to VSS closes the well. The
+    dummies share the pair's S diffusion."""
+    row = _pair_row(Device("pfet_01v8", w, l, 2), "S")
     groups = [Group("pair", "p", ["MA", "MB"], ["DL", "DR"])]
     return Plan(name, [row], ["DA", "DB", "GA", "GB", "S", "VSS"], "S", groups, well=True, outer_ring="VSS")
 
