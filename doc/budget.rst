@@ -23,44 +23,45 @@ of each item beside the wall time measured for what exists so far. Each landing 
      - 4
      - 3 min
      - 2 min
-     - 6 s
-     - 7 s
+     - 18 s
+     - 17 s
    * - pytest
      -
      - 4
      - 2 min
      - 1 min
-     - 17 s
-     - 16 s
+     - 20 s
+     - 19 s
    * - primitives: DRC, LVS, extraction, Wilson at 5 corners, injection, layout-check faults
      - 10
      - 6
      - 3 min
      - 2 min
-     - 8 s (2 of 7 cells, no faults yet)
-     - 9 s
+     - 24 s (7 of 7 cells, 3 benches, 3 faults)
+     - 13 s
    * - mcbs: offset, ``autozero_open``, ac, static, decision, retention, conversion
      - 430
      - 81
      - 42 min
      - 13 min
-     - 2 s (no bench yet)
-     - 2 s
+     - 1 s (no bench yet)
+     - 1 s
    * - readout: pattern test and the 1.4 V bench
      - 65
      - 18
      - 9 min
      - 3 min
      - 1 s (no bench yet)
-     - 2 s
+     - 0 s
    * - all of CI
      - about 500
      - about 113
      - about 59 min
      - about 21 min
-     - 34 s
-     - 36 s
+     - 64 s
+     - 50 s
 
-The measured figures come from ``.ci/run`` on a fresh clone of the landing that added wp_wilson_n
-and wp_pair_n, with an empty HOME. The two-core run is no slower because nothing yet runs more
-than two jobs at once.
+The measured figures come from ``.ci/run`` on a fresh clone of the landing that finished the seven
+Release 1 cells, with an empty HOME, once under ``taskset -c 0,1`` and once on all eight cores.
+The primitives sign-off is the only step that is slower on two cores (24 s against 13 s). On
+eight cores a run of it took 36 s of CPU in 14 s of wall time, so it runs work side by side.
