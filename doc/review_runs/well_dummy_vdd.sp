@@ -27,7 +27,7 @@ set num_threads=1
 op
 let dummies_on_s_na = -i(vdd_s) * 1e9
 let dummies_on_vdd_na = -i(vdd_v) * 1e9
-let dummy_forward_na = -i(vdummy) * 1e9
+let dummy_forward_na = i(vdummy) * 1e9
 print dummies_on_s_na
 print dummies_on_vdd_na
 print dummy_forward_na
