@@ -7,7 +7,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from winplane import check, layers, primitives
+from winplane import check, layers
 from winplane.ring import frame
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -239,21 +239,11 @@ def test_no_arguments_fails(capsys):
 
 # Cells as built
 
-PLANS = {"wp_pair_n": primitives.pair_n, "wp_wilson_n": primitives.wilson_n}
-
-
-@pytest.fixture(scope="module")
-def built(tmp_path_factory):
-    out = tmp_path_factory.mktemp("gds")
-    cache = tmp_path_factory.mktemp("devices")
-    return {name: primitives.assemble(plan(), out, cache) for name, plan in PLANS.items()}
-
-
 def test_built_cells_pass(built):
     run = subprocess.run([sys.executable, "-m", "winplane.check", *map(str, built.values())],
                          cwd=ROOT, capture_output=True, text=True, timeout=120)
     assert run.returncode == 0, run.stdout + run.stderr
-    assert run.stdout.splitlines() == ["layout check: 2 cells, 0 findings"]
+    assert run.stdout.splitlines() == [f"layout check: {len(built)} cells, 0 findings"]
 
 
 def test_built_cell_with_cut_jumper(built, tmp_path, capsys):

@@ -9,13 +9,6 @@ from winplane.connectivity import Gate, Net, extract, row_end_gates
 PLANS = {"wp_pair_n": primitives.pair_n, "wp_wilson_n": primitives.wilson_n}
 
 
-@pytest.fixture(scope="module")
-def built(tmp_path_factory):
-    out = tmp_path_factory.mktemp("gds")
-    cache = tmp_path_factory.mktemp("devices")
-    return {name: primitives.assemble(plan(), out, cache) for name, plan in PLANS.items()}
-
-
 def edited(source, target, change):
     layout = db.Layout()
     layout.read(str(source))

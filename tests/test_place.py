@@ -7,22 +7,13 @@ from winplane.place import Slot
 
 
 @pytest.fixture(scope="module")
-def prints(tmp_path_factory):
-    cache = tmp_path_factory.mktemp("devices")
+def prints(cache):
     layout = db.Layout()
     layout.dbu = 0.001
     unit = Device("nfet_01v8", 2.0, 1.0, 2)
     devices = [unit, Device("nfet_01v8", 2.0, 1.0, 1), Device("nfet_01v8", 2.0, 1.0, 4)]
     _, found = primitives.load_devices(layout, devices, cache)
     return found
-
-
-@pytest.fixture(scope="module")
-def built(tmp_path_factory):
-    out = tmp_path_factory.mktemp("gds")
-    cache = tmp_path_factory.mktemp("devices")
-    return {name: primitives.assemble(plan(), out, cache)
-            for name, plan in [("wp_pair_n", primitives.pair_n), ("wp_wilson_n", primitives.wilson_n)]}
 
 
 def region(path, layer):

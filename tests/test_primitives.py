@@ -3,26 +3,11 @@ import json
 import klayout.db as db
 import pytest
 
-from winplane import layers, magic, place, primitives
+from winplane import layers, place, primitives
 from winplane.magic import Device
 from winplane.picture import picture
 from winplane.place import Slot
 
-PLANS = {"wp_pair_p": primitives.pair_p, "wp_mirror_n": primitives.mirror_n,
-         "wp_cascode_p": primitives.cascode_p, "wp_switch_n": primitives.switch_n}
-
-
-@pytest.fixture(scope="module")
-def cache(tmp_path_factory):
-    return tmp_path_factory.mktemp("devices")
-
-
-@pytest.fixture(scope="module")
-def built(tmp_path_factory, cache):
-    out = tmp_path_factory.mktemp("gds")
-    paths = {name: primitives.assemble(plan(), out, cache) for name, plan in PLANS.items()}
-    paths["wp_array_2x2"] = primitives.array_2x2("wp_array_2x2", primitives.pair_n(), out, cache)
-    return paths
 
 
 def region(path, *layer_list):
