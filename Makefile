@@ -5,15 +5,17 @@ export PYTHONPATH := $(CURDIR)
 export OMP_NUM_THREADS := 1
 
 CELLS := wp_pair_n wp_pair_p wp_mirror_n wp_cascode_p wp_switch_n wp_wilson_n wp_array_2x2
-BENCHES := wilson well switch
+# drawn in xschem, not laid out yet
+SCHEMATICS := mcbs_comparator
+BENCHES := wilson well switch ac supply noise decision
 
 GDS := $(CELLS:%=build/gds/%.gds)
-NETLISTS := $(CELLS:%=build/netlist/%.spice)
+NETLISTS := $(CELLS:%=build/netlist/%.spice) $(SCHEMATICS:%=build/netlist/%.spice)
 DECKS := $(BENCHES:%=build/bench/%.spice)
 PICTURES := $(CELLS:%=build/pictures/%.png)
 SOURCES := $(wildcard winplane/*.py winplane/cells/*.py)
 
-.PHONY: all build layouts netlists pictures check-layout signoff test clean
+.PHONY: all build layouts netlists pictures check-layout signoff sizing test clean
 
 all: build signoff
 
@@ -39,6 +41,10 @@ build/netlist/%.spice: xschem/%.sch xschem/*.sym winplane/netlist.py
 
 build/bench/%.spice: xschem/%_tb.sch xschem/*.sym winplane/netlist.py
 	$(PYTHON) -m winplane.netlist $< $@
+
+# comparator sizing printout, about a minute of ngspice runs; outside CI
+sizing:
+	$(PYTHON) -m winplane.sizing --sweep --out doc/mcbs_comparator_sizing.txt
 
 CONFIGS := primitives mcbs readout
 

@@ -36,7 +36,12 @@ Findings
      - Decision bench on the extracted tile at every corner and crossing, and conversion levels
        0.2 LSB to 1.8 LSB from thresholds of the finest planes and from codes 63, 127 and 191 at
        tt, ss_1v62 and ss_1v98.
-     - not built yet
+     - In part. The decision bench on the ``mcbs_comparator`` schematic, in ``signoff run
+       signoff/mcbs.toml`` at the five corners: the restoring trip 0.131 V to 0.142 V under COMP's
+       resting level, the overdrive that decides within T_c = 10 us at most 0.39 LSB of 1.2 mV from
+       both plane histories, the two within 0.025 LSB, no false trip, held by goals. The same bench
+       at the four crossings outside CI (``doc/crossings/mcbs.toml``). The run on the extracted tile
+       and the conversion levels are not built yet.
    * - 2
      - The noise that the autozero loop leaves on V5 when AZ opens (4kT/(κC) and more) was
        missing from the budget. At ss_1v62 it came to 0.81 mV at 100 fF and 0.33 mV at 1 pF,
@@ -50,7 +55,11 @@ Findings
        figure. Levels are applied as photocurrent.
      - Autozero-loop ``.noise`` at every corner against 4kT/(κC), and 20 conversion runs at
        ss_1v62 outside CI with no miss and a scatter of code minus fit of at most 0.15 LSB.
-     - not built yet
+     - In part. ``python -m winplane.sizing`` prints the noise table at every corner and crossing
+       (at most 0.148 LSB with C_d of 2.5 pF and C_5 of 0.45 pF), and a test holds the closed-loop
+       simulation of the autozero sample within 35 % of 4kT/(κC). The noise bench on the schematic
+       prints the densities and the autozero sample that size ``trnoise`` and ``trrandom``. The
+       conversion runs are not built yet.
    * - 3
      - On a 2-core machine the model loading alone of the roughly 560 ngspice runs that the
        limits imply took about 42 minutes, and the conversions at the T_c of finding 1 would have
@@ -137,7 +146,12 @@ Findings
      - The sizing code against the ac bench at every corner within a tolerance that catches
        6 dB, the extracted ``mcbs_comparator`` at 60 dB or more at ff_1v62 and 1 MHz or more at
        ss_1v62, and ``mcbs_core.area_um2`` at most 600.
-     - not built yet
+     - In part. ``python -m winplane.sizing`` calibrates V_E, κ and C_out (C_out from the ac runs
+       at ss_1v62, ff_1v62 and ff_1v98), varies the Wilson output length and the load length apart,
+       and its gain falls within 0.6 dB and its GBW within 1.9 dB of the ac bench. Tests hold the
+       model within 4 dB of the sizing code's own ac runs at tt and ff_1v62. The schematic holds 71.2 dB and 4.44 MHz at worst in ``signoff run
+       signoff/mcbs.toml``. The area table estimates the comparator at about 557 um2. The extracted
+       comparator and ``mcbs_core.area_um2`` are not built yet.
    * - 9
      - Widening in weak inversion gains only n U_T ln(ratio), about 70 mV for the n-channel and
        50 mV for the p-channel device at -20 C going to W/L = 10. At the slow-cold crossing
@@ -151,7 +165,9 @@ Findings
      - The sizing code prints an autozero margin of at least 50 mV at every corner and crossing,
        the offset bench runs at the slow-cold crossing, and the ac bench GBW is held to the
        sizing code's prediction.
-     - not built yet
+     - In part. ``python -m winplane.sizing`` prints an autozero margin of at least 76 mV at every
+       corner and crossing with the pair at W/L 30 and the Wilson at W/L 10, and models the mirror's
+       poles (2.1 MHz to 2.9 MHz). The offset bench at the slow-cold crossing is not built yet.
    * - 10
      - Rows for unbuilt parts were keyed as the project's own, which signoff ignores, so a
        configuration added before its tile is drawn would fail outright. There was no locked
@@ -162,8 +178,9 @@ Findings
        The ``unbuilt:``, ``stretch:`` and ``crossing:`` rows cover only what signoff cannot see,
        and every review reads them against what is built.
      - The undrawn cells are listed with ``layout = ""`` and the unmet items stand in
-       ``signoff/pending``. ``signoff/mcbs.toml``, whose cells are all undrawn, ends SIGNOFF OPEN
-       with every row on the pending list. Removing the row ``mcbs:spec:offset*`` from a copy of
+       ``signoff/pending``. ``signoff/mcbs.toml``, whose cells are all undrawn, ends SIGNOFF OPEN.
+       Its gain, gbw and gbw_tail rows are held on the comparator's schematic, and only their
+       extracted items stand on the pending list (``mcbs:spec:gain`` and so on, without a star). Removing the row ``mcbs:spec:offset*`` from a copy of
        the list turned that run to SIGNOFF FAIL (one run outside CI). ``signoff/primitives.toml``
        now lists all seven Release 1 cells with their layouts and ends SIGNOFF PASS, and the
        pending list keeps two Release 1 rows (the datasheet's missing figures and the missed
@@ -178,7 +195,10 @@ Findings
        0.55 of its width, G_m about a fifth), so the GBW falls below 1 MHz with the comparator
        alive.
      - The fault run prints ``gbw_mhz`` below 1 at one or more corners with no voided run.
-     - not built yet
+     - In part. The sizing code's tail scan shows that narrowing the tail does not shrink it in
+       these models (W = 1.1 keeps 0.90 to 1.04 of its current), while L = 7 keeps 0.52 to 0.55 and
+       gives a GBW of 0.60 MHz to 1.04 MHz with the V5 device at 1.4 nA or more. The ``[[fault]]``
+       entry comes with the comparator's layout.
 
 The review also found these to hold: the comparator polarity (RAMP non-inverting, autozero
 feedback negative), the read of a stored one (about 0.87 V at 1.62 V) at all five corners, the
@@ -239,7 +259,8 @@ LSB figures take the 1.2 mV LSB at 1.62 V.
        crossing. A wider input device cannot do it (three to four decades of width), so COMP's
        high level is clamped just above the trip by a bias that tracks it, or the stage is
        changed. The decision bench runs on the schematic at every corner before layout.
-     - not built yet (``unbuilt:mcbs:decision_bench``)
+     - in part: the decision bench on the comparator's schematic puts the trip 0.131 V to 0.142 V
+       under the resting level at every corner and crossing (``unbuilt:mcbs:decision_bench``)
    * - 3
      - The 2 LSB rule bounds each plane's deciding overdrive but not the difference between
        planes. If the MSB plane needs 1.8 LSB, because its Wilson input has collapsed, and the
@@ -252,7 +273,8 @@ LSB figures take the 1.2 mV LSB at 1.62 V.
      - The deciding overdrives of any two planes, from both plane histories, differ by at most
        0.25 LSB at every corner, as printed by the decision bench. The conversion bench adds
        levels 0.5 LSB and 1.5 LSB on the undecided side of thresholds 64, 128 and 192.
-     - not built yet (``unbuilt:mcbs:decision_bench``, ``mcbs:spec:codes*``)
+     - in part: the two plane histories decide within 0.025 LSB on the comparator's schematic;
+       the conversion levels are not built yet (``unbuilt:mcbs:decision_bench``, ``mcbs:spec:codes*``)
    * - 4
      - A pixel below a plane's last threshold is never passed, so its write device stays on and
        its latch follows BITX while the rows are read. In the MSB plane that is half of all
@@ -279,7 +301,9 @@ LSB figures take the 1.2 mV LSB at 1.62 V.
        0.113 mV and leaves 0.14 mV for every other term, so C_d is sized with this term counted.
        The conversion bench adds it per pixel as a ``trrandom`` step on V5 when S_k opens after
        sampling.
-     - not built yet (``unbuilt:mcbs:noise``)
+     - in part: the sizing code's noise table carries the term at each corner's temperature and
+       bounds C_5 from below (0.40 pF at the slow-cold crossing with C_d of 2.5 pF); the
+       ``trrandom`` step waits for the conversion bench (``unbuilt:mcbs:noise``)
    * - 6
      - The requirement limits the tile area without the photodiodes, but the row measures
        ``mcbs_core``, which leaves out the spacing around the junctions and any ring, rail or

@@ -1,0 +1,394 @@
+import math
+import shutil
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import replace
+from pathlib import Path
+
+import pytest
+
+from winplane import sizing
+from winplane.netlist import netlist
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+# hand figures of the equations
+
+def test_thermal_voltage_at_27_c():
+    assert sizing.thermal_voltage(27) == pytest.approx(0.025865, rel=1e-3)
+
+
+def test_thermal_voltage_below_absolute_zero_fails():
+    with pytest.raises(sizing.SizingError):
+        sizing.thermal_voltage(-300)
+
+
+def test_gain_eq6_by_hand():
+    # (6 V x 0.7 / 25.85 mV)^2 / 6 = 4400, 72.9 dB
+    gain = sizing.gain_eq6(6.0, 0.7, 0.02585)
+    assert gain == pytest.approx(4400, rel=2e-3)
+    assert sizing.db(gain) == pytest.approx(72.87, abs=0.02)
+
+
+def test_gbw_eq7_by_hand():
+    # 80 nA x 0.7 / (8 pi x 25.85 mV x 50 fF) = 1.724 MHz
+    assert sizing.gbw_eq7(80e-9, 0.7, 0.02585, 50e-15) == pytest.approx(1.724e6, rel=2e-3)
+
+
+def test_gbw_eq7_without_capacitance_fails():
+    with pytest.raises(sizing.SizingError):
+        sizing.gbw_eq7(80e-9, 0.7, 0.02585, 0)
+
+
+def test_unity_frequency_of_one_pole():
+    # 1000 with a pole at 1 kHz crosses one at 1 MHz
+    frequency = sizing.unity_frequency(lambda f: 1000 / complex(1, f / 1e3))
+    assert frequency == pytest.approx(1e6, rel=1e-3)
+
+
+def test_unity_frequency_of_two_poles_by_hand():
+    # 1000 / ((1 + j f / 1 kHz)(1 + j f / 1 MHz)): |f^2/1e9| ~ 1 near f = 786 kHz
+    frequency = sizing.unity_frequency(lambda f: 1000 / (complex(1, f / 1e3) * complex(1, f / 1e6)))
+    assert frequency == pytest.approx(786.2e3, rel=2e-3)
+
+
+def test_unity_frequency_below_one_fails():
+    with pytest.raises(sizing.SizingError):
+        sizing.unity_frequency(lambda f: 0.5 / complex(1, f))
+
+
+def test_wilson_response_is_one_pole_for_equal_nodes():
+    gm, capacitance = 1e-6, 50e-15
+    pole = gm / (2 * math.pi * capacitance)
+    assert abs(sizing.wilson_response(1.0, gm, gm, gm, capacitance, capacitance)) == pytest.approx(1, rel=1e-6)
+    assert abs(sizing.wilson_response(pole, gm, gm, gm, capacitance, capacitance)) == pytest.approx(
+        1 / math.sqrt(2), rel=1e-6)
+
+
+def test_sampling_noise_matches_the_plan():
+    # kT C_d / (C_5 (C_d + C_5)) at 85 C: 0.21 mV at 0.1 pF and 0.113 mV at 0.3 pF on 1 pF
+    assert sizing.sampling_noise(85, 1e-12, 0.1e-12) == pytest.approx(0.212e-3, rel=0.01)
+    assert sizing.sampling_noise(85, 1e-12, 0.3e-12) == pytest.approx(0.113e-3, rel=0.01)
+
+
+def test_autozero_noise_by_hand():
+    # 4 kT / (kappa C) at 27 C, kappa 0.7 and 1 pF: 154 uV
+    assert sizing.autozero_noise(27, 0.7, 1e-12) == pytest.approx(153.9e-6, rel=5e-3)
+
+
+def test_flicker_drift_against_closed_form():
+    # For b T >> 1 the integral of 2 (1 - cos 2 pi f T) / f is 2 (ln(2 pi b T) + 0.5772)
+    drift = sizing.flicker_drift(1e-10, 1e-3, 1e5)
+    assert drift == pytest.approx(math.sqrt(2e-10 * (math.log(2 * math.pi * 1e5 * 1e-3) + 0.5772)), rel=0.02)
+
+
+def test_smallest_c5_meets_the_limit_and_no_less():
+    limit = 0.2e-3
+    c5 = sizing.smallest_c5(85, 0.64, 2e-12, 0.1e-3, limit)
+    total = sizing.total_noise(sizing.autozero_noise(85, 0.64, 2e-12 + c5), sizing.sampling_noise(85, 2e-12, c5), 0.1e-3)
+    assert total == pytest.approx(limit, rel=1e-3)
+    smaller = 0.98 * c5
+    assert sizing.total_noise(sizing.autozero_noise(85, 0.64, 2e-12 + smaller), sizing.sampling_noise(85, 2e-12, smaller),
+                              0.1e-3) > limit
+
+
+def test_smallest_c5_none_when_out_of_reach():
+    assert sizing.smallest_c5(85, 0.64, 1e-12, 0.3e-3, 0.2e-3) is None
+
+
+def test_decision_noise_by_hand():
+    assert sizing.decision_noise(1e-12, 10e-6) == pytest.approx(223.6e-6, rel=1e-3)
+
+
+def test_split_density_recovers_white_and_flicker():
+    white, flicker = 4e-13, 6e-10
+    density = {10.0 ** exponent: math.sqrt(white + flicker / 10.0 ** exponent) for exponent in range(1, 7)}
+    found_white, found_flicker = sizing.split_density(density)
+    assert found_white == pytest.approx(white, rel=0.01)
+    assert found_flicker == pytest.approx(flicker, rel=0.01)
+
+
+@pytest.mark.parametrize("density", [
+    {10.0: 1e-6, 100.0: 5e-7},
+    {10.0: 1e-6, 100.0: -5e-7, 1000.0: 4e-7},
+    {10.0: 1e-6, 100.0: float("nan"), 1000.0: 4e-7},
+    {10.0: 4e-7, 100.0: 4e-7, 1000.0: 4e-7},
+])
+def test_split_density_refuses_short_garbled_or_flat_spectra(density):
+    with pytest.raises(sizing.SizingError):
+        sizing.split_density(density)
+
+
+def test_decision_time_by_hand():
+    # 15 fF over 0.15 V on 0.55 uS x 0.8 mV is 5.1 us, plus 0.5 us
+    assert sizing.decision_time(15e-15, 0.15, 0.55e-6, 0.8e-3, 0.5e-6) == pytest.approx(5.614e-6, rel=1e-3)
+
+
+def test_decision_time_without_overdrive_fails():
+    with pytest.raises(sizing.SizingError):
+        sizing.decision_time(15e-15, 0.15, 0.55e-6, 0, 0.5e-6)
+
+
+def test_falloff_of_a_tail_that_cannot_carry_the_load_fails():
+    assert sizing.falloff(1.0) == pytest.approx(1.0)
+    with pytest.raises(sizing.SizingError):
+        sizing.falloff(0.5)
+
+
+def _fractions(lengths_and_fractions):
+    table = {(2, 4): 1.0}
+    table.update({(2, length): fraction for length, fraction in lengths_and_fractions})
+    return table
+
+
+def test_length_for_fraction_interpolates():
+    fractions = _fractions([(6, 0.64), (7, 0.55), (8, 0.47)])
+    assert sizing.length_for_fraction(fractions, 0.55) == pytest.approx(7.0)
+    assert sizing.length_for_fraction(fractions, 0.51) == pytest.approx(7.5)
+    assert sizing.fraction_at_length(fractions, 6.5) == pytest.approx(0.595)
+    with pytest.raises(sizing.SizingError):
+        sizing.length_for_fraction(fractions, 0.3)
+    with pytest.raises(sizing.SizingError):
+        sizing.fraction_at_length(fractions, 9)
+
+
+def test_tail_fractions_refuse_a_missing_current():
+    values = {f"i(vd{index})": -40e-9 for index in range(len(sizing.TAIL_VARIANTS))}
+    assert set(sizing.tail_fractions(values).values()) == {1.0}
+    del values["i(vd3)"]
+    with pytest.raises(sizing.SizingError):
+        sizing.tail_fractions(values)
+
+
+def test_tail_fault_choice_in_both_orders_and_with_a_failed_run():
+    def results(entries):
+        return {(length, corner): value for length, corner, value in entries}
+
+    alive = [(6.5, "tt", (1.6e6, 6e-9)), (6.5, "ff_1v62", (1.5e6, 5e-9)),
+             (7.0, "tt", (0.9e6, 3e-9)), (7.0, "ff_1v62", (0.6e6, 1.4e-9))]
+    assert sizing.tail_fault_choice(results(alive)) == 7.0
+    assert sizing.tail_fault_choice(results(list(reversed(alive)))) == 7.0
+    # just past the balance limit at one corner, and a run that failed
+    unbalanced = alive[:2] + [(7.0, "tt", (0.9e6, 3e-9)), (7.0, "ff_1v62", (0.6e6, 0.99e-9))]
+    assert sizing.tail_fault_choice(results(unbalanced)) is None
+    failed = alive[:2] + [(7.0, "tt", (0.9e6, 3e-9)), (7.0, "ff_1v62", None)]
+    assert sizing.tail_fault_choice(results(failed)) is None
+    # just above the row everywhere
+    above = alive[:2] + [(7.0, "tt", (1.001e6, 3e-9)), (7.0, "ff_1v62", (1.001e6, 2e-9))]
+    assert sizing.tail_fault_choice(results(above)) is None
+
+
+def test_tail_fault_by_hand():
+    narrowest, below, gbw = sizing.tail_fault(3.4e6)
+    assert narrowest == pytest.approx(0.55)
+    assert below == pytest.approx(1 / (2 - 1 / 3.4))
+    assert gbw == pytest.approx(3.4e6 * 2 * 0.05 / 0.55)
+
+
+def test_sizing_steps_by_hand():
+    # (150 - 10 - 6) / 1.5 = 89.3 nA; 80 nA x 0.64 / (8 pi x 30.9 mV x 2 MHz) = 33.0 fF
+    assert sizing.tail_budget_na(6.0) == pytest.approx(89.33, rel=1e-3)
+    assert sizing.c_out_budget(80e-9, 0.64, 0.0309) == pytest.approx(32.96e-15, rel=2e-3)
+    # equation (6) read backwards gives the gain it started from
+    early = sizing.early_voltage_for_gain(66.0, 0.6, 0.0218)
+    assert sizing.db(sizing.gain_eq6(early, 0.6, 0.0218)) == pytest.approx(66.0)
+    with pytest.raises(sizing.SizingError):
+        sizing.tail_budget_na(150.0)
+
+
+def test_narrowest_ratio_at_and_past_the_margin():
+    # a side already at 50 mV cannot shrink; 26 mV more lets W/L fall by exp(-26 mV kappa / U_T)
+    assert sizing.narrowest_ratio(0.05, 0.47, 0.0218) == pytest.approx(1.0)
+    assert sizing.narrowest_ratio(0.076, 0.47, 0.0218) == pytest.approx(math.exp(-0.026 * 0.47 / 0.0218))
+    assert sizing.narrowest_ratio(0.0499, 0.47, 0.0218) > 1
+
+
+# limits, each just inside and just past
+
+def test_check_model_just_inside_and_past_the_tolerance_both_ways():
+    inside = 10 ** (3.9 / 20)
+    past = 10 ** (4.1 / 20)
+    assert sizing.check_model(inside, 1.0, "gain") == pytest.approx(3.9)
+    assert sizing.check_model(1.0, inside, "gain") == pytest.approx(-3.9)
+    for model, simulated in ((past, 1.0), (1.0, past)):
+        with pytest.raises(sizing.SizingError):
+            sizing.check_model(model, simulated, "gain")
+
+
+def test_check_model_refuses_a_missing_figure():
+    with pytest.raises(sizing.SizingError):
+        sizing.check_model(0, 1.0, "gbw")
+
+
+def test_autozero_margin_limit():
+    def room(margin):
+        return sizing.Headroom("tt", 0.6, 0.6 - margin, 0.9, margin, 0.2, 0.4, 0.4 / 256)
+
+    assert room(0.0501).ok
+    assert not room(0.0499).ok
+
+
+def test_noise_limit():
+    assert sizing.noise_ok(0.1499e-3, 1e-3)
+    assert not sizing.noise_ok(0.1501e-3, 1e-3)
+    with pytest.raises(sizing.SizingError):
+        sizing.noise_ok(0.1e-3, 0)
+
+
+def _calibration(nodes=None, devices=None, temp=27):
+    corner = sizing.Condition("tt", "tt", 1.8, temp)
+    base = {"id": 40e-9, "gm": 1e-6, "gds": 1e-8, "gmbs": 1e-7, "vgs": 0.5, "vds": 0.5, "vdsat": 0.05,
+            "vth": 0.5, "cgg": 30e-15}
+    table = {device.name: dict(base) for device in sizing.DESIGN.devices}
+    for name, values in (devices or {}).items():
+        table[name].update(values)
+    all_nodes = {node: 0.5 for node in sizing.NODES}
+    all_nodes.update(nodes or {})
+    return sizing.Calibration(corner, table, all_nodes, 5000, 1e3, 4e6, 0.69, 1.3, 1.45)
+
+
+def test_headroom_takes_the_nearer_side_in_both_orders():
+    # floor G + vdsat(MW3), ceiling VDD - vdsat(MT) - V_SG(MV); V_az is 0.69 V at 1.8 V
+    near_floor = sizing.headroom(_calibration(nodes={"G": 0.6, "Y": 1.7}, devices={"MV": {"vgs": -0.9}}))
+    assert near_floor.floor == pytest.approx(0.65)
+    assert near_floor.ceiling == pytest.approx(0.85)
+    assert near_floor.margin == pytest.approx(0.04)
+    near_ceiling = sizing.headroom(_calibration(nodes={"G": 0.4, "Y": 1.7}, devices={"MV": {"vgs": -1.04}}))
+    assert near_ceiling.margin == pytest.approx(0.02)
+    assert near_ceiling.ceiling == pytest.approx(0.71)
+
+
+def test_slowest_in_both_orders():
+    fast = replace(sizing.predict(_calibration(), 15e-15), gbw_hz=4e6)
+    slow = replace(fast, gbw_hz=3e6)
+    assert sizing.slowest([fast, slow]).gbw_hz == 3e6
+    assert sizing.slowest([slow, fast]).gbw_hz == 3e6
+    with pytest.raises(sizing.SizingError):
+        sizing.slowest([])
+
+
+def test_predicted_gain_by_hand():
+    # G_m = 0.5 uS; R_W = (1 + 100) x 100 Mohm; R_C = 1.1e-6 / 1e-8 / 1e-8 = 11 Gohm
+    model = sizing.predict(_calibration(), 15e-15)
+    r_wilson = (1 + 100) * 1e8
+    expected = 0.5e-6 * (r_wilson * 11e9 / (r_wilson + 11e9))
+    assert model.gain == pytest.approx(expected, rel=1e-6)
+    assert model.tail_a == pytest.approx(80e-9)
+
+
+def test_injection_step_scales_onto_the_hold_capacitance():
+    assert sizing.injection_step("tt") == pytest.approx(4.43e-3 * 0.05 / 2.95)
+    with pytest.raises(sizing.SizingError):
+        sizing.injection_step("nokit")
+
+
+def test_group_area_by_hand():
+    # two W=2 L=1 devices as four 1 um fingers, six gates with dummies in a row of 6 + 7 x 0.58 um,
+    # ring 1.36 um: (10.06 + 1.36) x (1 + 1.36)
+    devices = [sizing.Device("A", "n", "D", "G", "S", "B", 2, 1), sizing.Device("B", "n", "D", "G", "S", "B", 2, 1)]
+    assert sizing.group_area(devices, False, finger_widths=(1,)) == pytest.approx((6 + 7 * 0.58 + 1.36) * 2.36)
+
+
+def test_group_area_without_dummies_keeps_each_length():
+    # W=1 L=16 and W=1 L=0.5 in one row without dummies: 16.5 + 3 x 0.58 um long, ring 1.36 um
+    devices = [sizing.Device("A", "p", "D", "G", "S", "B", 1, 16), sizing.Device("B", "p", "D", "G", "S", "B", 1, 0.5)]
+    assert sizing.group_area(devices, False, matched=False, finger_widths=(1,)) == pytest.approx(
+        (16.5 + 3 * 0.58 + 1.36) * 2.36)
+
+
+# reading runs and netlists
+
+def test_read_calibration_refuses_a_missing_figure():
+    values = {"gain_dc": 1000.0, "f3db": 1e3, "unity": 1e6}
+    with pytest.raises(sizing.SizingError, match="printed no"):
+        sizing.read_calibration(sizing.condition("tt"), values, {"vtrip": 0.69, "comp_trip": 1.3, "comp_rest": 1.45})
+
+
+def test_parse_printed_ignores_garbled_lines():
+    values = sizing.parse_printed("gain_dc = 6.2e+03\nunity = four\nf3db = 8.8e2 Hz\n")
+    assert values == {"gain_dc": 6.2e3}
+
+
+def test_unknown_corner_fails():
+    with pytest.raises(sizing.SizingError):
+        sizing.condition("nokit")
+
+
+def test_wrong_kit_section_fails(tmp_path):
+    if not shutil.which("ngspice"):
+        pytest.fail("ngspice is not on PATH")
+    with pytest.raises(sizing.SizingError):
+        sizing.calibrate(sizing.Condition("nokit", "nokit", 1.8, 27), tmp_path)
+
+
+def test_missing_ngspice_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(sizing.SizingError, match="ngspice"):
+        sizing.run_ngspice("* empty\n.end\n", tmp_path, "empty")
+
+
+def test_schematic_matches_the_design(tmp_path):
+    path = netlist(ROOT / "xschem/mcbs_comparator.sch", tmp_path / "mcbs_comparator.spice", subckt=True)
+    assert sizing.compare_schematic(path.read_text()) == []
+
+
+def test_schematic_with_another_width_is_caught():
+    text = sizing.subcircuit().replace("XMT S VBP VDD VDD sky130_fd_pr__pfet_01v8 L=4 W=2 ",
+                                       "XMT S VBP VDD VDD sky130_fd_pr__pfet_01v8 L=4 W=1.1 ")
+    assert text != sizing.subcircuit()
+    assert any(line.startswith("MT is") for line in sizing.compare_schematic(text))
+
+
+def test_schematic_with_a_missing_device_and_garbled_size_fails():
+    text = sizing.subcircuit()
+    dropped = "\n".join(line for line in text.split("\n") if not line.startswith("XMK "))
+    assert "MK is missing" in sizing.compare_schematic(dropped)
+    with pytest.raises(sizing.SizingError):
+        sizing.compare_schematic(text.replace("L=0.5 W=1 ", "L=half W=1 ", 1))
+
+
+# the model against the kit's ac response
+
+@pytest.fixture(scope="module")
+def calibrations(tmp_path_factory):
+    if not shutil.which("ngspice"):
+        pytest.fail("ngspice is not on PATH")
+    folder = tmp_path_factory.mktemp("sizing")
+    corners = [sizing.condition(name) for name in ("tt",) + sizing.CALIBRATION_CORNERS]
+    with ThreadPoolExecutor(4) as pool:
+        return {item.corner.name: item for item in pool.map(lambda corner: sizing.calibrate(corner, folder), corners)}
+
+
+def _c_out(calibrations):
+    return sum(sizing.output_capacitance(calibrations[name]) for name in sizing.CALIBRATION_CORNERS) / 3
+
+
+@pytest.mark.parametrize("corner", ["tt", "ff_1v62"])
+def test_model_gain_and_gbw_agree_with_the_ac_run(calibrations, corner):
+    item = calibrations[corner]
+    model = sizing.predict(item, _c_out(calibrations))
+    sizing.check_model(model.gain, item.gain_dc, f"{corner} gain")
+    sizing.check_model(model.gbw_hz, item.gbw_hz, f"{corner} GBW")
+    sizing.check_model(model.unity_hz, item.unity_hz, f"{corner} unity")
+
+
+def test_autozero_noise_against_the_noise_run(calibrations):
+    # the calibration deck's closed loop: COMP on V5, V5 on C_d + C_5, noise above 1 kHz
+    for name in ("tt", "ss_1v62"):
+        item = calibrations[name]
+        hand = sizing.autozero_noise(item.corner.temp, sizing.predict(item, _c_out(calibrations)).kappa_p,
+                                     sizing.DESIGN.hold_pf * 1e-12)
+        assert item.autozero_v == pytest.approx(hand, rel=0.35), name
+
+
+def test_decision_time_against_the_decision_bench(calibrations, tmp_path):
+    deck = ROOT / "build/bench/decision.spice"
+    if not deck.is_file():
+        subprocess.run(["make", "build/bench/decision.spice"], cwd=ROOT, check=True, capture_output=True)
+    # the bench runs alone at tt with its own models and supply
+    printed = sizing.run_ngspice(deck.read_text(), tmp_path, "decision", timeout=600)
+    item = calibrations["tt"]
+    hand = sizing.decision(item, _c_out(calibrations), sizing.DECISION_LSB)
+    assert printed["t_coarse_one_us"] == pytest.approx(hand.t_one_us, rel=0.5)
+    assert printed["t_coarse_half_us"] == pytest.approx(hand.t_half_us, rel=0.5)

@@ -31,13 +31,15 @@ make test   # the tests
 
 | folder | contents |
 |---|---|
-| `winplane/` | the Magic driver (`magic`), layers and rules (`layers`), rows (`place`), wiring (`route`), tap rings (`ring`), the Release 1 generators (`primitives`), one entry per signed-off cell (`cells`), the layout check (`check`, `connectivity`) and layout pictures (`picture`) |
+| `winplane/` | the Magic driver (`magic`), layers and rules (`layers`), rows (`place`), wiring (`route`), tap rings (`ring`), the Release 1 generators (`primitives`), one entry per signed-off cell (`cells`), the layout check (`check`, `connectivity`), layout pictures (`picture`) and the MCBS comparator's sizing (`sizing`) |
 | `xschem/` | cell schematics and symbols, and testbenches (`NAME_tb.sch`) |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `tests/` | pytest, with inputs we write in `tests/cases/`, files taken from elsewhere in `tests/fixtures/` and planted fault patches in `tests/faults/` |
-| `doc/` | datasheets and the design review |
+| `doc/` | datasheets, the design review, the CI budget and the crossing configurations (`doc/crossings/`) |
 | `build/` | everything built (never committed) |
 
 A cell is built with `python -m winplane.cells NAME`, which writes `build/gds/NAME.gds` and its match groups in `build/gds/NAME.json`, and `make` also writes a picture of each cell to `build/pictures/NAME.png`. Device GDS files are cached in `build/devices/` under a hash of their parameters, so one Magic run draws only what is new.
 
 `make check-layout` runs our own layout check (`python -m winplane.check build/gds/NAME.gds`) over every cell. It fails a matched group whose rows do not end in dummies of the group's size, that no closed tap ring of the right implant encloses, or whose dummies are not on the ring's net. `signoff` plants three faults in a copy of the project to show that it does (`tests/faults/`).
+
+The MCBS comparator (`xschem/mcbs_comparator.sch`) is drawn in xschem and held on its schematic until it is laid out. `make sizing` runs `python -m winplane.sizing --sweep`, which calibrates the paper's gain and GBW equations on the kit models at every corner and crossing and writes its tables to `doc/mcbs_comparator_sizing.txt` (about three minutes on eight cores, outside CI). `doc/mcbs_comparator.rst` is the comparator's datasheet.
