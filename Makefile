@@ -42,7 +42,7 @@ build/netlist/%.spice: xschem/%.sch xschem/*.sym winplane/netlist.py
 build/bench/%.spice: xschem/%_tb.sch xschem/*.sym winplane/netlist.py
 	$(PYTHON) -m winplane.netlist $< $@
 
-# comparator sizing printout, about a minute of ngspice runs; outside CI
+# comparator sizing printout, a few minutes of ngspice runs; outside CI
 sizing:
 	$(PYTHON) -m winplane.sizing --sweep --out doc/mcbs_comparator_sizing.txt
 
