@@ -24,44 +24,46 @@ of each item beside the wall time measured for what exists so far. Each landing 
      - 3 min
      - 2 min
      - 18 s
-     - 17 s
+     - 18 s
    * - pytest
      -
      - 4
      - 2 min
      - 1 min
-     - 20 s
-     - 19 s
+     - 76 s (with the sizing tests' ngspice runs)
+     - 65 s
    * - primitives: DRC, LVS, extraction, Wilson at 5 corners, injection, layout-check faults
      - 10
      - 6
      - 3 min
      - 2 min
-     - 24 s (7 of 7 cells, 3 benches, 3 faults)
-     - 13 s
+     - 26 s (7 of 7 cells, 3 benches, 3 faults)
+     - 15 s
    * - mcbs: offset, ``autozero_open``, ac, static, decision, retention, conversion
      - 430
      - 81
      - 42 min
      - 13 min
-     - 1 s (no bench yet)
-     - 1 s
+     - 53 s (ac and decision at 5 corners on the comparator's schematic)
+     - 20 s
    * - readout: pattern test and the 1.4 V bench
      - 65
      - 18
      - 9 min
      - 3 min
      - 1 s (no bench yet)
-     - 0 s
+     - 2 s
    * - all of CI
      - about 500
      - about 113
      - about 59 min
      - about 21 min
-     - 64 s
-     - 50 s
+     - 174 s
+     - 120 s
 
-The measured figures come from ``.ci/run`` on a fresh clone of the landing that finished the seven
-Release 1 cells, with an empty HOME, once under ``taskset -c 0,1`` and once on all eight cores.
-The primitives sign-off is the only step that is slower on two cores (24 s against 13 s). On
-eight cores a run of it took 36 s of CPU in 14 s of wall time, so it runs work side by side.
+The measured figures come from ``.ci/run`` on a fresh clone of the landing that added the MCBS
+comparator's schematic and benches, with an empty HOME, once under ``taskset -c 0,1`` and once on
+all eight cores. The install and build rows include the four new decks; the mcbs row runs the ac
+and decision benches at the five corners, ten ngspice runs of which the decision runs take about
+18 s each, so it is the step that gains most from more cores (53 s against 20 s). The sizing tests
+start ten ngspice runs of their own and take about 45 s of the pytest row. ``make sizing`` is outside CI.
