@@ -561,6 +561,13 @@ corners and four crossings) and a white density of 547 nV/rtHz to 617 nV/rtHz at
 with the table. The Wilson devices MW1 and MW2 carry most of both the white and the flicker noise,
 because each passes its whole noise current to COMP while a pair device passes half.
 
+The conversion bench takes its noise from these figures. The decision noise enters as ``trnoise``
+at the white density with a time step of T_c, which gives the decision term above (122 uV to
+138 uV rms). The autozero sample (126 uV to 128 uV) and the sampling noise (81 uV to 96 uV) enter
+per pixel as ``trrandom`` steps on V5 when AZ and S_k open. A transient analysis carries no device
+noise, so the drift either enters the same ``trnoise`` source through its 1/f terms, with the K of
+the sizing run (sqrt(K) of 25 uV to 29 uV), or stays in the budget by hand.
+
 The pixel therefore needs C_d of 2.5 pF, about 2,300 um2 of the ``diode_pw2nd_05v5`` junction at
 1.07 fF/um2, and C_5 between 0.40 pF (the lower bound that keeps the total within 0.15 LSB at the
 slow-cold crossing) and 0.75 pF (0.3 C_d). We take C_5 = 0.45 pF. The autozero switch's step with

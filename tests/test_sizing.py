@@ -373,6 +373,16 @@ def test_model_gain_and_gbw_agree_with_the_ac_run(calibrations, corner):
     sizing.check_model(model.unity_hz, item.unity_hz, f"{corner} unity")
 
 
+def test_supply_current_by_hand(calibrations):
+    # the load carries half the tail; at rest the sink and the pull-up come on as well
+    item = calibrations["tt"]
+    tail = abs(item.op("MR", "id")) + abs(item.op("MV", "id"))
+    assert item.supply_a["autozero"] == pytest.approx(1.5 * tail, rel=0.03)
+    rest = 1.5 * tail + item.restoring_a["sink"] + item.restoring_a["pull_up"]
+    assert item.supply_a["resting high"] == pytest.approx(rest, rel=0.03)
+    assert sizing.supply_na(item) == (pytest.approx(item.supply_a["resting high"] * 1e9), "resting high")
+
+
 def test_autozero_noise_against_the_noise_run(calibrations):
     # the calibration deck's closed loop: COMP on V5, V5 on C_d + C_5, noise above 1 kHz
     for name in ("tt", "ss_1v62"):

@@ -1048,11 +1048,12 @@ def report(calibrations, design=DESIGN):
         result = decision(item, c_out, DECISION_LSB, design)
         rows.append((item.corner.name, f"{result.trip_gap:.3f}", f"{result.restore_us:.2f}", f"{result.t_half_us:.2f}",
                      f"{result.t_one_us:.2f}", f"{result.overdrive_tc_lsb:.2f}",
-                     *(f"{item.supply_a[state] * 1e9:.1f}" for state in ("autozero", "resting high", "decided low"))))
+                     *(f"{item.supply_a[state] * 1e9:.1f}" for state in ("autozero", "resting high", "decided low")),
+                     "{:.1f} ({})".format(*supply_na(item))))
     out += ["", _table(f"decision from the resting rail (T_c {design.tc_us:g} us, LSB {DECISION_LSB * 1e3:g} mV as in the "
                        "decision bench) and static current (nA)",
                        ("corner", "trip gap V", "restore us", "t 0.5 LSB us", "t 1 LSB us", "ov at T_c LSB",
-                        "autozero", "resting high", "decided low"), rows)]
+                        "autozero", "resting high", "decided low", "largest"), rows)]
 
     rows = []
     c5_rows = []
