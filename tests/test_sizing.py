@@ -346,6 +346,8 @@ def test_schematic_with_a_missing_device_and_garbled_size_fails():
     assert "MK is missing" in sizing.compare_schematic(dropped)
     with pytest.raises(sizing.SizingError):
         sizing.compare_schematic(text.replace("L=0.5 W=1 ", "L=half W=1 ", 1))
+    with pytest.raises(sizing.SizingError, match="nf=2"):
+        sizing.compare_schematic(text.replace("L=0.5 W=1 nf=1", "L=0.5 W=1 nf=2", 1))
 
 
 # the model against the kit's ac response

@@ -441,8 +441,11 @@ def schematic_devices(text, cell="mcbs_comparator"):
         try:
             sizes = tuple(float(values[key]) for key in ("w", "l"))
             multiple = int(float(values.get("m", "1")))
+            fingers = int(float(values.get("nf", "1")))
         except (KeyError, ValueError):
-            raise SizingError(f"{cell}: {words[0]} has no plain W, L or m") from None
+            raise SizingError(f"{cell}: {words[0]} has no plain W, L, nf or m") from None
+        if fingers != 1:
+            raise SizingError(f"{cell}: {words[0]} has nf={fingers}, and the sizing draws every device as nf=1")
         kind = {NFET: "n", PFET: "p"}.get(words[5])
         if kind is None:
             raise SizingError(f"{cell}: {words[0]} is a {words[5]}, not a kit nfet_01v8 or pfet_01v8")
