@@ -136,23 +136,6 @@ def test_falloff_of_a_tail_that_cannot_carry_the_load_fails():
         sizing.falloff(0.5)
 
 
-def _fractions(lengths_and_fractions):
-    table = {(2, 4): 1.0}
-    table.update({(2, length): fraction for length, fraction in lengths_and_fractions})
-    return table
-
-
-def test_length_for_fraction_interpolates():
-    fractions = _fractions([(6, 0.64), (7, 0.55), (8, 0.47)])
-    assert sizing.length_for_fraction(fractions, 0.55) == pytest.approx(7.0)
-    assert sizing.length_for_fraction(fractions, 0.51) == pytest.approx(7.5)
-    assert sizing.fraction_at_length(fractions, 6.5) == pytest.approx(0.595)
-    with pytest.raises(sizing.SizingError):
-        sizing.length_for_fraction(fractions, 0.3)
-    with pytest.raises(sizing.SizingError):
-        sizing.fraction_at_length(fractions, 9)
-
-
 def test_tail_fractions_refuse_a_missing_current():
     values = {f"i(vd{index})": -40e-9 for index in range(len(sizing.TAIL_VARIANTS))}
     assert set(sizing.tail_fractions(values).values()) == {1.0}

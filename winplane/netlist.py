@@ -62,6 +62,23 @@ def netlist(schematic, output, subckt=False):
     return output
 
 
+def subckt_devices(text, cell):
+    """Ports of one subcircuit in a netlist's text, and each device line in it as its words and its
+    parameters (lower-case keys, values as written)."""
+    text = re.sub(r"\n\+", " ", text)
+    body = re.search(rf"(?ims)^\.subckt\s+{re.escape(cell)}\s([^\n]*)\n(.*?)^\.ends", text)
+    if not body:
+        raise ValueError(f"the netlist has no .subckt {cell}")
+    devices = []
+    for line in body[2].split("\n"):
+        words = line.split()
+        if not words or words[0][0].lower() not in "xm":
+            continue
+        parameters = {key.lower(): value for key, value in re.findall(r"(\w+)\s*=\s*('[^']*'|\S+)", line)}
+        devices.append((words, parameters))
+    return tuple(body[1].split()), devices
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m winplane.netlist", description=__doc__)
     parser.add_argument("schematic")

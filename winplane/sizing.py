@@ -12,6 +12,8 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
+from winplane.netlist import subckt_devices
+
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 KELVIN = 273.15
@@ -425,19 +427,14 @@ def calibrate(corner, folder, design=DESIGN):
 
 def schematic_devices(text, cell="mcbs_comparator"):
     """Devices of one subcircuit in a netlist: name (without the X), nets, model, W, L and m."""
-    text = re.sub(r"\n\+", " ", text)
-    body = re.search(rf"(?ims)^\.subckt\s+{re.escape(cell)}\s([^\n]*)\n(.*?)^\.ends", text)
-    if not body:
-        raise SizingError(f"the netlist has no .subckt {cell}")
-    ports = tuple(body[1].split())
+    try:
+        ports, lines = subckt_devices(text, cell)
+    except ValueError as error:
+        raise SizingError(str(error)) from None
     found = {}
-    for line in body[2].split("\n"):
-        words = line.split()
-        if not words or words[0].startswith("*") or not words[0].upper().startswith("X"):
-            continue
+    for words, values in lines:
         if len(words) < 6:
             raise SizingError(f"{cell}: the line of {words[0]} is cut short")
-        values = {key.lower(): value for key, value in re.findall(r"(\w+)\s*=\s*('[^']*'|\S+)", line)}
         try:
             sizes = tuple(float(values[key]) for key in ("w", "l"))
             multiple = int(float(values.get("m", "1")))
@@ -915,16 +912,6 @@ def tail_fractions(values):
     return {variant: current / currents[0] for variant, current in zip(TAIL_VARIANTS, currents)}
 
 
-def length_for_fraction(fractions, target, width=2):
-    """Tail length (at the drawn width) whose current is `target` of the drawn one, by interpolation in L."""
-    points = sorted((length, fraction) for (variant_width, length), fraction in fractions.items()
-                    if variant_width == width)
-    for (length_a, fraction_a), (length_b, fraction_b) in zip(points, points[1:]):
-        if (fraction_a - target) * (fraction_b - target) <= 0 and fraction_a != fraction_b:
-            return length_a + (target - fraction_a) * (length_b - length_a) / (fraction_b - fraction_a)
-    raise SizingError(f"no tail length in the scan gives {target:.2f} of the current")
-
-
 # sizing steps from the equations
 
 STATIC_LIMIT_NA = 150.0
@@ -1102,16 +1089,6 @@ def report(calibrations, design=DESIGN):
     return "\n".join(out)
 
 
-def fraction_at_length(fractions, length, width=2):
-    """Tail current fraction at a length between the scanned ones, by interpolation in L."""
-    points = sorted((variant_length, fraction) for (variant_width, variant_length), fraction in fractions.items()
-                    if variant_width == width)
-    for (length_a, fraction_a), (length_b, fraction_b) in zip(points, points[1:]):
-        if length_a <= length <= length_b:
-            return fraction_a + (length - length_a) * (fraction_b - fraction_a) / (length_b - length_a)
-    raise SizingError(f"L={length} is outside the scanned lengths")
-
-
 def c_out_mean(calibrations):
     by_name = {item.corner.name: item for item in calibrations}
     missing = [name for name in CALIBRATION_CORNERS if name not in by_name]
@@ -1120,28 +1097,13 @@ def c_out_mean(calibrations):
     return sum(output_capacitance(by_name[name]) for name in CALIBRATION_CORNERS) / len(CALIBRATION_CORNERS)
 
 
-def tail_report(scans, c_out, target=0.55, design=DESIGN):
-    """The tail variants' currents, the length that gives the fault's target current at every corner, and
-    the GBW that the model expects there."""
-    width = design.device("MT").w
-    header = ("corner",) + tuple(f"W={w} L={l}" for w, l in TAIL_VARIANTS) + (f"L for {target}",)
-    rows = []
-    lengths = []
-    for item, fractions in scans:
-        length = length_for_fraction(fractions, target, width)
-        lengths.append(length)
-        rows.append((item.corner.name,) + tuple(f"{fractions[variant]:.2f}" for variant in TAIL_VARIANTS)
-                    + (f"{length:.2f}",))
-    chosen = min(lengths)
-    text = _table(f"tail_shrunk: tail current of each variant over the drawn tail's (m={design.device('MT').m}, "
+def tail_report(scans, design=DESIGN):
+    """Table of the tail variants' currents against the drawn tail's, at each corner."""
+    header = ("corner",) + tuple(f"W={width} L={length}" for width, length in TAIL_VARIANTS)
+    rows = [(item.corner.name,) + tuple(f"{fractions[variant]:.2f}" for variant in TAIL_VARIANTS)
+            for item, fractions in scans]
+    return _table(f"tail_shrunk: tail current of each variant over the drawn tail's (m={design.device('MT').m}, "
                   "drain 0.35 V under VDD)", header, rows)
-    text += f"\nA tail lengthened to L={chosen:.2f} keeps at least {target} of its current at every corner; there"
-    parts = []
-    for item, fractions in scans:
-        fraction = fraction_at_length(fractions, chosen, width)
-        gbw = falloff(fraction) * predict(item, c_out, design).gbw_hz
-        parts.append(f"{item.corner.name} {fraction:.2f} and {gbw / 1e6:.2f} MHz")
-    return text + " the fraction and the model's GBW are " + ", ".join(parts) + "."
 
 
 # Tail lengths tried for the tail_shrunk fault; the bench reference keeps the drawn tail
@@ -1263,7 +1225,7 @@ def main(argv=None):
         with ThreadPoolExecutor(max(1, args.jobs)) as pool:
             scans = list(pool.map(lambda item: (item, tail_fractions(
                 run_ngspice(tail_scan_deck(item.corner), folder, f"tail_{item.corner.name}"))), binding))
-        text += "\n\n" + tail_report(scans, c_out_mean(calibrations))
+        text += "\n\n" + tail_report(scans)
         text += "\n\n" + tail_fault_scan(folder, args.jobs)
         if args.sweep:
             text += "\n\n" + sweep(folder / "sweep", jobs=args.jobs)

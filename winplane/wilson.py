@@ -5,6 +5,8 @@ import numbers
 import re
 from pathlib import Path
 
+from winplane.netlist import subckt_devices
+
 
 def _positive(name, value):
     if value is None:
@@ -56,18 +58,9 @@ def device_sizes(netlist, cell="wp_wilson_n"):
     Devices are keyed by their schematic names, so XM1 is returned as M1.
     """
     text = Path(netlist).read_text() if isinstance(netlist, Path) else netlist
-    text = re.sub(r"\n\+", " ", text)
-    body = re.search(rf"(?ims)^\.subckt\s+{re.escape(cell)}\s[^\n]*\n(.*?)^\.ends", text)
-    if not body:
-        raise ValueError(f"the netlist has no .subckt {cell}")
-
     sizes = {}
-    for line in body[1].split("\n"):
-        words = line.split()
-        if not words or words[0][0].lower() not in "xm":
-            continue
+    for words, values in subckt_devices(text, cell)[1]:
         name = re.sub(r"(?i)^x(?=m)", "", words[0]).upper()
-        values = {key.lower(): value for key, value in re.findall(r"(\w+)\s*=\s*('[^']*'|\S+)", line)}
         if "w" not in values or "l" not in values:
             raise ValueError(f"{cell}: {words[0]} has no W or L")
         sizes[name] = {key: _number(words[0], key, values[key]) if key in values else 1.0 for key in ("w", "l", "nf", "m")}
