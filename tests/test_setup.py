@@ -1,0 +1,112 @@
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+TOOLS = ["magic", "netgen", "xschem", "ngspice", "klayout", "signoff"]
+
+
+def tool_folder(folder, leave_out=()):
+    """A folder of links to the tools that the Makefile looks for, less some."""
+    folder.mkdir()
+    for name in ["python3", "sha256sum", "cut", *TOOLS]:
+        if name in leave_out:
+            continue
+        found = sys.executable if name == "python3" else shutil.which(name)
+        assert found, f"{name} is not on this machine's PATH"
+        (folder / name).symlink_to(found)
+    return folder
+
+
+def run_make(work, *goals, path, pdk_root=None):
+    """Make from the project's Makefile in a scratch folder, so that no build of the project is touched."""
+    make = shutil.which("make")
+    assert make, "make is not on PATH"
+    if not (work / "pyproject.toml").exists():
+        shutil.copy(ROOT / "pyproject.toml", work / "pyproject.toml")
+    environment = dict(os.environ, PATH=str(path), HOME=str(work / "home"))
+    environment["PDK_ROOT"] = pdk_root if pdk_root is not None else os.environ.get("PDK_ROOT", "")
+    return subprocess.run([make, "-f", str(ROOT / "Makefile"), "-n", *goals], cwd=work, env=environment,
+                          capture_output=True, text=True, timeout=60)
+
+
+def test_every_tool_found(tmp_path):
+    done = run_make(tmp_path, "layouts", path=tool_folder(tmp_path / "bin"))
+    assert done.returncode == 0, done.stderr
+    assert "-m winplane.cells wp_pair_n" in done.stdout
+
+
+@pytest.mark.parametrize("tool", ["python3", *TOOLS])
+def test_missing_tool_one_line(tmp_path, tool):
+    done = run_make(tmp_path, "layouts", path=tool_folder(tmp_path / "bin", leave_out=[tool]))
+    assert done.returncode != 0
+    lines = done.stderr.strip().splitlines()
+    assert len(lines) == 1, done.stderr
+    assert f"{tool} is not on PATH" in lines[0]
+    assert "Traceback" not in done.stdout + done.stderr
+
+
+def test_missing_tool_stops_test_too(tmp_path):
+    done = run_make(tmp_path, "test", path=tool_folder(tmp_path / "bin", leave_out=["ngspice"]))
+    assert done.returncode != 0
+    assert "ngspice is not on PATH" in done.stderr
+
+
+@pytest.mark.parametrize("kit", ["nokit", ""])
+def test_wrong_kit_root(tmp_path, kit):
+    root = ""
+    if kit:
+        (tmp_path / kit).mkdir()
+        root = str(tmp_path / kit)
+    done = run_make(tmp_path, "layouts", path=tool_folder(tmp_path / "bin"), pdk_root=root)
+    assert done.returncode != 0
+    lines = done.stderr.strip().splitlines()
+    assert len(lines) == 1, done.stderr
+    assert "PDK_ROOT" in lines[0] and f'"{root}"' in lines[0]
+
+
+def test_clean_needs_no_tools(tmp_path):
+    done = run_make(tmp_path, "clean", path=tool_folder(tmp_path / "bin", leave_out=TOOLS))
+    assert done.returncode == 0, done.stderr
+
+
+def stamp(done):
+    touched = [line.split()[-1] for line in done.stdout.splitlines() if line.startswith("touch ")]
+    assert len(touched) == 1, done.stdout
+    return Path(touched[0]).name
+
+
+def test_environment_follows_pyproject(tmp_path):
+    path = tool_folder(tmp_path / "bin")
+    first = tmp_path / "first"
+    second = tmp_path / "second"
+    first.mkdir()
+    second.mkdir()
+    same = stamp(run_make(first, "environment", path=path))
+    assert stamp(run_make(second, "environment", path=path)) == same
+
+    # one more test package must make a new environment
+    pyproject = second / "pyproject.toml"
+    pyproject.write_text(pyproject.read_text().replace('test = ["numpy", "pytest"]', 'test = ["numpy", "pytest", "nokit"]'))
+    changed = run_make(second, "environment", path=path)
+    assert changed.returncode == 0, changed.stderr
+    assert stamp(changed) != same
+    assert f"rm -rf {second}/build/venv" in changed.stdout
+
+
+def test_python_without_venv_stops(tmp_path):
+    path = tool_folder(tmp_path / "bin", leave_out=["python3"])
+    old = path / "python3"
+    old.write_text("#!/bin/sh\nexit 1\n")
+    old.chmod(0o755)
+    shutil.copy(ROOT / "pyproject.toml", tmp_path / "pyproject.toml")
+    environment = dict(os.environ, PATH=str(path), HOME=str(tmp_path / "home"))
+    done = subprocess.run([shutil.which("make"), "-f", str(ROOT / "Makefile"), "environment"], cwd=tmp_path,
+                          env=environment, capture_output=True, text=True, timeout=60)
+    assert done.returncode != 0
+    assert "must be Python 3.11 or newer" in done.stderr
+    assert not (tmp_path / "build/venv").exists()

@@ -6,14 +6,16 @@ Magic draws every transistor with the kit's own device generators (`magic::gence
 
 ## Set-up
 
-On a machine with Magic, Netgen, xschem, ngspice, KLayout, the sky130A kit under `$PDK_ROOT` and the `signoff` command:
+On a machine with Magic, Netgen, xschem, ngspice, KLayout, the sky130A kit under `$PDK_ROOT`, the `signoff` command and Python 3.11 or newer with its `venv` module:
 
 ```
 make        # every layout and netlist from source, then signoff run on each configuration
 make test   # the tests
 ```
 
-`.ci/run` does the same from a fresh clone: it installs the Python packages, builds, runs `make test`, runs `signoff run` on each configuration and prints `signoff/pending`.
+Both commands first make the project's Python environment in `build/venv` from the dependencies in `pyproject.toml` and run every Python step in it, so the machine's own Python needs none of the packages. The environment is made again whenever `pyproject.toml` changes. The `winplane` package itself is not installed into it, because the Makefile puts the project's root on `PYTHONPATH`. A tool that is missing stops `make` at once with one line that names it, and so does a `PDK_ROOT` without the sky130A kit. Where `HOME` is empty or cannot be written, the Makefile points it at `build/home`, because xschem and pip both keep files there.
+
+`.ci/run` runs the same two commands on a fresh clone, after checking the tools and installing `make`, `patch` and Debian's `python3-venv` where they are missing, and then prints `signoff/pending`.
 
 | tool | used for |
 |---|---|
@@ -23,7 +25,9 @@ make test   # the tests
 | ngspice 45 | simulation, with the kit's `combined/sky130.lib.spice` |
 | Netgen | LVS inside `signoff` |
 | `signoff` | the sign-off: DRC, LVS, extraction, the specification rows and the planted faults |
-| numpy, scipy, klayout, spicelib, pytest | Python packages, all served by PyPI |
+| klayout, numpy, pytest | Python packages from PyPI, installed into `build/venv` (numpy only for the tests) |
+
+The requirements also name scipy and spicelib. No code of the project imports them yet, so the environment does not install them. Each is added to `pyproject.toml` with the first code that imports it.
 
 `signoff` is the project's sign-off. A configuration is signed off only when the last line of `signoff run` is SIGNOFF PASS. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints, and no release is cut while that list holds a row.
 
