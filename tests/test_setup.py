@@ -22,13 +22,20 @@ def tool_folder(folder, leave_out=()):
     return folder
 
 
+def clean_environment(work, path):
+    """The caller's environment less what an outer make passes down, such as BASE_PYTHON=... on its command line."""
+    environment = {name: value for name, value in os.environ.items()
+                   if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES", "BASE_PYTHON")}
+    return dict(environment, PATH=str(path), HOME=str(work / "home"))
+
+
 def run_make(work, *goals, path, pdk_root=None):
     """Make from the project's Makefile in a scratch folder, so that no build of the project is touched."""
     make = shutil.which("make")
     assert make, "make is not on PATH"
     if not (work / "pyproject.toml").exists():
         shutil.copy(ROOT / "pyproject.toml", work / "pyproject.toml")
-    environment = dict(os.environ, PATH=str(path), HOME=str(work / "home"))
+    environment = clean_environment(work, path)
     environment["PDK_ROOT"] = pdk_root if pdk_root is not None else os.environ.get("PDK_ROOT", "")
     return subprocess.run([make, "-f", str(ROOT / "Makefile"), "-n", *goals], cwd=work, env=environment,
                           capture_output=True, text=True, timeout=60)
@@ -104,7 +111,7 @@ def test_python_without_venv_stops(tmp_path):
     old.write_text("#!/bin/sh\nexit 1\n")
     old.chmod(0o755)
     shutil.copy(ROOT / "pyproject.toml", tmp_path / "pyproject.toml")
-    environment = dict(os.environ, PATH=str(path), HOME=str(tmp_path / "home"))
+    environment = clean_environment(tmp_path, path)
     done = subprocess.run([shutil.which("make"), "-f", str(ROOT / "Makefile"), "environment"], cwd=tmp_path,
                           env=environment, capture_output=True, text=True, timeout=60)
     assert done.returncode != 0
