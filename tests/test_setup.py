@@ -22,23 +22,20 @@ def tool_folder(folder, leave_out=()):
     return folder
 
 
-def clean_environment(work, path):
-    """The caller's environment less what an outer make passes down, such as BASE_PYTHON=... on its command line."""
-    environment = {name: value for name, value in os.environ.items()
-                   if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES", "BASE_PYTHON")}
-    return dict(environment, PATH=str(path), HOME=str(work / "home"))
-
-
-def run_make(work, *goals, path, pdk_root=None):
+def run_make(work, *goals, path, pdk_root=None, dry=True):
     """Make from the project's Makefile in a scratch folder, so that no build of the project is touched."""
     make = shutil.which("make")
     assert make, "make is not on PATH"
     if not (work / "pyproject.toml").exists():
         shutil.copy(ROOT / "pyproject.toml", work / "pyproject.toml")
-    environment = clean_environment(work, path)
+
+    # An outer make passes its command line down, such as BASE_PYTHON=...
+    environment = {name: value for name, value in os.environ.items()
+                   if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES", "BASE_PYTHON")}
+    environment.update(PATH=str(path), HOME=str(work / "home"))
     environment["PDK_ROOT"] = pdk_root if pdk_root is not None else os.environ.get("PDK_ROOT", "")
-    return subprocess.run([make, "-f", str(ROOT / "Makefile"), "-n", *goals], cwd=work, env=environment,
-                          capture_output=True, text=True, timeout=60)
+    command = [make, "-f", str(ROOT / "Makefile"), *(["-n"] if dry else []), *goals]
+    return subprocess.run(command, cwd=work, env=environment, capture_output=True, text=True, timeout=60)
 
 
 def test_every_tool_found(tmp_path):
@@ -98,7 +95,9 @@ def test_environment_follows_pyproject(tmp_path):
 
     # one more test package must make a new environment
     pyproject = second / "pyproject.toml"
-    pyproject.write_text(pyproject.read_text().replace('test = ["numpy", "pytest"]', 'test = ["numpy", "pytest", "nokit"]'))
+    text = pyproject.read_text()
+    assert 'test = ["numpy", "pytest"]' in text
+    pyproject.write_text(text.replace('test = ["numpy", "pytest"]', 'test = ["numpy", "pytest", "nokit"]'))
     changed = run_make(second, "environment", path=path)
     assert changed.returncode == 0, changed.stderr
     assert stamp(changed) != same
@@ -110,10 +109,7 @@ def test_python_without_venv_stops(tmp_path):
     old = path / "python3"
     old.write_text("#!/bin/sh\nexit 1\n")
     old.chmod(0o755)
-    shutil.copy(ROOT / "pyproject.toml", tmp_path / "pyproject.toml")
-    environment = clean_environment(tmp_path, path)
-    done = subprocess.run([shutil.which("make"), "-f", str(ROOT / "Makefile"), "environment"], cwd=tmp_path,
-                          env=environment, capture_output=True, text=True, timeout=60)
+    done = run_make(tmp_path, "environment", path=path, dry=False)
     assert done.returncode != 0
     assert "must be Python 3.11 or newer" in done.stderr
     assert not (tmp_path / "build/venv").exists()
