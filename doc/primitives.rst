@@ -479,14 +479,69 @@ The layout check
 ``make check-layout`` runs ``python -m winplane.check`` over every cell. It takes only the group
 membership and polarity from ``build/gds/NAME.json`` and finds everything else in the GDS. A gate
 (poly over diffusion) belongs to a group's device when it lies wholly inside that device
-instance's bounding box. For each row of a group's gates, the nearest gate beyond each end must
-lie within 1.5 um, must not belong to the group, and must have exactly the W and L of the end gate.
-A closed ring of tap with the group's implant (p+ for an n-channel group, n+ in n-well for a
-p-channel group) must enclose the group and these dummies, and the innermost such ring is the
-group's ring. Every dummy's gate, source and drain must be on that ring's net, from klayout.db's
-layout-to-netlist extraction. A finding names the cell, the group, the row and what is wrong, and
-an input that can't be read (missing or garbled GDS or JSON, a device named in the JSON that is not
-drawn) ends the check with status 2.
+instance's bounding box, and the group's gates fall into rows by their vertical extent. The
+group's ring is the innermost closed ring of tap with the group's implant (p+ for an n-channel
+group, n+ in n-well for a p-channel group) that encloses the group and its end dummies, and its
+net comes from klayout.db's layout-to-netlist extraction. A finding names the cell, the group and
+what is wrong, and an input that can't be read (missing or garbled GDS or JSON, a device named in
+the JSON that is not drawn) ends the check with status 2.
+
+The check holds the layout conventions of the architecture that DRC and LVS do not see, because a
+dummy or ring that is missing, misplaced or tied wrong still gives a clean and matching layout.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rule
+     - Tolerance
+     - Where it comes from
+   * - Each row ends in a dummy gate at both ends
+     - within 1.5 um, edge to edge
+     - our rows: a dummy on its own diffusion sits 0.85 um from the end gate
+   * - The dummy has the end gate's W and L
+     - exact
+     - the architecture's layout conventions
+   * - The dummy lies in its row (same diffusion bottom as the end device)
+     - less than 5 nm
+     - the manufacturing grid (x.1b); anything smaller is an off-grid drawing, which DRC reports
+   * - A closed ring encloses the group, and its hole is a rectangle of its own
+     - exact
+     - a hole that merges with a neighbour's through a cut wall has more than four corners
+   * - Every side of the ring carries tap contacts along its length
+     - at most 6 um of a side without a licon
+     - Magic's latch-up rules LU.2 and LU.3 reach 6 um from a tap contact where the chip's low tap
+       density marker is absent. ``winplane.ring`` puts a licon about every 0.35 um.
+   * - A p-channel group's gates lie in the n-well that its ring taps, and an n-channel group's
+       gates lie in no n-well
+     - exact
+     - the architecture's layout conventions
+   * - An n-well whose ring is not on VDD floats, and a closed p+ ring surrounds it, with tap
+       contacts along every side
+     - as for the group's ring
+     - the architecture's layout conventions
+   * - Every dummy's gate, source and drain are on the ring's net
+     - exact
+     - LVS drops shorted dummies, so it never sees them
+   * - No member has its gate, or both its source and drain, on the ring's net
+     - exact
+     - a dummy shorted to a member
+
+The check leaves the rest to ``signoff``. DRC holds every width, spacing and enclosure, the
+latch-up reach from each device to a tap, and the grid. LVS holds the devices and their nets. A
+member's source or drain alone on the ring's net is one such net fault. ``wp_mirror_n`` and
+``wp_wilson_n`` put their sources on VSS and ``wp_pair_p`` and ``wp_cascode_p`` on their well's
+net by design, so the check cannot tell such a short from the design and leaves it to LVS
+(``pair_n_dummy_to_source_left_to_lvs`` in ``tests/cases/check.toml``, which the check passes).
+
+The cases in ``tests/cases/check.toml`` are of two kinds. Most are drawn by the test from a
+bare group of n-channel devices, and they hold each rule at its limit (a dummy moved up by 4 nm
+and by 5 nm, 6.000 um and 6.005 um of a ring side without contacts). The others take a built cell
+and give it one defect in code: a ring side stripped of its contacts (``wp_cascode_p`` and a tile
+of ``wp_array_2x2``), a dummy moved down with its ties (``wp_wilson_n``, ``wp_cascode_p``), the p+
+ring of ``wp_pair_p`` deleted, a 1 um cut through the wall that two tiles of ``wp_array_2x2``
+share, the n-well under the devices of ``wp_pair_p`` and ``wp_cascode_p`` deleted while the
+ring's own well stays, and li1 from a dummy's gate to a member's gate in ``wp_pair_n``,
+``wp_wilson_n`` and ``wp_cascode_p``. The check finds every one of these defects.
 
 Three planted faults prove it in ``signoff``. Each is a patch in ``tests/faults/`` that
 ``signoff`` applies to a copy of the project before it runs ``make check-layout``.

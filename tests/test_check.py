@@ -62,7 +62,20 @@ class Device:
         return self.gates[-1] + self.l
 
 
-def draw_ring(layout, cell, inner, implant, net, gap=0, crossed=False):
+def contact_centers(low, high, pitch, stretch=0):
+    """Contact centres along [low, high] at pitch, leaving one stretch of that length bare in the middle."""
+    half = layers.LICON_SIZE // 2
+    if not stretch:
+        return list(range(low + half, high - half + 1, pitch))
+    middle = (low + high) // 2
+    below = [y for y in range(middle - stretch // 2 - half, low + half - 1, -pitch)]
+    above = [y for y in range(middle - stretch // 2 + stretch + half, high - half + 1, pitch)]
+    return sorted(below + above)
+
+
+def draw_ring(layout, cell, inner, ring):
+    implant, net, gap = ring["implant"], ring["net"], ring.get("gap", 0)
+    crossed, bare = ring.get("crossed", False), set(ring.get("bare", []))
     outer = inner.enlarged(RING_WIDTH, RING_WIDTH)
     middle = inner.center().y
     taps = frame(inner, RING_WIDTH)
@@ -73,14 +86,26 @@ def draw_ring(layout, cell, inner, implant, net, gap=0, crossed=False):
     for piece in frame(inner.enlarged(-125, -125), RING_WIDTH + 250):
         cell.shapes(layout.layer(*(layers.PSDM if implant == "p" else layers.NSDM))).insert(piece)
 
+    # li1 and contacts on the centre line, none on a crossed ring's left and right sides
     center = inner.enlarged(RING_WIDTH // 2, RING_WIDTH // 2)
     metal = frame(center.enlarged(-115, -115), 230)
     for piece in metal[:2] if crossed else metal:
         cell.shapes(layout.layer(*layers.LI)).insert(piece)
-    x = center.center().x
-    for y in (center.bottom, center.top):
+    if crossed:
+        bare |= {"left", "right"}
+    pitch = ring.get("pitch", layers.LICON_SIZE + layers.LICON_SPACE)
+    points = []
+    for side, y in (("bottom", center.bottom), ("top", center.top)):
+        if side not in bare:
+            stretch = ring.get("stretch", 0) if side == "bottom" else 0
+            points += [(x, y) for x in contact_centers(inner.left, inner.right, pitch, stretch)]
+    for side, x in (("left", center.left), ("right", center.right)):
+        if side not in bare:
+            points += [(x, y) for y in contact_centers(inner.bottom, inner.top, pitch)
+                       if not (side == "left" and middle - HALF_STRIP < y < middle + gap + HALF_STRIP)]
+    for x, y in points:
         box(layout, cell, layers.LICON, x - HALF_STRIP, y - HALF_STRIP, x + HALF_STRIP, y + HALF_STRIP)
-    label(layout, cell, net, x, center.bottom)
+    label(layout, cell, net, center.center().x, center.bottom)
     return center
 
 
@@ -117,22 +142,26 @@ def draw(name, case, folder):
                 x = drawn[-1][1] + drawn[-1][0].last_gate + gap - END
             else:
                 x = 0
-            instance = cell.insert(db.CellInstArray(shape.cell.cell_index(), db.Trans(x, y)))
+            instance = cell.insert(db.CellInstArray(shape.cell.cell_index(), db.Trans(x, y + size.get("dy", 0))))
             instance.set_property(layers.DEVICE_PROPERTY, device)
             drawn.append((shape, x))
             if device not in members:
-                dummies.append((device, shape, x, y, index < len(row) / 2))
+                dummies.append((device, shape, x, y + size.get("dy", 0), index < len(row) / 2))
         y += max(shape.w for shape, _ in drawn) + 1500
 
     # rings, innermost first
     inner = cell.bbox().enlarged(CLEARANCE, CLEARANCE)
     centers = []
     for ring in rings:
-        centers.append(draw_ring(layout, cell, inner, ring["implant"], ring["net"],
-                                 ring.get("gap", 0), ring.get("crossed", False)))
+        centers.append(draw_ring(layout, cell, inner, ring))
         if case.get("well") and len(centers) == 1:
-            well = inner.enlarged(RING_WIDTH + WELL_ENCLOSURE, RING_WIDTH + WELL_ENCLOSURE)
-            cell.shapes(layout.layer(*layers.NWELL)).insert(well)
+            margin = case.get("well_margin", WELL_ENCLOSURE)
+            if case["well"] == "frame":
+                wells = frame(inner.enlarged(-WELL_ENCLOSURE, -WELL_ENCLOSURE), RING_WIDTH + 2 * WELL_ENCLOSURE)
+            else:
+                wells = [inner.enlarged(RING_WIDTH + margin, RING_WIDTH + margin)]
+            for well in wells:
+                cell.shapes(layout.layer(*layers.NWELL)).insert(well)
         inner = inner.enlarged(RING_WIDTH + RING_SPACE, RING_WIDTH + RING_SPACE)
 
     # dummy ties on li1: gate pad to the outer strip, then both strips to a ring or to a labelled net
@@ -188,6 +217,102 @@ def draw(name, case, folder):
     return gds
 
 
+def own_cell(layout, top, name):
+    """(cell, transformation) to edit for the named instance, or the top cell for None. The
+    instance gets a copy of its cell, so that its neighbours keep theirs."""
+    if name is None:
+        return top, db.Trans()
+    instance = next(item for item in top.each_inst() if item.property(layers.DEVICE_PROPERTY) == name)
+    copy = layout.cell(layout.add_cell(f"{instance.cell.name}_{name}"))
+    copy.copy_tree(instance.cell)
+    instance.cell_index = copy.cell_index()
+    return copy, instance.trans
+
+
+def erase(layout, cell, layer, area):
+    """Removes area from every shape of cell on layer."""
+    shapes = cell.shapes(layout.layer(*layer))
+    left = db.Region(shapes) - db.Region(area)
+    shapes.clear()
+    shapes.insert(left)
+
+
+def drop(shapes, unwanted):
+    """Removes the shapes for which unwanted(shape) holds. Shapes are rebuilt, because erasing
+    one by one leaves the other Shape references pointing at the wrong shapes."""
+    kept = db.Shapes()
+    for shape in shapes.each():
+        if not unwanted(shape):
+            kept.insert(shape)
+    shapes.clear()
+    shapes.insert(kept)
+
+
+def li_pieces(layout, instance, gate):
+    """Gate pads (gate true) or source and drain strips of a device instance, in top-cell coordinates."""
+    cell = instance.cell
+    li = db.Region(cell.shapes(layout.layer(*layers.LI)))
+    npc = db.Region(cell.shapes(layout.layer(*layers.NPC)))
+    pieces = li.interacting(npc) if gate else li.not_interacting(npc)
+    return [polygon.bbox().transformed(instance.trans) for polygon in pieces.each()]
+
+
+def facing(first, second):
+    """The pair of boxes, one from each list, that are nearest in x."""
+    return min(((a, b) for a in first for b in second), key=lambda pair: abs(pair[0].center().x - pair[1].center().x))
+
+
+def mutate(layout, top, case):
+    """Applies the case's one defect to a built cell."""
+    kind = case["mutation"]
+    layer = lambda name: top.shapes(layout.layer(*name))
+    if kind == "bare_side":
+        cell, _ = own_cell(layout, top, case.get("instance"))
+        implant = db.Region(cell.shapes(layout.layer(*(layers.NSDM if case["implant"] == "n" else layers.PSDM))))
+        walls = [shape.bbox() for shape in cell.shapes(layout.layer(*layers.TAP)).each()
+                 if not (implant & db.Region(shape.bbox())).is_empty()]
+        pick = {"bottom": lambda box: box.bottom, "top": lambda box: -box.top,
+                "left": lambda box: box.left, "right": lambda box: -box.right}[case["side"]]
+        wall = min(walls, key=pick)
+        drop(cell.shapes(layout.layer(*layers.LICON)), lambda shape: shape.bbox().inside(wall))
+    elif kind == "move":
+        shift = db.Trans(0, case["dy"])
+        moved = [instance for instance in top.each_inst() if instance.property(layers.DEVICE_PROPERTY) == case["device"]]
+        ties = [shape.bbox() for shape in layer(layers.LI).each()
+                if any(shape.bbox().overlaps(instance.bbox()) for instance in moved)]
+        for instance in moved:
+            instance.transform(shift)
+        drop(layer(layers.LI), lambda shape: shape.bbox() in ties)
+        for tie in ties:
+            layer(layers.LI).insert(tie.transformed(shift))
+    elif kind == "drop_outer_ring":
+        well = db.Region(layer(layers.NWELL))
+        drop(layer(layers.TAP), lambda shape: not (db.Region(shape.bbox()) - well).is_empty())
+    elif kind == "cut_wall":
+        first, second = (next(item for item in top.each_inst() if item.property(layers.DEVICE_PROPERTY) == name)
+                         for name in case["between"])
+        wall = first.bbox() & second.bbox()
+        middle = wall.center().y
+        cut = db.Box(wall.left, middle - case["width"] // 2, wall.right, middle + case["width"] // 2)
+        for name in case["between"]:
+            cell, trans = own_cell(layout, top, name)
+            erase(layout, cell, layers.TAP, cut.transformed(trans.inverted()))
+    elif kind == "drop_well_fill":
+        center = top.bbox().center()
+        drop(layer(layers.NWELL), lambda shape: shape.bbox().contains(center))
+    elif kind == "short":
+        gate = case.get("to", "gate") == "gate"
+        pieces = [[piece for item in top.each_inst() if item.property(layers.DEVICE_PROPERTY) == case[role]
+                   for piece in li_pieces(layout, item, gate)] for role in ("dummy", "member")]
+        dummy, member = facing(*pieces)
+        low, high = max(dummy.bottom, member.bottom), min(dummy.top, member.top)
+        if not gate:
+            low, high = (low + high) // 2 - 100, (low + high) // 2 + 100
+        layer(layers.LI).insert(db.Box(min(dummy.left, member.left), low, max(dummy.right, member.right), high))
+    else:
+        raise ValueError(f"unknown mutation {kind}")
+
+
 def run(capsys, *paths):
     status = check.main([str(path) for path in paths])
     out, err = capsys.readouterr()
@@ -198,10 +323,26 @@ def run(capsys, *paths):
 
 # Drawn cases
 
+def built_case(name, case, built, folder):
+    """The case's built cell with its defect, written into folder; returns the GDS path."""
+    source = built[case["cell"]]
+    layout = db.Layout()
+    layout.read(str(source))
+    mutate(layout, layout.top_cell(), case)
+    gds = folder / source.name
+    layout.write(str(gds))
+    gds.with_suffix(".json").write_text(source.with_suffix(".json").read_text())
+    return gds
+
+
 @pytest.mark.parametrize("name", CASES)
-def test_case(tmp_path, capsys, name):
+def test_case(tmp_path, capsys, request, name):
     case = CASES[name]
-    status, findings, error = run(capsys, draw(name, case, tmp_path))
+    if "cell" in case:
+        path, prefix = built_case(name, case, request.getfixturevalue("built"), tmp_path), f"{case['cell']}: group "
+    else:
+        path, prefix = draw(name, case, tmp_path), f"{name}: group pair: "
+    status, findings, error = run(capsys, path)
     assert status == case["status"], findings + [error]
     if status == 2:
         assert findings == []
@@ -209,7 +350,7 @@ def test_case(tmp_path, capsys, name):
         return
     assert len(findings) == len(case["expect"]), findings
     for phrase in case["expect"]:
-        assert any(line.startswith(f"{name}: group pair: ") and phrase in line for line in findings), (phrase, findings)
+        assert any(line.startswith(prefix) and phrase in line for line in findings), (phrase, findings)
 
 
 def test_findings_of_several_cells_add_up(tmp_path, capsys):
@@ -267,3 +408,19 @@ def test_built_cell_with_cut_jumper(built, tmp_path, capsys):
     assert status == 1
     assert len(findings) == 1
     assert findings[0].startswith("wp_pair_n: group pair: row 1: left dummy is not on the ring net VSS")
+
+
+# Longest bare stretch of a ring side
+
+@pytest.mark.parametrize("intervals, longest", [
+    ([(0, 10), (30, 40), (90, 100)], 50),
+    ([(90, 100), (30, 40), (0, 10)], 50),
+    ([(0, 10), (60, 70), (90, 100)], 50),
+    ([(20, 30), (80, 100)], 50),
+    ([(0, 20), (50, 60)], 40),
+    ([(0, 60), (10, 20), (70, 100)], 10),
+    ([(-20, 5), (95, 120)], 90),
+    ([], 100),
+])
+def test_uncontacted(intervals, longest):
+    assert check.uncontacted(intervals, 0, 100) == longest

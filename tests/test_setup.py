@@ -1,7 +1,9 @@
 import os
+import re
 import shutil
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -93,11 +95,11 @@ def test_environment_follows_pyproject(tmp_path):
     same = stamp(run_make(first, "environment", path=path))
     assert stamp(run_make(second, "environment", path=path)) == same
 
-    # one more test package must make a new environment
+    # a raised pin must make a new environment
     pyproject = second / "pyproject.toml"
     text = pyproject.read_text()
-    assert 'test = ["numpy", "pytest"]' in text
-    pyproject.write_text(text.replace('test = ["numpy", "pytest"]', 'test = ["numpy", "pytest", "nokit"]'))
+    assert '"klayout==0.30.12"' in text
+    pyproject.write_text(text.replace('"klayout==0.30.12"', '"klayout==0.30.13"'))
     changed = run_make(second, "environment", path=path)
     assert changed.returncode == 0, changed.stderr
     assert stamp(changed) != same
@@ -113,3 +115,16 @@ def test_python_without_venv_stops(tmp_path):
     assert done.returncode != 0
     assert "must be Python 3.11 or newer" in done.stderr
     assert not (tmp_path / "build/venv").exists()
+
+
+def test_every_package_pinned():
+    project = tomllib.loads((ROOT / "pyproject.toml").read_text())["project"]
+    pins = [*project["dependencies"], *project["optional-dependencies"]["test"]]
+    assert all(re.fullmatch(r"[A-Za-z0-9_.-]+==[0-9][0-9A-Za-z.]*", pin) for pin in pins), pins
+
+    # what build/venv holds is exactly what is pinned
+    python = ROOT / "build" / "venv" / "bin" / "python"
+    assert python.is_file(), "build/venv is made by make test"
+    frozen = subprocess.run([str(python), "-m", "pip", "freeze", "--disable-pip-version-check"],
+                            capture_output=True, text=True, timeout=120, check=True).stdout.split()
+    assert sorted(line.lower() for line in frozen) == sorted(pin.lower() for pin in pins)

@@ -12,6 +12,19 @@ from winplane import connectivity, layers
 # diffusion 850 nm away, and a dummy that shares the diffusion sits closer still.
 REACH = 1500
 
+# A dummy whose diffusion edge is a manufacturing grid step (x.1b) or more off its row's is not in
+# the row. Anything closer can only be a drawing off the grid, which DRC reports.
+LEVEL = layers.GRID
+
+# Longest stretch of a ring side without a tap contact. Magic's latch-up rules (LU.2, LU.3) reach
+# 6 um from a tap contact where the chip's low tap density marker is absent, so every point of a
+# side stays within 3 um of a contact on that side.
+STRETCH = 6000
+
+# An n-well whose ring is on this net is tied to the supply. Any other n-well floats and needs its
+# own p+ ring outside. A net that carries several labels is named by all of them, joined by commas.
+SUPPLY = "VDD"
+
 RING = {"n": "p+ tap ring", "p": "n+ tap ring in n-well"}
 TAP = {"n": "p", "p": "n"}
 
@@ -74,18 +87,69 @@ def nearest(row, gates, end, side):
     return min(beyond, key=lambda gate: gate.box.left, default=None)
 
 
-def innermost_ring(taps, boxes):
-    """The tap polygon whose hole is the smallest one that holds every box, or None."""
-    wanted = db.Region()
-    for box in boxes:
-        wanted.insert(box)
+def innermost_ring(taps, region):
+    """(tap polygon, hole) of the smallest hole that holds every shape of region, or None."""
     best = None
     for polygon in taps.each():
         for index in range(polygon.holes()):
             hole = db.Polygon(list(polygon.each_point_hole(index)))
-            if (wanted - db.Region(hole)).is_empty() and (best is None or hole.area() < best[0]):
-                best = (hole.area(), polygon)
-    return best[1] if best else None
+            if (region - db.Region(hole)).is_empty() and (best is None or hole.area() < best[1].area()):
+                best = (polygon, hole)
+    return best
+
+
+def uncontacted(intervals, low, high):
+    """Longest part of [low, high] that no interval covers."""
+    longest, cursor = 0, low
+    for start, end in sorted(intervals):
+        longest = max(longest, min(start, high) - cursor)
+        cursor = max(cursor, end)
+    return max(longest, high - cursor)
+
+
+def side_findings(ring, hole, contacts, name):
+    """Ring sides of a rectangular hole that lack tap contacts along their length."""
+    tap, inner, outer = db.Region(ring), hole.bbox(), ring.bbox()
+
+    # each side: the ring out to its bounding box, and a 1 nm strip along the hole's edge
+    sides = {
+        "bottom": (db.Box(inner.left, outer.bottom, inner.right, inner.bottom),
+                   db.Box(inner.left, inner.bottom - 1, inner.right, inner.bottom)),
+        "top": (db.Box(inner.left, inner.top, inner.right, outer.top),
+                db.Box(inner.left, inner.top, inner.right, inner.top + 1)),
+        "left": (db.Box(outer.left, inner.bottom, inner.left, inner.top),
+                 db.Box(inner.left - 1, inner.bottom, inner.left, inner.top)),
+        "right": (db.Box(inner.right, inner.bottom, outer.right, inner.top),
+                  db.Box(inner.right, inner.bottom, inner.right + 1, inner.top)),
+    }
+    findings = []
+    for side, (strip, edge) in sides.items():
+        # only the wall next to the hole: in an array the strip runs on over the neighbour's hole
+        wall = (tap & db.Region(strip)).merged().interacting(db.Region(edge))
+        boxes = [polygon.bbox() for polygon in contacts.inside(wall).each()]
+        if not boxes:
+            findings.append(f"the {side} side of its {name} has no tap contacts")
+            continue
+        if side in ("bottom", "top"):
+            gap = uncontacted([(box.left, box.right) for box in boxes], inner.left, inner.right)
+        else:
+            gap = uncontacted([(box.bottom, box.top) for box in boxes], inner.bottom, inner.top)
+        if gap > STRETCH:
+            findings.append(f"the {side} side of its {name} has {um(gap)} um without a tap contact "
+                            f"(at most {um(STRETCH)} um)")
+    return findings
+
+
+def enclosing_ring(taps, region, name, contacts, around="the group"):
+    """(ring polygon or None, findings) for the innermost closed ring of taps around region."""
+    found = innermost_ring(taps, region)
+    if found is None:
+        return None, [f"no closed {name} encloses {around}"]
+    ring, hole = found
+    if not hole.is_box():
+        return ring, [f"the {name} around {around} is not closed on its own "
+                      f"(the smallest hole around it has {hole.num_points()} corners)"]
+    return ring, side_findings(ring, hole, contacts, name)
 
 
 def check_group(cell, netlist, boxes, group):
@@ -95,12 +159,13 @@ def check_group(cell, netlist, boxes, group):
         if device not in boxes:
             raise InputError(f"{where}: device {device} is not in the layout")
 
-    members = set()
+    owner = {}
     for device in devices:
         inside = {gate for gate in netlist.gates for box in boxes[device] if gate.box.inside(box)}
         if not inside:
             raise InputError(f"{where}: device {device} holds no gate (poly over implanted diffusion)")
-        members |= inside
+        owner.update((gate, device) for gate in inside)
+    members = set(owner)
 
     findings = []
     seen = sorted({gate.polarity for gate in members})
@@ -125,20 +190,43 @@ def check_group(cell, netlist, boxes, group):
                 findings.append(f"{where}: row {number}: {side} dummy size W {um(dummy.box.height())} x "
                                 f"L {um(dummy.box.width())} um, end device W {um(end.box.height())} x "
                                 f"L {um(end.box.width())} um")
+            elif abs(dummy.box.bottom - end.box.bottom) >= LEVEL:
+                findings.append(f"{where}: row {number}: {side} dummy is off its row (its diffusion "
+                                f"{um(dummy.box.bottom - end.box.bottom)} um from the end device's)")
             dummies.append((number, side, dummy))
 
-    # innermost closed ring and the dummies' nets
-    enclosed = [gate.box for gate in members] + [dummy.box for *_, dummy in dummies]
-    ring = innermost_ring(netlist.rings[TAP[polarity]], enclosed)
+    # innermost closed ring, its contacts and its well
+    enclosed = db.Region()
+    for gate in [*members, *(dummy for *_, dummy in dummies)]:
+        enclosed.insert(gate.box)
+    ring, found = enclosing_ring(netlist.rings[TAP[polarity]], enclosed, RING[polarity], netlist.tap_contacts)
+    findings += [f"{where}: {line}" for line in found]
     if ring is None:
-        findings.append(f"{where}: no closed {RING[polarity]} encloses the group")
         return findings
     net = netlist.net_of_ring(TAP[polarity], ring)
+    if polarity == "p":
+        well = netlist.nwell.interacting(db.Region(ring))
+        if not (enclosed - well).is_empty():
+            findings.append(f"{where}: gates lie outside the n-well that its ring taps")
+        if SUPPLY not in net.name.split(","):
+            _, found = enclosing_ring(netlist.rings["p"], well, "p+ tap ring", netlist.tap_contacts, "the well")
+            findings += [f"{where}: floating n-well on {net.name}: {line}" for line in found]
+    elif not (enclosed & netlist.nwell).is_empty():
+        findings.append(f"{where}: gates lie in an n-well")
+
+    # nets of the dummies and members
     for number, side, dummy in dummies:
         off = [f"{terminal} on {item.name}" for terminal, item in
                [("gate", dummy.gate), ("source", dummy.source), ("drain", dummy.drain)] if item.id != net.id]
         if off:
             findings.append(f"{where}: row {number}: {side} dummy is not on the ring net {net.name} ({', '.join(off)})")
+    shorted = set()
+    for gate, device in owner.items():
+        if gate.gate.id == net.id:
+            shorted.add(f"{device} has its gate on the ring net {net.name}")
+        if gate.source.id == gate.drain.id == net.id:
+            shorted.add(f"{device} has source and drain on the ring net {net.name}")
+    findings += [f"{where}: {line}" for line in sorted(shorted)]
     return findings
 
 

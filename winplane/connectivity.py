@@ -84,6 +84,7 @@ class Netlist:
 
         # rings: p+ tap outside any n-well, n+ tap inside one
         self.rings = {"p": (self.ptap - nwell).merged(), "n": (self.ntap & nwell).merged()}
+        self.nwell = nwell.merged()
 
         for kind in ("n", "p"):
             extractor = db.DeviceExtractorMOS3Transistor(f"{kind.upper()}MOS")
@@ -91,6 +92,7 @@ class Netlist:
 
         # contacts and vias up to met2, with n+ taps joined to their well
         licon, li, mcon = polygons(layers.LICON), polygons(layers.LI), polygons(layers.MCON)
+        self.tap_contacts = (licon & tap).interacting(li)
         met1, via1, met2 = polygons(layers.MET1), polygons(layers.VIA1), polygons(layers.MET2)
         lower = [regions["nsd"], regions["psd"], self.ptap, self.ntap, poly]
         for region in (*lower, nwell, licon, li, mcon, met1, via1, met2):

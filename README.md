@@ -25,7 +25,9 @@ Both commands first make the project's Python environment in `build/venv` from t
 | ngspice 45 | simulation, with the kit's `combined/sky130.lib.spice` |
 | Netgen | LVS inside `signoff` |
 | `signoff` | the sign-off: DRC, LVS, extraction, the specification rows and the planted faults |
-| klayout, numpy, pytest | Python packages from PyPI, installed into `build/venv` (numpy only for the tests) |
+| klayout 0.30.12, numpy 2.4.6, pytest 9.2.0 | Python packages from PyPI, installed into `build/venv` (numpy only for the tests) |
+
+`pyproject.toml` pins every package that goes into `build/venv` to one exact version, pytest's own requirements included, so that two machines build with the same ones. To raise a version, change its pin in `pyproject.toml` and commit it with whatever the new version changes. The next `make` or `make test` sees the changed file and makes the environment again.
 
 The requirements also name scipy and spicelib. No code of the project imports them yet, so the environment does not install them. Each is added to `pyproject.toml` with the first code that imports it.
 
@@ -44,6 +46,6 @@ The requirements also name scipy and spicelib. No code of the project imports th
 
 A cell is built with `python -m winplane.cells NAME`, which writes `build/gds/NAME.gds` and its match groups in `build/gds/NAME.json`, and `make` also writes a picture of each cell to `build/pictures/NAME.png`. Device GDS files are cached in `build/devices/` under a hash of their parameters, so one Magic run draws only what is new.
 
-`make check-layout` runs our own layout check (`python -m winplane.check build/gds/NAME.gds`) over every cell. It fails a matched group whose rows do not end in dummies of the group's size, that no closed tap ring of the right implant encloses, or whose dummies are not on the ring's net. `signoff` plants three faults in a copy of the project to show that it does (`tests/faults/`).
+`make check-layout` runs our own layout check (`python -m winplane.check build/gds/NAME.gds`) over every cell. It fails a matched group whose rows do not end in dummies of the group's size level with the row, that no closed rectangular tap ring of the right implant encloses with contacts along every side, whose gates are not in the well that the ring taps, whose floating well has no p+ ring of its own, whose dummies are not on the ring's net, or whose members have a gate on the ring's net. A member's source or drain shorted to the ring's net is left to LVS, because some cells put a source there by design. The table in `doc/primitives.rst` gives each rule and its tolerance. `signoff` plants three faults in a copy of the project to show that the check catches them (`tests/faults/`).
 
 The MCBS comparator (`xschem/mcbs_comparator.sch`) is drawn in xschem and held on its schematic until it is laid out. `make sizing` runs `python -m winplane.sizing --sweep`, which calibrates the paper's gain and GBW equations on the kit models at every corner and crossing and writes its tables to `doc/mcbs_comparator_sizing.txt` (about three minutes on eight cores, outside CI). `doc/mcbs_comparator.rst` is the comparator's datasheet.
