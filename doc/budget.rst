@@ -23,51 +23,51 @@ of each item beside the wall time measured for what exists so far. Each landing 
      - 4
      - 3 min
      - 2 min
-     - 31 s (with the Python environment in ``build/venv``)
-     - 32 s
+     - 16 s (with the Python environment in ``build/venv``)
+     - 13 s
    * - pytest
      -
      - 4
      - 2 min
      - 1 min
-     - 80 s (with the sizing tests' ngspice runs)
-     - 58 s
+     - 35 s (with the sizing tests' ngspice runs)
+     - 26 s
    * - primitives: DRC, LVS, extraction, Wilson at 5 corners, injection, layout-check faults
      - 10
      - 6
      - 3 min
      - 2 min
-     - 26 s (7 of 7 cells, 3 benches, 3 faults)
-     - 16 s
+     - 12 s (7 of 7 cells, 3 benches, 3 faults)
+     - 7 s
    * - mcbs: offset, ``autozero_open``, ac, static, decision, retention, conversion
      - 430
      - 81
      - 42 min
      - 13 min
-     - 50 s (ac and decision at 5 corners on the comparator's schematic)
-     - 24 s
+     - 18 s (ac and decision at 5 corners on the comparator's schematic)
+     - 9 s
    * - readout: pattern test and the 1.4 V bench
      - 65
      - 18
      - 9 min
      - 3 min
      - 1 s (no bench yet)
-     - 1 s
+     - 0 s
    * - all of CI
      - about 500
      - about 113
      - about 59 min
      - about 21 min
-     - 188 s
-     - 131 s
+     - 82 s
+     - 55 s
 
-The measured figures come from ``.ci/run`` on a fresh clone of the landing that moved the Python
-set-up into the Makefile, with an empty HOME, once under ``taskset -c 0,1`` and once on all eight
-cores. ``.ci/run`` now calls ``make`` (the environment, the build and the three sign-off runs) and
-then ``make test``. Making the environment in ``build/venv`` (a venv and the PyPI packages of
-``pyproject.toml``) took 18 s of the install and build row on eight cores, and the build alone
-13 s, in a separate run of ``make environment`` and ``make build`` on a fresh clone. The mcbs row
-runs the ac and decision benches at the five corners, ten ngspice runs of which the decision runs
-take about 18 s each, so it is the step that gains most from more cores (50 s against 24 s). The
-sizing tests start ten ngspice runs of their own and take about 45 s of the pytest row. ``make
-sizing`` is outside CI.
+The measured figures come from ``.ci/run`` on a fresh clone of the landing that mended the layout
+check and pinned the Python packages, with an empty HOME, once under ``taskset -c 0,1`` and once
+on all eight cores. ``.ci/run`` calls ``make`` (the environment, the build and the three sign-off
+runs) and then ``make test``. The install and build row is the wall time of ``make`` less its three
+sign-off runs. The same steps took about twice as long at the landing before (188 s and 131 s for
+all of CI) with the same ngspice runs. We have not found why, and the planned figures keep their
+margin for it. The mcbs row runs the ac and decision benches at the five
+corners, ten ngspice runs, so it is the step that gains most from more cores (18 s against 9 s).
+The sizing tests start ten ngspice runs of their own inside the pytest row. ``make sizing`` is
+outside CI.
