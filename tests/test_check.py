@@ -217,12 +217,17 @@ def draw(name, case, folder):
     return gds
 
 
+def named(top, name):
+    """Instances of the top cell that carry the device name."""
+    return [item for item in top.each_inst() if item.property(layers.DEVICE_PROPERTY) == name]
+
+
 def own_cell(layout, top, name):
     """(cell, transformation) to edit for the named instance, or the top cell for None. The
     instance gets a copy of its cell, so that its neighbours keep theirs."""
     if name is None:
         return top, db.Trans()
-    instance = next(item for item in top.each_inst() if item.property(layers.DEVICE_PROPERTY) == name)
+    instance = named(top, name)[0]
     copy = layout.cell(layout.add_cell(f"{instance.cell.name}_{name}"))
     copy.copy_tree(instance.cell)
     instance.cell_index = copy.cell_index()
@@ -277,7 +282,7 @@ def mutate(layout, top, case):
         drop(cell.shapes(layout.layer(*layers.LICON)), lambda shape: shape.bbox().inside(wall))
     elif kind == "move":
         shift = db.Trans(0, case["dy"])
-        moved = [instance for instance in top.each_inst() if instance.property(layers.DEVICE_PROPERTY) == case["device"]]
+        moved = named(top, case["device"])
         ties = [shape.bbox() for shape in layer(layers.LI).each()
                 if any(shape.bbox().overlaps(instance.bbox()) for instance in moved)]
         for instance in moved:
@@ -289,8 +294,7 @@ def mutate(layout, top, case):
         well = db.Region(layer(layers.NWELL))
         drop(layer(layers.TAP), lambda shape: not (db.Region(shape.bbox()) - well).is_empty())
     elif kind == "cut_wall":
-        first, second = (next(item for item in top.each_inst() if item.property(layers.DEVICE_PROPERTY) == name)
-                         for name in case["between"])
+        first, second = (named(top, name)[0] for name in case["between"])
         wall = first.bbox() & second.bbox()
         middle = wall.center().y
         cut = db.Box(wall.left, middle - case["width"] // 2, wall.right, middle + case["width"] // 2)
@@ -302,8 +306,8 @@ def mutate(layout, top, case):
         drop(layer(layers.NWELL), lambda shape: shape.bbox().contains(center))
     elif kind == "short":
         gate = case.get("to", "gate") == "gate"
-        pieces = [[piece for item in top.each_inst() if item.property(layers.DEVICE_PROPERTY) == case[role]
-                   for piece in li_pieces(layout, item, gate)] for role in ("dummy", "member")]
+        pieces = [[piece for item in named(top, case[role]) for piece in li_pieces(layout, item, gate)]
+                  for role in ("dummy", "member")]
         dummy, member = facing(*pieces)
         low, high = max(dummy.bottom, member.bottom), min(dummy.top, member.top)
         if not gate:
@@ -391,7 +395,7 @@ def test_built_cell_with_cut_jumper(built, tmp_path, capsys):
     layout = db.Layout()
     layout.read(str(built["wp_pair_n"]))
     top = layout.top_cell()
-    dummy = next(instance for instance in top.each_inst() if instance.property(layers.DEVICE_PROPERTY) == "DL")
+    dummy = named(top, "DL")[0]
     shapes = top.shapes(layout.layer(*layers.LI))
     span = dummy.bbox()
 
