@@ -24,7 +24,7 @@ export OMP_NUM_THREADS := 1
 CELLS := wp_pair_n wp_pair_p wp_mirror_n wp_cascode_p wp_switch_n wp_wilson_n wp_array_2x2
 # drawn in xschem, not laid out yet
 SCHEMATICS := mcbs_comparator
-BENCHES := wilson well switch ac supply noise decision
+BENCHES := wilson well switch ac supply noise decision mirror wilson_sweep cascode pair_n pair_p array
 
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice) $(SCHEMATICS:%=build/netlist/%.spice)
@@ -32,7 +32,7 @@ DECKS := $(BENCHES:%=build/bench/%.spice)
 PICTURES := $(CELLS:%=build/pictures/%.png)
 SOURCES := $(wildcard winplane/*.py winplane/cells/*.py)
 
-.PHONY: all environment build layouts netlists pictures check-layout signoff sizing test clean
+.PHONY: all environment build layouts netlists pictures check-layout signoff sizing datasheet test clean
 
 all: build signoff
 
@@ -75,6 +75,11 @@ build/bench/%.spice: xschem/%_tb.sch xschem/*.sym winplane/netlist.py | $(VENV_S
 # comparator sizing printout, a few minutes of ngspice runs; outside CI
 sizing: $(VENV_STAMP)
 	$(PYTHON) -m winplane.sizing --sweep --out doc/mcbs_comparator_sizing.txt
+
+# primitives datasheet: signed-off areas, then a few minutes of characterisation runs; outside CI
+datasheet: build
+	signoff run signoff/primitives.toml
+	$(PYTHON) -m winplane.datasheet run
 
 CONFIGS := primitives mcbs readout
 

@@ -228,7 +228,8 @@ wp_pair_n
 
 An n-channel matched pair drawn as A B B A in one row: each half of MA has two fingers, and MB's four
 fingers sit in the middle, so every diffusion next to a dummy is the common source S. The dummies
-have their own diffusion because S is not VSS.
+have their own diffusion because S is not VSS. The bench ``xschem/pair_n_tb.sch`` measures its
+offset (see Characterisation below).
 
 .. list-table::
    :header-rows: 1
@@ -341,8 +342,8 @@ wp_mirror_n
 
 An n-channel 1:2 mirror. M1 is diode-connected on IIN, and M2 is two units of M1's size placed
 on either side of it, so the row reads M2 M1 M2 between the dummies and the output is centred on
-the input. Every unit is W = 4, L = 1 in two fingers, as in ``wp_wilson_n``. No bench measures
-this cell yet.
+the input. Every unit is W = 4, L = 1 in two fingers, as in ``wp_wilson_n``. The bench
+``xschem/mirror_tb.sch`` measures it (see Characterisation below).
 
 .. list-table::
    :header-rows: 1
@@ -368,7 +369,8 @@ wp_cascode_p
 
 A p-channel cascode current source, the comparator's load. The current source MB is the lower
 row and its cascode MC the upper one, each with its own dummies on VDD, in one n-well with an n+
-ring on VDD. The cell has no VSS port, so it has no p+ ring. No bench measures this cell yet.
+ring on VDD. The cell has no VSS port, so it has no p+ ring. The bench ``xschem/cascode_tb.sch``
+measures it (see Characterisation below).
 
 .. list-table::
    :header-rows: 1
@@ -571,7 +573,8 @@ The binding corners pair slow with hot and fast with cold. Every primitive bench
 CI at the other crossings on the extracted cells, with the corners of
 ``doc/crossings/primitives.toml`` and ``signoff sim doc/crossings/primitives.toml BENCH --corner
 NAME``. No case misses, so no ``crossing:`` row is needed. The Wilson figures are in its own
-section above.
+section above. The crossing runs of the injection bench all sit at 1.62 V, where the row is met, so
+the misses at 1.98 V are not crossings but binding corners of a stretch row.
 
 .. list-table::
    :header-rows: 1
@@ -597,10 +600,133 @@ section above.
      - 6.6e-6
      - 0.116
 
-Not yet measured
+Characterisation
 ----------------
 
-No bench measures ``wp_pair_n``, ``wp_mirror_n``, ``wp_cascode_p`` or ``wp_array_2x2`` yet, so the
-datasheet gives no offset, mismatch, ratio, compliance or output resistance for them. The crossing
-runs of the injection bench all sit at 1.62 V, where the row is met, so the misses at 1.98 V are
-not crossings but binding corners of a stretch row.
+The specification holds only the Wilson mirror's ratio, at five corners and without mismatch. A
+designer picks a mirror, a source or a pair by more than that, so every matched group has a
+characterisation bench of its own. ``make datasheet`` runs them outside CI on the extracted cells,
+at the corners and crossings of ``doc/datasheet/primitives.toml`` and over 40 and 300 mismatch
+samples at tt (about four minutes on eight cores). These are datasheet figures and not rows of the
+specification, so nothing here gates CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Cell
+     - Conditions
+     - Prints
+   * - ``wilson`` (``xschem/wilson_tb.sch``)
+     - ``wp_wilson_n``
+     - 25 nA into IIN from an ideal source, IOUT at half the supply
+     - ``ratio_error_pct``
+   * - ``wilson_sweep`` (``xschem/wilson_sweep_tb.sch``)
+     - ``wp_wilson_n``
+     - 25 nA into IIN through a p-channel mirror from VDD (W = 4, L = 2), as the pair's drain
+       feeds it in the comparator, and IOUT swept from 0 V to the supply in 5 mV steps
+     - ratio error, V_GS of M2, n U_T, output resistance, the compliance window and IIN at its
+       lower edge
+   * - ``mirror`` (``xschem/mirror_tb.sch``)
+     - ``wp_mirror_n``
+     - 25 nA into IIN, IOUT at half the supply and then swept
+     - ratio error, V_GS, n U_T, output resistance
+   * - ``cascode`` (``xschem/cascode_tb.sch``)
+     - ``wp_cascode_p``
+     - 25 nA drawn through MBR and MCR, a copy of MB and MC finger by finger, with VBC 0.45 V
+       below VB, and OUT at half the supply and then swept
+     - error of the output current against the reference, V_SG, V_SD of MB, n U_T, output
+       resistance
+   * - ``pair_n``, ``pair_p`` (``xschem/pair_n_tb.sch``, ``xschem/pair_p_tb.sch``)
+     - ``wp_pair_n``, ``wp_pair_p``
+     - 50 nA tail, GA at half the supply and both drains held there (GA 0.2 V lower and the
+       drains at 0.3 V for the p-channel pair)
+     - ``offset_mv``
+   * - ``array`` (``xschem/array_tb.sch``)
+     - ``wp_array_2x2``
+     - every tile as in ``pair_n``, one tile's GB swept at a time while the others sit balanced
+     - ``offset0_mv`` to ``offset3_mv``
+
+``mirror_sweep`` and ``cascode_sweep`` run the decks of ``mirror`` and ``cascode`` again with the
+sweep's post script. The sweeps run at the corners only, because the post script reads the
+compliance against the hand ratio and under mismatch a sample's ratio can miss it by more than 2 %
+at every voltage.
+
+Offset
+~~~~~~
+
+The offset is the differential input GA - GB at which both drain currents are equal. The bench
+finds it in the same run by a DC sweep of GB around GA in 0.1 mV steps and a measure at the
+crossing. A test plants 3 mV on MA's gate in a copy of the bench and reads -3 mV back within
+0.05 mV. The extraction carries wiring capacitance but no resistance, so a DC bench sees no
+systematic offset in these symmetric layouts, and every corner reads 0.000 mV.
+
+Mismatch and the Pelgrom figure
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The kit's continuous models, which ``signoff`` simulates, draw one random threshold shift for
+every transistor instance, with a sigma of A_VT G(W, L)/sqrt(W L m). A_VT is 3.356 mV um for
+``nfet_01v8`` and 5.856 mV um for ``pfet_01v8``. G is a geometry factor that is 1.18 for the nfet's
+fingers of W = 2, L = 1 and 1 for the pfet. The oxide term of the models is commented out, so they
+have no current-factor mismatch. Magic extracts every finger as a transistor of its own, so a
+device of n fingers averages n draws. ``winplane.pelgrom`` reads both constants from the kit's
+files.
+
+A current copied from one device to another moves by dI/I = (g_m/I) dV_T, and in weak inversion
+g_m/I is 1/(n U_T). Each bench measures I/g_m as the slope of V_GS against ln I, and reads 38.2 mV
+for the nfets at 25 nA and 57.5 mV for the cascode's pfets, which run nearer moderate inversion. A
+pair's offset is the threshold difference itself. At 300 samples every simulated sigma lies within
+10 % of its hand figure. At 40 samples the 1:2 mirror reads 8.22 % against 6.35 % by hand, which is
+2.6 times the scatter that a 40-sample sigma has (about 1/sqrt(2 (n - 1)), 11 % at 40 samples and
+4 % at 300), and its 300-sample figure is 6.64 %. A test holds every sigma within a factor of 1.5 of
+its hand figure, either way, which a factor of 2 fails.
+
+Compliance and output resistance
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The compliance is the range of output voltage over which the ratio error stays within the
+specification's 2 %, read by ``winplane.sweep`` from the sweep. It is the run of sweep points inside
+the limit that holds the least error, with each edge interpolated at the limit. A device in weak
+inversion loses 2 % of its current at a drain voltage of U_T ln 50 (3.9 U_T, 0.10 V at 27 C), and the
+hand figure of each cell is built from that.
+
+- The Wilson mirror holds its ratio down to 2.1 mV to 3.2 mV above M2's V_GS. The hand range runs from
+  V_GS (below it M3 would have to conduct backwards) to V_GS plus 3.9 U_T (M3 still saturated).
+  The sweep lands near the bottom, because the loop lifts M3's gate by 0.10 V to 0.12 V as M3
+  leaves saturation, which the p-channel feed allows. The compliance is 0.35 V to 0.50 V across the corners,
+  highest at the slow cold crossing.
+- The 1:2 mirror is exact only where its output sits at its input's V_GS. Its output resistance of
+  about 0.1 GOhm at 54 nA gives an Early voltage near 6 V, so the ratio moves by about 1.7 % for
+  every 0.1 V, and it holds 2 % only within about 0.09 V of V_GS. The hand window is V_GS plus or
+  minus 2 % of the Early voltage. At half the supply the mirror is 6.9 % to 11.5 % high, which is
+  why the comparator uses the Wilson.
+- The cascode source holds its current up to 0.124 V to 0.134 V below the supply. MB sets the
+  current as long as it keeps 3.9 U_T, while MC may drop into triode. The hand range runs from both
+  devices saturated (VDD - 7.8 U_T) to MB alone (VDD - 3.9 U_T). The bench biases MB at a V_SD of
+  0.36 V, which the output does not need once MC is allowed into triode.
+
+The output resistance is read twice, from the ac current at 1 Hz with the output at half the supply
+and from the slope of the sweep over 0.1 V around the same point. The two agree within 2 % at every
+corner, and a test holds them within 5 %.
+
+Sizing a group for a target sigma
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The current mismatch of a mirror is (g_m/I) A_VT G sqrt(1/(W_1 L_1) + 1/(W_2 L_2)). In weak
+inversion g_m/I is at its largest, so at these currents the sigma falls only with the square root of
+the gate area. For the Wilson to hold 2 % at 3 sigma (a sigma of 0.67 %), M1 and M2 would need about
+1090 um2 of gate against 12 um2 today, with the number of W = 2, L = 1 fingers scaled up so that G
+stays as it is. That is six times the whole cell today. The other lever is the inversion level. A
+longer and narrower device at the same current runs at a larger I/g_m, so its current moves less
+for the same threshold shift. The cascode's pfets at W/L = 2 already run at 57.5 mV against the
+nfets' 38.2 mV. A pair's offset in these models depends only on its gate area. The last column of
+the summary below gives the gate area that each mirror and source would need.
+
+Figures
+~~~~~~~
+
+The tables below are written by ``python -m winplane.datasheet render`` from
+``doc/datasheet/figures.csv`` (written by ``make datasheet``), the kit's mismatch constants and the
+schematics. The summary picks the worst corner of the nine.
+
+.. include:: primitives_datasheet.rst

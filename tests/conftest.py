@@ -1,3 +1,7 @@
+import os
+import shutil
+import subprocess
+
 import pytest
 
 from winplane import primitives
@@ -17,3 +21,22 @@ def built(tmp_path_factory, cache):
     for name, tile in ARRAYS.items():
         paths[name] = primitives.array_2x2(name, tile(), out, cache)
     return paths
+
+
+@pytest.fixture(scope="session")
+def ngspice():
+    """Runs one deck in its folder and returns what ngspice printed; a failed run fails the test."""
+    path = shutil.which("ngspice")
+    if not path:
+        pytest.fail("ngspice is not on PATH")
+
+    def run(folder, deck):
+        # The kit's models need the nf and W convention of HSPICE, which only an init file can select.
+        (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+        environment = dict(os.environ, OMP_NUM_THREADS="1", HOME=str(folder))
+        done = subprocess.run([path, "-b", deck], cwd=folder, env=environment, capture_output=True, text=True,
+                              timeout=300)
+        assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
+        return done.stdout
+
+    return run

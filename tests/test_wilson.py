@@ -2,7 +2,6 @@ import math
 import os
 import re
 import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -95,16 +94,13 @@ def test_bench_holds_hand_ratio_of_schematic(tmp_path):
 
 # Second simulation
 
-def test_simulated_ratio_of_schematic(tmp_path):
-    ngspice = need("ngspice")
+def test_simulated_ratio_of_schematic(tmp_path, ngspice):
     if not os.environ.get("PDK_ROOT"):
         pytest.fail("PDK_ROOT is not set")
     models = Path(os.environ["PDK_ROOT"], "sky130A/libs.tech/combined/sky130.lib.spice")
     assert models.is_file(), f"no models at {models}"
     cell = wilson_netlist(tmp_path)
 
-    # The kit's models need the nf and W convention of HSPICE, which only an init file can select.
-    (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
     (tmp_path / "mirror.spice").write_text(f"""* Wilson mirror at tt, 27 C, 25 nA in, output at 0.9 V
 .lib {models} tt
 .include {cell}
@@ -120,12 +116,9 @@ print iout_a
 .endc
 .end
 """)
-    environment = dict(os.environ, OMP_NUM_THREADS="1", HOME=str(tmp_path))
-    done = subprocess.run([ngspice, "-b", "mirror.spice"], cwd=tmp_path, env=environment,
-                          capture_output=True, text=True, timeout=300)
-    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
+    printed = ngspice(tmp_path, "mirror.spice")
 
-    found = re.search(r"(?m)^iout_a\s*=\s*(\S+)", done.stdout)
-    assert found, done.stdout[-2000:]
+    found = re.search(r"(?m)^iout_a\s*=\s*(\S+)", printed)
+    assert found, printed[-2000:]
     ratio = float(found[1]) / 25e-9
     assert ratio == pytest.approx(netlist_ratio(cell), rel=0.03)

@@ -1,0 +1,292 @@
+import math
+import re
+import shutil
+from pathlib import Path
+
+import pytest
+
+from winplane import datasheet, pelgrom
+from winplane.datasheet import (DatasheetError, Figures, Hand, bench_rows, cascode_compliance, device_sigma,
+                                limit_pct, log_figures, mirror_window, read_figures, run_figures,
+                                saturation_voltage, thermal_voltage, wilson_compliance, worst, write_figures)
+from winplane.netlist import netlist
+
+ROOT = Path(__file__).resolve().parents[1]
+NFET = "sky130_fd_pr__nfet_01v8"
+PFET = "sky130_fd_pr__pfet_01v8"
+
+
+def write_run(folder, bench, where, text, post=None):
+    run = folder / "spec" / bench / where
+    run.mkdir(parents=True)
+    (run / "run.log").write_text(text)
+    if post is not None:
+        (run / "post.log").write_text(post)
+    return run
+
+
+# Reading the runs
+
+def test_figures_of_a_log(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Circuit: * run at tt\nNo. of Data Rows : 1\nbalance_v           =  -9.99e-12\n"
+                   "offset_mv = 2.5000000000e+00\noffset_mv = 3.0\n")
+    assert log_figures(log) == {"balance_v": -9.99e-12, "offset_mv": 3.0}
+
+
+@pytest.mark.parametrize("line", ["offset_mv = abc", "offset_mv = nan", "offset_mv = inf"])
+def test_garbled_figure_fails(tmp_path, line):
+    log = tmp_path / "run.log"
+    log.write_text(f"{line}\n")
+    with pytest.raises(DatasheetError):
+        log_figures(log)
+
+
+def test_missing_log_fails(tmp_path):
+    with pytest.raises(DatasheetError):
+        log_figures(tmp_path / "run.log")
+
+
+def test_runs_of_a_bench(tmp_path):
+    write_run(tmp_path, "pair_n", "tt", "offset_mv = 0.01\n")
+    write_run(tmp_path, "pair_n", "tt_sample_1", "offset_mv = 1.0\n")
+    write_run(tmp_path, "pair_n", "tt_sample_2", "offset_mv = -3.0\n")
+    runs = run_figures(tmp_path, "pair_n")
+    assert runs == {"tt": {"offset_mv": 0.01}, ("tt", 1): {"offset_mv": 1.0}, ("tt", 2): {"offset_mv": -3.0}}
+
+    rows = bench_rows("pair_n", tmp_path, 2, ["tt", "ss_1v62"])
+    assert ("pair_n", "offset_mv", "tt", 0, "value", 0.01) in rows
+    statistics = {row[4]: row[5] for row in rows if row[3] == 2}
+    assert statistics["mean"] == pytest.approx(-1.0)
+    assert statistics["sigma"] == pytest.approx(math.sqrt(8))
+    assert (statistics["min"], statistics["max"]) == (-3.0, 1.0)
+
+
+def test_post_figures_join_the_run(tmp_path):
+    figures = dict(ratio_error_pct=0.01, vsd_v=0.36, slope_mv=57.5, rout_gohm=332)
+    write_run(tmp_path, "cascode_sweep", "tt", "".join(f"{key} = {value}\n" for key, value in figures.items()),
+              post="window_high_v = 1.67\nrout_dc_gohm = 337\n")
+    assert run_figures(tmp_path, "cascode_sweep")["tt"]["window_high_v"] == 1.67
+
+
+def test_voided_run_fails(tmp_path):
+    # the post script failed, so the window figures are missing
+    write_run(tmp_path, "cascode_sweep", "tt", "ratio_error_pct = 0.01\nvsd_v = 0.36\nslope_mv = 57\nrout_gohm = 3\n",
+              post="sweep: error: no window\n")
+    with pytest.raises(DatasheetError, match="window_high_v"):
+        run_figures(tmp_path, "cascode_sweep")
+
+
+def test_missing_runs_fail(tmp_path):
+    with pytest.raises(DatasheetError):
+        run_figures(tmp_path, "pair_n")
+    write_run(tmp_path, "pair_n", "tt_sample_1", "offset_mv = 1.0\n")
+    with pytest.raises(DatasheetError, match="1 mismatch runs"):
+        bench_rows("pair_n", tmp_path, 2, [])
+
+
+def test_one_sample_has_no_sigma():
+    with pytest.raises(DatasheetError):
+        datasheet.summary([1.0])
+
+
+# Committed figures file
+
+def test_figures_file_round_trip(tmp_path):
+    path = tmp_path / "figures.csv"
+    write_figures([("pair_n", "offset_mv", "tt", 40, "sigma", 2.2912345)], path)
+    assert read_figures(path) == {("pair_n", "offset_mv", "tt", 40, "sigma"): pytest.approx(2.29123)}
+
+
+@pytest.mark.parametrize("text", [
+    "bench,figure,corner,samples,statistic,value\npair_n,offset_mv,tt,40,sigma,2.2\n",
+    "# Generated\nbench,figure,corner,value\n",
+    "# Generated\nbench,figure,corner,samples,statistic,value\npair_n,offset_mv,tt,40,sigma\n",
+    "# Generated\nbench,figure,corner,samples,statistic,value\npair_n,offset_mv,tt,forty,sigma,2.2\n",
+    "# Generated\nbench,figure,corner,samples,statistic,value\npair_n,offset_mv,tt,40,sigma,nan\n",
+])
+def test_garbled_figures_file_fails(tmp_path, text):
+    path = tmp_path / "figures.csv"
+    path.write_text(text)
+    with pytest.raises(DatasheetError):
+        read_figures(path)
+
+
+def test_missing_figure_fails():
+    with pytest.raises(DatasheetError, match="offset_mv"):
+        Figures({}).get("pair_n", "offset_mv")
+
+
+@pytest.mark.parametrize("report", ['{"verdict": "FAIL", "figures": {}}', '{"verdict": "PASS", "figures": {}}', "{"])
+def test_area_needs_a_signed_off_report(tmp_path, report):
+    path = tmp_path / "report.json"
+    path.write_text(report)
+    with pytest.raises(DatasheetError):
+        datasheet.area_rows(path)
+    with pytest.raises(DatasheetError):
+        datasheet.area_rows(tmp_path / "none.json")
+
+
+# Picking the worst corner
+
+@pytest.mark.parametrize("values, expected", [
+    ({"tt": -3.0, "ss_1v62": 2.0}, ("tt", -3.0)),
+    ({"tt": 2.0, "ss_1v62": -3.0}, ("ss_1v62", -3.0)),
+    ({"tt": 2.0, "ss_1v62": -2.0}, ("tt", 2.0)),
+])
+def test_worst_corner(values, expected):
+    assert worst(values) == expected
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(DatasheetError):
+        worst({})
+
+
+# Hand compliance
+
+def test_thermal_voltage_by_hand():
+    # k T / q at 300.15 K
+    assert thermal_voltage(27) == pytest.approx(1.380649e-23 * 300.15 / 1.602176634e-19, rel=1e-6)
+
+
+def test_saturation_voltage_holds_the_limit():
+    # weak inversion: I = I_sat (1 - exp(-V_DS/U_T)), so 2 % is lost at U_T ln 50
+    saturation = saturation_voltage(27, 2)
+    assert 1 - math.exp(-saturation / thermal_voltage(27)) == pytest.approx(0.98)
+    assert saturation == pytest.approx(0.1012, abs=2e-4)
+
+
+def test_compliance_estimates():
+    saturation = saturation_voltage(85, 2)
+    assert wilson_compliance(0.4, 85, 2) == pytest.approx((0.4, 0.4 + saturation))
+    assert cascode_compliance(1.62, 85, 2) == pytest.approx((1.62 - 2 * saturation, 1.62 - saturation))
+    # a 6 V Early voltage reaches 0.12 V either side of V_GS, and never below the saturation voltage
+    assert mirror_window(0.43, 6.0, 27, 2) == pytest.approx((0.31, 0.55))
+    assert mirror_window(0.15, 6.0, 27, 2)[0] == pytest.approx(saturation_voltage(27, 2))
+
+
+def test_limit_from_the_specification(tmp_path):
+    assert limit_pct() == 2
+    path = tmp_path / "limits.toml"
+    path.write_text('[[spec]]\nname = "other"\nmax = 1\n')
+    with pytest.raises(DatasheetError):
+        limit_pct(path)
+    path.write_text('[[spec]]\nname = "wilson_ratio"\nmax = 1\n')
+    with pytest.raises(DatasheetError):
+        limit_pct(path)
+
+
+# Device sigma from netlists
+
+def test_device_sigma_of_extracted_fingers_and_bench_copies(tmp_path):
+    cell = tmp_path / "cell.spice"
+    cell.write_text(f".subckt wp_mirror_n IIN IOUT VSS\nXM2 IOUT IIN VSS VSS {NFET} L=1 W=4 nf=2 mult=2 m=2\n.ends\n")
+    sigma, area = device_sigma(cell, "wp_mirror_n", "M2", extracted=True)
+    assert sigma == pytest.approx(pelgrom.vt_sigma(NFET, 2, 1) / 2)
+    assert area == 8
+
+    bench = tmp_path / "bench.spice"
+    bench.write_text(f"* bench\nXMBR MIDR VB VDD VDD {PFET} L=2 W=2 nf=1 mult=2 m=2\n")
+    sigma, area = device_sigma(bench, None, "MBR", extracted=False)
+    assert sigma == pytest.approx(5.856e-3 / math.sqrt(8))
+    assert area == 8
+
+
+def test_device_missing_from_netlist_fails(tmp_path):
+    cell = tmp_path / "cell.spice"
+    cell.write_text(f".subckt wp_mirror_n IIN IOUT VSS\nXM1 IIN IIN VSS VSS {NFET} L=1 W=4 nf=2 m=1\n.ends\n")
+    with pytest.raises(DatasheetError):
+        device_sigma(cell, "wp_mirror_n", "M2", extracted=True)
+    cell.write_text(".subckt wp_mirror_n IIN IOUT VSS\nXM1 IIN IIN VSS VSS nokit L=1 W=4 nf=2 m=1\n.ends\n")
+    with pytest.raises(DatasheetError):
+        device_sigma(cell, "wp_mirror_n", "M1", extracted=True)
+
+
+# The committed datasheet against its figures, the kit and the schematics
+
+@pytest.fixture(scope="module")
+def netlists(tmp_path_factory):
+    if not shutil.which("xschem"):
+        pytest.fail("xschem is not on PATH")
+    folder = tmp_path_factory.mktemp("netlists")
+    for cell in [*datasheet.RATIO_CELLS, *datasheet.PAIR_CELLS]:
+        netlist(ROOT / f"xschem/{cell}.sch", folder / f"{cell}.spice", subckt=True)
+    netlist(ROOT / "xschem/cascode_tb.sch", folder / "cascode.spice")
+    return folder
+
+
+@pytest.fixture(scope="module")
+def figures():
+    return Figures(read_figures(ROOT / datasheet.FIGURES))
+
+
+@pytest.fixture(scope="module")
+def hand(figures, netlists):
+    return Hand(figures, netlists, netlists)
+
+
+def test_tables_are_current(netlists):
+    made = datasheet.rendered(netlists=netlists, benches=netlists)
+    assert made == (ROOT / datasheet.TABLES).read_text(), "run python -m winplane.datasheet render"
+
+
+@pytest.mark.parametrize("cell", list(datasheet.RATIO_CELLS))
+@pytest.mark.parametrize("samples", datasheet.SAMPLES)
+def test_ratio_sigma_against_pelgrom(figures, hand, cell, samples):
+    simulated = figures.get(datasheet.RATIO_CELLS[cell]["bench"], "ratio_error_pct", "tt", samples, "sigma")
+    expected = hand.ratio(cell)[0]
+    assert 1 / 1.5 < simulated / expected < 1.5
+
+
+@pytest.mark.parametrize("cell", list(datasheet.PAIR_CELLS))
+@pytest.mark.parametrize("samples", datasheet.SAMPLES)
+def test_offset_sigma_against_pelgrom(figures, hand, cell, samples):
+    plan = datasheet.PAIR_CELLS[cell]
+    expected = hand.offset(cell)[0]
+    for name in plan["figures"]:
+        simulated = figures.get(plan["bench"], name, "tt", samples, "sigma")
+        assert 1 / 1.5 < simulated / expected < 1.5, name
+
+
+def test_compliance_against_hand_at_tt(figures):
+    limit = limit_pct()
+    low = figures.get("wilson_sweep", "window_low_v")
+    assert wilson_compliance(figures.get("wilson_sweep", "vgs_v"), 27, limit)[0] <= low
+    assert low <= wilson_compliance(figures.get("wilson_sweep", "vgs_v"), 27, limit)[1]
+
+    high = figures.get("cascode_sweep", "window_high_v")
+    floor, ceiling = cascode_compliance(1.8, 27, limit)
+    assert floor <= high <= ceiling
+
+    vgs = figures.get("mirror_sweep", "vgs_v")
+    early = figures.get("mirror_sweep", "rout_gohm") * figures.get("mirror_sweep", "iout_na")
+    estimate = mirror_window(vgs, early, 27, limit)
+    for edge, hand_edge in zip((figures.get("mirror_sweep", "window_low_v"), figures.get("mirror_sweep", "window_high_v")),
+                               estimate):
+        assert 0.6 < abs(edge - vgs) / abs(hand_edge - vgs) < 1.5
+
+
+@pytest.mark.parametrize("bench", datasheet.SWEEP_BENCHES)
+def test_output_resistance_ac_against_dc(figures, bench):
+    for corner in datasheet.corners():
+        ac, dc = figures.get(bench, "rout_gohm", corner), figures.get(bench, "rout_dc_gohm", corner)
+        assert dc == pytest.approx(ac, rel=0.05), corner
+
+
+# The offset search against a planted offset
+
+def test_offset_bench_reads_a_planted_offset(tmp_path, ngspice):
+    deck = netlist(ROOT / "xschem/pair_n_tb.sch", tmp_path / "pair_n.spice").read_text()
+
+    # MA's gate sits 3 mV above GA, so the pair balances with GA 3 mV below GB
+    cell = re.search(r"(?ms)^\.subckt wp_pair_n .*?^\.ends", deck)[0]
+    shifted = re.sub(r"(?m)^(XMA \S+) GA ", r"\1 GA_SHIFTED ", cell)
+    assert shifted != cell
+    shifted = shifted.replace("\n.ends", "\nVshift GA_SHIFTED GA 3m\n.ends")
+    (tmp_path / "pair_n.spice").write_text(deck.replace(cell, shifted))
+
+    printed = ngspice(tmp_path, "pair_n.spice")
+    found = re.search(r"(?m)^offset_mv\s*=\s*(\S+)", printed)
+    assert found, printed[-2000:]
+    assert float(found[1]) == pytest.approx(-3.0, abs=0.05)
