@@ -720,7 +720,8 @@ stays as it is. That is six times the whole cell today. The other lever is the i
 longer and narrower device at the same current runs at a larger I/g_m, so its current moves less
 for the same threshold shift. The cascode's pfets at W/L = 2 already run at 57.5 mV against the
 nfets' 38.2 mV. A pair's offset in these models depends only on its gate area. The last column of
-the summary below gives the gate area that each mirror and source would need.
+the summary below gives the gate area that each mirror and source would need, for the cascode
+source with its reference device scaled alike.
 
 Figures
 ~~~~~~~

@@ -54,7 +54,9 @@ def test_runs_of_a_bench(tmp_path):
     runs = run_figures(tmp_path, "pair_n")
     assert runs == {"tt": {"offset_mv": 0.01}, ("tt", 1): {"offset_mv": 1.0}, ("tt", 2): {"offset_mv": -3.0}}
 
-    rows = bench_rows("pair_n", tmp_path, 2, ["tt", "ss_1v62"])
+    with pytest.raises(DatasheetError, match="ss_1v62"):
+        bench_rows("pair_n", tmp_path, 2, ["tt", "ss_1v62"])
+    rows = bench_rows("pair_n", tmp_path, 2, ["tt"])
     assert ("pair_n", "offset_mv", "tt", 0, "value", 0.01) in rows
     statistics = {row[4]: row[5] for row in rows if row[3] == 2}
     assert statistics["mean"] == pytest.approx(-1.0)

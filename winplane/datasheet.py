@@ -126,8 +126,9 @@ def summary(values):
 def bench_rows(bench, folder, samples, corners):
     """Figure rows of one signoff sim output folder: the corner runs and the summary of the samples."""
     runs = run_figures(folder, bench)
-    rows = [(bench, name, corner, 0, "value", runs[corner][name])
-            for corner in corners if corner in runs for name in EXPECTED[bench]]
+    if missing := [corner for corner in corners if corner not in runs]:
+        raise DatasheetError(f"{folder}: no run of {bench} at {', '.join(missing)}")
+    rows = [(bench, name, corner, 0, "value", runs[corner][name]) for corner in corners for name in EXPECTED[bench]]
     if not samples:
         return rows
 
