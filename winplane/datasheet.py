@@ -13,7 +13,7 @@ import tomllib
 from pathlib import Path
 
 from winplane import pelgrom
-from winplane.netlist import subckt_devices
+from winplane.wilson import device_sizes
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "doc/datasheet/primitives.toml"
@@ -266,24 +266,24 @@ def device_sigma(netlist, cell, name, extracted):
     except OSError as error:
         raise DatasheetError(f"{netlist} can't be read: {error.strerror}") from None
     if cell is None:
-        text, cell = f".subckt top\n{text}\n.ends\n", "top"
-    for words, values in subckt_devices(text, cell)[1]:
-        if re.sub(r"(?i)^x", "", words[0]).upper() != name.upper():
-            continue
-        model = next((word for word in words[1:] if word.startswith("sky130_fd_pr__")), None)
-        if model is None:
-            raise DatasheetError(f"{netlist}: {words[0]} is not a kit transistor")
-        try:
-            w, l = float(values["w"]), float(values["l"])
-            fingers, copies = int(values.get("nf", "1")), int(values.get("m", "1"))
-        except (KeyError, ValueError):
-            raise DatasheetError(f"{netlist}: {words[0]} has no plain W, L, nf and m") from None
-        if extracted:
-            sigma = pelgrom.finger_sigma(model, w / fingers, l, fingers * copies)
-        else:
-            sigma = pelgrom.vt_sigma(model, w, l, mult=copies)
-        return sigma, w * l * copies
-    raise DatasheetError(f"{netlist} has no device {name} in {cell}")
+        # only the device's own line, because a bench also instantiates cells that have no W or L
+        lines = [line for line in re.sub(r"\n\+", " ", text).splitlines()
+                 if line.upper().startswith(f"X{name.upper()} ")]
+        text, cell = ".subckt top bench\n" + "\n".join(lines) + "\n.ends\n", "top"
+    size = device_sizes(text, cell).get(name.upper())
+    if size is None:
+        raise DatasheetError(f"{netlist} has no device {name} in {cell}")
+    if size["model"] is None:
+        raise DatasheetError(f"{netlist}: {name} is not a kit transistor")
+    if not (size["nf"].is_integer() and size["m"].is_integer()):
+        raise DatasheetError(f"{netlist}: {name} has nf = {size['nf']:g} and m = {size['m']:g}, not whole numbers")
+
+    fingers, copies = int(size["nf"]), int(size["m"])
+    if extracted:
+        sigma = pelgrom.finger_sigma(size["model"], size["w"] / fingers, size["l"], fingers * copies)
+    else:
+        sigma = pelgrom.vt_sigma(size["model"], size["w"], size["l"], mult=copies)
+    return sigma, size["w"] * size["l"] * copies
 
 
 def limit_pct(limits=ROOT / LIMITS, row="wilson_ratio"):

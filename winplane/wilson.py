@@ -53,7 +53,8 @@ def _number(device, key, text):
 
 
 def device_sizes(netlist, cell="wp_wilson_n"):
-    """W, L, nf and m of every device in one subcircuit of a netlist (text or path).
+    """W, L, nf and m of every device in one subcircuit of a netlist (text or path), and its kit
+    model where it is a kit device (None otherwise).
 
     Devices are keyed by their schematic names, so XM1 is returned as M1.
     """
@@ -64,6 +65,7 @@ def device_sizes(netlist, cell="wp_wilson_n"):
         if "w" not in values or "l" not in values:
             raise ValueError(f"{cell}: {words[0]} has no W or L")
         sizes[name] = {key: _number(words[0], key, values[key]) if key in values else 1.0 for key in ("w", "l", "nf", "m")}
+        sizes[name]["model"] = next((word for word in words[1:] if word.startswith("sky130_fd_pr__")), None)
     return sizes
 
 
