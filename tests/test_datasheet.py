@@ -8,8 +8,9 @@ import pytest
 from winplane import datasheet, pelgrom
 from winplane.datasheet import (DatasheetError, Figures, Hand, bench_rows, cascode_compliance, device_sigma,
                                 limit_pct, log_figures, mirror_window, read_figures, run_figures,
-                                saturation_voltage, thermal_voltage, wilson_compliance, worst, write_figures)
+                                saturation_voltage, wilson_compliance, worst, write_figures)
 from winplane.netlist import netlist
+from winplane.sizing import thermal_voltage
 
 ROOT = Path(__file__).resolve().parents[1]
 NFET = "sky130_fd_pr__nfet_01v8"
@@ -147,11 +148,6 @@ def test_worst_of_nothing_fails():
 
 # Hand compliance
 
-def test_thermal_voltage_by_hand():
-    # k T / q at 300.15 K
-    assert thermal_voltage(27) == pytest.approx(1.380649e-23 * 300.15 / 1.602176634e-19, rel=1e-6)
-
-
 def test_saturation_voltage_holds_the_limit():
     # weak inversion: I = I_sat (1 - exp(-V_DS/U_T)), so 2 % is lost at U_T ln 50
     saturation = saturation_voltage(27, 2)
@@ -172,10 +168,10 @@ def test_limit_from_the_specification(tmp_path):
     assert limit_pct() == 2
     path = tmp_path / "limits.toml"
     path.write_text('[[spec]]\nname = "other"\nmax = 1\n')
-    with pytest.raises(DatasheetError):
+    with pytest.raises(ValueError):
         limit_pct(path)
     path.write_text('[[spec]]\nname = "wilson_ratio"\nmax = 1\n')
-    with pytest.raises(DatasheetError):
+    with pytest.raises(ValueError):
         limit_pct(path)
 
 

@@ -12,7 +12,8 @@ import sys
 import tomllib
 from pathlib import Path
 
-from winplane import pelgrom
+from winplane import pelgrom, sweep
+from winplane.sizing import SizingError, thermal_voltage
 from winplane.wilson import device_sizes
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -24,7 +25,6 @@ LIMITS = "signoff/primitives.limits.toml"
 RUNS = "build/datasheet"
 
 SAMPLES = (40, 300)
-BOLTZMANN_V_PER_K = 8.617333262e-5
 TARGET_SIGMAS = 3
 
 # figures each bench must print in every run
@@ -218,10 +218,6 @@ class Figures:
 
 # Hand figures
 
-def thermal_voltage(temp_c):
-    return BOLTZMANN_V_PER_K * (temp_c + 273.15)
-
-
 def saturation_voltage(temp_c, limit_pct):
     """Drain voltage at which a device in weak inversion carries all but limit_pct of its current."""
     return thermal_voltage(temp_c) * math.log(100 / limit_pct)
@@ -288,16 +284,7 @@ def device_sigma(netlist, cell, name, extracted):
 
 def limit_pct(limits=ROOT / LIMITS, row="wilson_ratio"):
     """The specification's ratio limit in percent (the larger of its two bounds)."""
-    try:
-        data = tomllib.loads(Path(limits).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise DatasheetError(f"{limits} can't be read: {error}") from None
-    for spec in data.get("spec", []):
-        if spec.get("name") == row:
-            if "min" not in spec or "max" not in spec:
-                raise DatasheetError(f"{limits}: row {row} has no min or max")
-            return max(abs(spec["min"]), abs(spec["max"]))
-    raise DatasheetError(f"{limits} has no row {row}")
+    return max(abs(bound) for bound in sweep.limits(limits, row))
 
 
 def corners(config=ROOT / CONFIG):
@@ -532,7 +519,7 @@ def main(argv=None):
         if args.step == "run":
             run_all()
         (ROOT / TABLES).write_text(rendered())
-    except (DatasheetError, ValueError) as error:
+    except (DatasheetError, SizingError, ValueError) as error:
         print(f"datasheet: error: {error}", file=sys.stderr)
         return 1
     return 0

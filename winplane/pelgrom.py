@@ -8,20 +8,14 @@ import os
 import re
 from pathlib import Path
 
+from winplane.wilson import positive_number
+
 GLOBAL_FILE = "models_global.spice"
 FET_FILE = "models_fet.spice"
 
 
 class PelgromError(ValueError):
     pass
-
-
-def _positive(name, value):
-    if isinstance(value, bool) or not isinstance(value, numbers.Real):
-        raise ValueError(f"{name} = {value!r} is not a number")
-    if not math.isfinite(value) or value <= 0:
-        raise ValueError(f"{name} = {value!r} must be a finite number above zero")
-    return float(value)
 
 
 def _not_negative(name, value):
@@ -220,7 +214,7 @@ def _geometry(path, device):
 
 def geometry_factor(device, w, l, folder=None):
     """Factor G(w, l) that the kit applies to the random VT term of a device (w, l in um)."""
-    w, l = _positive("w", w), _positive("l", l)
+    w, l = positive_number("w", w), positive_number("l", l)
     path = _folder(folder) / FET_FILE
     factor = 1.0
     for operator, node in _geometry(path, device):
@@ -241,7 +235,7 @@ def geometry_factor(device, w, l, folder=None):
 
 def vt_sigma(device, w, l, mult=1, folder=None):
     """Sigma of the VT shift of one instance in volts, with mismatch_factor = 1 (w, l in um)."""
-    w, l, mult = _positive("w", w), _positive("l", l), _positive("mult", mult)
+    w, l, mult = positive_number("w", w), positive_number("l", l), positive_number("mult", mult)
     return matching_constant(device, folder) * geometry_factor(device, w, l, folder) / math.sqrt(l * w * mult)
 
 
@@ -260,4 +254,4 @@ def difference_sigma(*sigmas):
 
 def current_sigma_pct(vt_sigma_v, slope_v):
     """Current mismatch in percent for a VT sigma in weak inversion, where slope_v is n*U_T in volts."""
-    return 100 * _not_negative("vt_sigma_v", vt_sigma_v) / _positive("slope_v", slope_v)
+    return 100 * _not_negative("vt_sigma_v", vt_sigma_v) / positive_number("slope_v", slope_v)

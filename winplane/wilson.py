@@ -8,7 +8,7 @@ from pathlib import Path
 from winplane.netlist import subckt_devices
 
 
-def _positive(name, value):
+def positive_number(name, value):
     if value is None:
         raise ValueError(f"{name} is missing")
     if isinstance(value, bool) or not isinstance(value, numbers.Real):
@@ -25,7 +25,7 @@ def hand_ratio(w_in, l_in, w_out, l_out, vds_in=None, vds_out=None, early_v=None
     the sizes. For the three-transistor form give the drain voltage of each device
     and the Early voltage as well.
     """
-    w_in, l_in, w_out, l_out = (_positive(name, value) for name, value in
+    w_in, l_in, w_out, l_out = (positive_number(name, value) for name, value in
                                 (("w_in", w_in), ("l_in", l_in), ("w_out", w_out), ("l_out", l_out)))
     ratio = (w_out / l_out) / (w_in / l_in)
 
@@ -36,12 +36,12 @@ def hand_ratio(w_in, l_in, w_out, l_out, vds_in=None, vds_out=None, early_v=None
     if len(given) < len(drain):
         raise ValueError("the drain-voltage correction needs vds_in, vds_out and early_v, "
                          f"but only {', '.join(given)} was given")
-    vds_in, vds_out, early_v = (_positive(name, value) for name, value in drain.items())
+    vds_in, vds_out, early_v = (positive_number(name, value) for name, value in drain.items())
     return ratio * (1 + vds_out / early_v) / (1 + vds_in / early_v)
 
 
 def ratio_error_pct(i_in, i_out, hand):
-    i_in, i_out, hand = _positive("i_in", i_in), _positive("i_out", i_out), _positive("hand", hand)
+    i_in, i_out, hand = positive_number("i_in", i_in), positive_number("i_out", i_out), positive_number("hand", hand)
     return 100 * (i_out / i_in / hand - 1)
 
 
