@@ -30,7 +30,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice) $(SCHEMATICS:%=build/netlist/%.spice)
 DECKS := $(BENCHES:%=build/bench/%.spice)
 PICTURES := $(CELLS:%=build/pictures/%.png)
-SOURCES := $(wildcard winplane/*.py winplane/cells/*.py)
+SOURCES := $(wildcard winplane/*.py winplane/cells/*.py winplane/sizing/*.py)
 
 .PHONY: all environment build layouts netlists pictures check-layout signoff sizing datasheet test clean
 
@@ -73,8 +73,8 @@ build/bench/%.spice: xschem/%_tb.sch xschem/*.sym winplane/netlist.py | $(VENV_S
 	$(PYTHON) -m winplane.netlist $< $@
 
 # comparator sizing printout, a few minutes of ngspice runs; outside CI
-sizing: $(VENV_STAMP)
-	$(PYTHON) -m winplane.sizing --sweep --out doc/mcbs_comparator_sizing.txt
+sizing: build/bench/decision.spice | $(VENV_STAMP)
+	$(PYTHON) -m winplane.sizing --sweep --search --out doc/mcbs_comparator_sizing.txt
 
 # primitives datasheet: signed-off areas, then a few minutes of characterisation runs; outside CI
 datasheet: build

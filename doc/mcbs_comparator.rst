@@ -7,10 +7,13 @@ a restoring stage, so that the latch write gate WRITE swings rail to rail. WRITE
 is above V5. The cell is drawn in xschem (``xschem/mcbs_comparator.sch``) and held on its schematic
 by ``signoff run signoff/mcbs.toml``. It is not laid out yet, so no figure here is after extraction.
 
-The sizes come from ``winplane.sizing``, which calibrates the paper's equations on the kit models
-and prints every table below as ``doc/mcbs_comparator_sizing.txt`` (``make sizing``, outside CI,
-about three minutes on eight cores). A test holds the schematic's netlist to the sizes in
-``winplane.sizing`` device by device.
+The sizes come from ``winplane.sizing``, which calibrates the paper's equations on the kit models,
+searches for the smallest footprint that keeps every rule below, and prints every table of this
+page as ``doc/mcbs_comparator_sizing.txt`` (``make sizing``, outside CI, about 35 minutes on eight
+cores, most of it the search). A test holds the schematic's netlist to the sizes in
+``winplane.sizing`` device by device. The sizes were shrunk from a first schematic of about
+578 um2 to about 356 um2 for the core's area row, which is still over the comparator's 300 um2
+budget (see Area search).
 
 Ports
 -----
@@ -35,7 +38,7 @@ Ports
      - restored output, the latch write gate; high while RAMP is above V5
    * - VBP
      - in
-     - bias of the tail, the load and the restoring pull-up (a p-channel W=2 L=4 reference at 40 nA)
+     - bias of the tail, the load and the restoring pull-up (a p-channel W=1 L=2 reference at 40 nA)
    * - VBPC
      - in
      - bias of the cascode, the sense device and the clamp (four p-channel W=0.42 L=8 references in
@@ -46,6 +49,8 @@ Ports
    * - VDD, VSS
      - supply
      - 1.62 V to 1.98 V
+
+RAMP rests at the autozero level V_az = VDD/2 - 0.18 V during autozero, which is 0.63 V at 1.62 V.
 
 Circuit
 -------
@@ -60,22 +65,27 @@ Circuit
      - Role
    * - MT
      - p
-     - 2 / 4, m=2
+     - 1 / 2, m=2
      - S VBP VDD VDD
      - tail, 80 nA
    * - MR, MV
      - p
-     - 30 / 1
+     - 10 / 0.5
      - X RAMP S S, VSS V5 S S
      - input pair in an n-well floated on the tail node S
-   * - MW1 to MW4
+   * - MW1, MW2
+     - n
+     - 12 / 1
+     - MID G VSS VSS, G G VSS VSS
+     - mirror of the four-transistor Wilson
+   * - MW3, MW4
      - n
      - 10 / 1
-     - as ``wp_wilson_n``, input X, output COMP
-     - four-transistor Wilson mirror, 1:1
+     - COMP X G VSS, X X MID VSS
+     - output and input devices of the Wilson, input X, output COMP
    * - ML, MC
      - p
-     - 2 / 4
+     - 1 / 2
      - Y VBP VDD VDD, COMP VBPC Y VDD
      - cascode load at half the tail
    * - MS
@@ -95,9 +105,9 @@ Circuit
      - restoring sink, 1.2 nA to 1.3 nA
    * - MP1, MP3
      - p
-     - 1 / 16 each, in series
+     - 0.42 / 10 each, in series
      - PULL VBP VDD VDD, WRITEB VBP PULL VDD
-     - pull-up of WRITEB, 4.4 nA to 5.3 nA
+     - pull-up of WRITEB
    * - MN1
      - n
      - 0.42 / 0.15
@@ -111,27 +121,45 @@ Circuit
 
 RAMP drives MR, whose current the Wilson mirror turns around onto COMP against the load's half of
 the tail. MV takes the other half straight to VSS. So COMP rises when RAMP goes above V5, and
-closing COMP onto V5 in the tile is negative feedback (autozero).
+closing COMP onto V5 in the tile is negative feedback (autozero). The mirror pair MW1 and MW2 is
+wider than MW3 and MW4 above it, because it carries most of the flicker noise. MW1 and MW2 are
+equal, and so are MW3 and MW4, so the Wilson stays 1:1.
 
 The restoring stage differs from the plan's p-channel input stage, because that stage trips a whole
 V_SG below the supply while COMP rests near it (second review, case 2). Here MS and MK both have
 their gate on VBPC and their source on COMP. MK clamps COMP where it carries the load's 40 nA, and
 MS passes COMP's level to SENSE once it carries more than the sink's 1.2 nA. Both are referred to
 the same gate, so the gap between the resting level and the trip is set by the ratio of their
-currents and widths alone. It is 0.13 V to 0.14 V at every corner and crossing. SENSE rests at COMP's
-clamped level, 0.3 V to 0.4 V under VDD, so a CMOS inverter on it leaks. MN1 therefore works
+currents and widths alone. It is 0.131 V to 0.141 V at every corner and crossing. SENSE rests at
+COMP's clamped level, 0.3 V to 0.4 V under VDD, so a CMOS inverter on it leaks. MN1 therefore works
 against a VBP-biased pull-up (MP1 and MP3) instead, and the output inverter sees a rail-to-rail
 WRITEB. The restoring stage is non-inverting: COMP high gives SENSE high, WRITEB low and WRITE high.
+
+Load on COMP
+------------
+
+In the tile COMP also drives the autozero switch M4, a ``wp_switch_n`` primitive (W = 2 in two
+fingers, L = 0.15, its A side on COMP and the dummy on V5), and the wire to it. The ac, decision and
+noise benches and the sizing code's own decks carry that load. The switch is open in the ac and
+decision benches (gate on VSS) and closed in the noise bench's autozero loop (gate on VDD), where
+it replaces the 10 kohm resistor of the first bench. The wiring is 5.26 fF from COMP to ground, two
+figures of ``signoff run signoff/primitives.toml`` after extraction: net A of ``wp_switch_n``
+(0.90 fF) and the largest signal net of one tile of ``wp_array_2x2`` (the pair's tail node, 4.36 fF),
+which we take as the wire from the comparator to the switch. That is more than the 3 fF of the
+review's own runs. On the first schematic's sizes the load took the worst GBW from 3.95 MHz to
+2.87 MHz (the previous sizing printout, and the start row of the lever table below).
 
 Autozero level and input window
 -------------------------------
 
 During autozero COMP equals V5. COMP must keep MW3 saturated (the floor, V_G plus MW3's V_DS,sat),
 and V5 must leave the tail its saturation (the ceiling, VDD less MT's V_SD,sat and MV's V_SG). The
-autozero level is V_az = VDD/2 - 0.21 V, which keeps at least 76 mV from both limits at every
-corner and crossing. The window runs down from V_az to where MR leaves saturation, V_X plus MR's
-V_SD,sat less its V_SG, and the LSB is the window over 256. These are the operating points of the
-sizing run at the autozero level.
+window runs down from V_az to where MR leaves saturation, V_X plus MR's V_SD,sat less its V_SG, and
+the LSB is the window over 256. Every noise term is counted in this LSB, so a wider window is a
+noise lever that costs no area. The sizing search places V_az as high as the ceiling allows: it
+takes the smallest offset under VDD/2, in 5 mV steps, that leaves 50 mV plus a 10 mV guard under
+the lowest ceiling, and this gave V_az = VDD/2 - 0.18 V. These are the operating points of the
+sizing run at that level.
 
 .. list-table::
    :header-rows: 1
@@ -144,59 +172,59 @@ sizing run at the autozero level.
      - Window (V)
      - LSB (mV)
    * - tt
-     - 0.690
-     - 0.453
-     - 0.964
-     - 237
-     - 0.183 to 0.690
-     - 1.98
+     - 0.720
+     - 0.446
+     - 0.990
+     - 270
+     - 0.200 to 0.720
+     - 2.03
    * - ss_1v62
-     - 0.600
-     - 0.410
-     - 0.881
-     - 190
-     - 0.186 to 0.600
-     - 1.62
+     - 0.630
+     - 0.401
+     - 0.909
+     - 229
+     - 0.205 to 0.630
+     - 1.66
    * - ss_1v98
-     - 0.780
-     - 0.410
-     - 1.241
-     - 370
-     - 0.185 to 0.780
-     - 2.32
+     - 0.810
+     - 0.401
+     - 1.269
+     - 409
+     - 0.205 to 0.810
+     - 2.37
    * - ff_1v62
-     - 0.600
-     - 0.485
-     - 0.701
-     - 101
-     - 0.169 to 0.600
-     - 1.68
+     - 0.630
+     - 0.479
+     - 0.724
+     - 94
+     - 0.182 to 0.630
+     - 1.75
    * - ff_1v98
-     - 0.780
-     - 0.485
-     - 1.060
-     - 280
-     - 0.168 to 0.780
-     - 2.39
+     - 0.810
+     - 0.479
+     - 1.084
+     - 274
+     - 0.182 to 0.810
+     - 2.45
    * - ss_1v62_cold (crossing)
-     - 0.600
-     - 0.516
-     - 0.676
-     - 76
-     - 0.214 to 0.600
-     - 1.51
+     - 0.630
+     - 0.510
+     - 0.691
+     - 61
+     - 0.219 to 0.630
+     - 1.60
    * - ff_1v62_hot (crossing)
-     - 0.600
-     - 0.378
-     - 0.907
-     - 222
-     - 0.139 to 0.600
-     - 1.80
+     - 0.630
+     - 0.369
+     - 0.944
+     - 261
+     - 0.167 to 0.630
+     - 1.81
 
 The crossings of the passives (ss_fastrc, ff_slowrc) simulate the same devices as ss_1v62 and
-ff_1v62, because the schematic holds no resistor or capacitor, and they print the same figures in
-every table. The pair and the Wilson devices sit at W/L of 30 and 10, which is what the slow-cold
-crossing needs (design review, finding 9).
+ff_1v62, because the only passive in the benches is the fixed wiring capacitance, and they print
+the same figures in every table. The slow-cold crossing sets both the margin and the noise, and the
+ramp generator of the tile must start each conversion at this V_az.
 
 Sizing
 ------
@@ -204,44 +232,38 @@ Sizing
 The sizing code takes the steps below in this order, each from an equation with the calibrated
 figures of the kit models, and prints them beside what is drawn.
 
-#. Tail current. The static row leaves (150 nA - 10 nA for the tile's own share - 6.3 nA for the
-   restoring stage) / 1.5 = 89 nA, because the load adds half the tail. We draw 80 nA.
-#. Output capacitance. Equation (7) allows 33 fF for 2 MHz at the slowest corner (ss_1v62,
-   κ = 0.64). C_out is 12 fF to 15 fF, so the GBW has room for the mirror's pole.
-#. Gain. Equation (6) asks an Early voltage of 4.1 V for 66 dB at the slow-cold crossing. The
-   n-channel devices have only 1.9 V there, so the gain is carried by the p-channel cascode load and
+#. Tail current. The static row leaves (150 nA - 10 nA for the tile's own share - 10.3 nA for the
+   restoring stage) / 1.5 = 86 nA, because the load adds half the tail. We draw 80 nA.
+#. Output capacitance. Equation (7) allows 32 fF for 2 MHz at the slowest corner (ss_1v62,
+   κ = 0.62). C_out is 18 fF to 21 fF with the tile's load, so the GBW has room for the mirror's
+   pole.
+#. Gain. Equation (6) asks an Early voltage of 4.2 V for 66 dB at the slow-cold crossing. The
+   n-channel devices have only 2.7 V there, so the gain is carried by the p-channel cascode load and
    the Wilson's own feedback (below).
 #. Headroom. In weak inversion V_GS rises by n U_T ln(1 / f) when W/L shrinks by f, so the autozero
-   margins give the narrowest W/L: the pair could go to W/L 17 and the Wilson to 3.5 before a side
-   of the window falls to 50 mV at the slow-cold crossing. We keep 30 and 10, because a wider
-   Wilson also lowers the window's bottom (two V_GS) and so widens the LSB that the noise budget
-   is counted in.
-#. Restoring stage, decision time and noise, as in the sections below.
+   margins give the narrowest W/L: the pair could go to W/L 16 and the Wilson mirror to 1.3 before a
+   side of the window falls to 50 mV at the slow-cold crossing. We keep 20 and 12, because a wider
+   Wilson also lowers the window's bottom (two V_GS) and so widens the LSB.
+#. Area, noise and decision, by the search below.
 
 Gain. With the pair's transconductance G_m = gm_R gm_V / (gm_R + gm_V), the Wilson's output
 resistance r_o3 (1 + g_m1 r_o1 g_m3 / g_m2) and the cascode load's g_mC r_oC r_oL, the gain is
 G_m times the two in parallel. With equal Early voltages and slopes this is the paper's equation
-(6), A_v = (1/6)(V_E κ / U_T)^2. The kit's n-channel devices at L = 1 have V_E of only 1.9 V to
-5.8 V, against 61 V to 75 V for the p-channel load at L = 4, so equation (6) with one mean V_E
-reads 13 dB to 15 dB high. The model with each device's own g_m and g_ds falls within 0.1 dB of
-the sizing run's own ac analysis and within 0.6 dB of the ac bench. The Wilson's output device
-sets the gain: at ff_1v62, MW3 at L = 0.5 gives 68.8 dB, L = 1 gives 71.6 dB and L = 2 gives
-72.1 dB with twice the output capacitance, while the tail and load at L = 2, 4 or 8 change it by
-0.2 dB at most (sizing sweep).
+(6), A_v = (1/6)(V_E κ / U_T)^2. The kit's n-channel devices at L = 1 have V_E of only 2.7 V to
+6.0 V, against 63 V to 76 V for the p-channel load, so equation (6) with one mean V_E reads 14 dB to
+16 dB high. The model with each device's own g_m and g_ds reads 1.4 dB to 2.0 dB above the sizing
+run's own ac analysis and up to 2.5 dB above the ac bench, whose loop inductor also loads COMP. The
+Wilson's output device sets the gain: at ff_1v62, MW3 at L = 0.5 gives 68.2 dB, L = 1 gives 71.2 dB
+and L = 2 gives 71.4 dB with two thirds more output capacitance, while the tail and load at L = 2,
+4 or 8 change it by 0.2 dB at most (sizing sweep).
 
 GBW. Equation (7), GBW = I_tail κ / (8 π U_T C_out), is held with C_out calibrated from the ac
-runs at ss_1v62, ff_1v62 and ff_1v98 (14.8 fF, 14.1 fF and 12.2 fF, mean 13.7 fF). The model takes
+runs at ss_1v62, ff_1v62 and ff_1v98 (20.5 fF, 19.0 fF and 17.9 fF, mean 19.1 fF). The model takes
 the Wilson mirror as its full transfer function, whose two nodes X and G form one pole at g_m / C
-when their capacitances are equal, and its GBW (gain times the -3 dB frequency) falls within 1.9 dB
-of the ac bench. The unity-gain frequency sits below the GBW, because the mirror's pole lies at
-2.1 MHz to 2.9 MHz. The ac run's unity-gain frequency is up to 1.4 times the model's, and it did
-not follow the tail current in the fault runs below (3.0 MHz to 4.6 MHz with the tail at 0.55 of
-its current, in a run outside the sizing code). We read this as the tail node's capacitance holding
-S still above a few hundred kHz, which lifts the pair's transconductance towards that of MR alone.
-So the ac bench prints both, and the row holds the GBW, which follows the tail as equation (7)
-does.
+when their capacitances are equal, and its GBW (gain times the -3 dB frequency) falls within 0.7 dB
+of the ac bench.
 
-.. list-table:: Gain and GBW, sizing model against the ac bench
+.. list-table:: Gain and GBW with the tile's load on COMP, sizing model against the ac bench
    :header-rows: 1
 
    * - Corner
@@ -254,78 +276,540 @@ does.
      - ac bench unity (MHz)
      - Tail (nA)
    * - tt
-     - 89.4
+     - 89.5
      - 75.9
-     - 75.40
-     - 5.61
-     - 5.00
-     - 5.10
-     - 4.03
+     - 73.61
+     - 3.90
+     - 3.36
+     - 3.36
+     - 2.93
      - 79.1
    * - ss_1v62
      - 87.4
-     - 74.8
-     - 74.34
-     - 5.02
-     - 4.80
-     - 4.44
-     - 3.27
-     - 79.3
+     - 75.2
+     - 72.83
+     - 3.51
+     - 3.29
+     - 3.06
+     - 2.51
+     - 79.2
    * - ss_1v98
      - 90.7
-     - 77.2
-     - 76.80
-     - 5.04
-     - 4.82
-     - 4.86
-     - 3.43
+     - 77.1
+     - 74.88
+     - 3.53
+     - 3.30
+     - 3.24
+     - 2.58
      - 79.6
    * - ff_1v62
-     - 85.4
-     - 71.5
-     - 71.23
-     - 6.04
-     - 4.92
-     - 4.78
-     - 4.54
-     - 78.1
+     - 86.9
+     - 73.0
+     - 70.80
+     - 4.21
+     - 3.33
+     - 3.35
+     - 3.26
+     - 77.7
    * - ff_1v98
-     - 90.3
-     - 75.9
-     - 75.37
-     - 6.12
-     - 4.97
-     - 5.57
-     - 4.91
-     - 79.0
-   * - ss_1v62_cold
-     - 82.6
-     - 69.2
-     - 69.10
-     - 6.00
-     - 4.88
-     - 3.94
-     - 3.82
-     - 77.6
-   * - ff_1v62_hot
-     - 88.4
-     - 74.9
-     - 74.48
-     - 5.02
-     - 4.82
-     - 5.04
-     - 3.73
+     - 90.9
+     - 76.0
+     - 73.70
+     - 4.28
+     - 3.37
+     - 3.60
+     - 3.35
+     - 78.9
+   * - ss_1v62_cold (crossing)
+     - 85.8
+     - 71.9
+     - 70.08
+     - 4.16
+     - 3.28
+     - 3.03
+     - 3.00
+     - 76.8
+   * - ff_1v62_hot (crossing)
+     - 88.0
+     - 75.2
+     - 72.70
+     - 3.51
+     - 3.30
+     - 3.36
+     - 2.73
      - 79.3
 
-The model columns come from the sizing run. The ac bench columns come from ``signoff sim
-signoff/mcbs.toml ac --corner NAME --schematic`` at the corners and ``signoff sim
-doc/crossings/mcbs.toml ac --corner NAME --schematic`` at the crossings, and ``signoff run
-signoff/mcbs.toml`` holds the gain, gbw and gbw_tail rows on the schematic at the five corners
-(their ``/schematic`` items pass: at least 71.23 dB, 4.44 MHz and at most 79.57 nA). The bench's
-tail current is read from a bench replica of MT whose drain follows the tail node, because the
-extracted netlist renumbers devices. Against the real MT current read through the device, the
-replica agreed within 0.003 % at the five corners (one run of each with an added probe, outside
-the project).
+The model columns come from the sizing run. The ac bench columns come from ``signoff run
+signoff/mcbs.toml`` at the five corners and ``signoff sim doc/crossings/mcbs.toml ac --corner NAME
+--schematic`` at the crossings. The run holds the gain, gbw and gbw_tail rows on the schematic at the
+five corners (their ``/schematic`` items pass: at least 70.80 dB, 3.06 MHz and at most 79.60 nA). The
+bench's tail current is read from a bench replica of MT whose drain follows the tail node, because
+the extracted netlist renumbers devices.
+
+Unity-gain frequency. The row reads the GBW as gain times the -3 dB frequency, and the bench prints
+the unity-gain frequency beside it. The unity-gain frequency does not follow the tail current. An
+earlier reading of this page held that the tail node S stands still above a few hundred kHz and so
+lifts the pair's transconductance to that of MR alone. The ac bench shows otherwise: S follows RAMP
+by about half at every frequency. At low frequency the two transconductances set the divider. Above
+about 1 MHz MR's gate-to-well capacitance (its well is on S) sets it, and the divider no longer
+depends on the tail current. A starved tail therefore lowers the gain and the GBW, which is what the
+tail_shrunk fault is caught by, but hardly moves the unity-gain frequency.
+
+.. list-table:: Transfer from RAMP to the tail node S, ac bench (signoff sim, schematic)
+   :header-rows: 1
+
+   * - Corner
+     - 1 kHz
+     - 100 kHz
+     - 1 MHz
+     - 10 MHz
+     - Unity (MHz)
+   * - tt
+     - 0.45
+     - 0.49
+     - 0.48
+     - 0.41
+     - 2.93
+   * - ss_1v62
+     - 0.45
+     - 0.49
+     - 0.48
+     - 0.40
+     - 2.51
+   * - ss_1v98
+     - 0.46
+     - 0.49
+     - 0.48
+     - 0.40
+     - 2.58
+   * - ff_1v62
+     - 0.43
+     - 0.49
+     - 0.48
+     - 0.41
+     - 3.26
+   * - ff_1v98
+     - 0.45
+     - 0.49
+     - 0.48
+     - 0.42
+     - 3.35
+   * - ss_1v62_cold (crossing)
+     - 0.43
+     - 0.49
+     - 0.47
+     - 0.39
+     - 3.00
+   * - ff_1v62_hot (crossing)
+     - 0.44
+     - 0.49
+     - 0.48
+     - 0.41
+     - 2.73
+
+Area search
+-----------
+
+The core's area row allows 600 um2 for everything of the tile but the photodiodes, and the
+comparator's share of it is 300 um2. The sizing code counts the footprint with the area model
+below and searches for the smallest one that keeps, at the five corners and the two temperature
+crossings, with the tile's load on COMP:
+
+- gain at least 66 dB and GBW at least 2 MHz (sizing ac runs),
+- an autozero margin of at least 50 mV,
+- the decision bench's own rules, run on the same sizes at each condition: trip gap at most 0.15 V,
+  deciding overdrive at most 2 LSB from both plane histories within T_c = 10 us, plane spread at
+  most 0.25 LSB and no false trip,
+- a noise total of at most 0.15 LSB with C_d = 2.5 pF,
+- a comparator supply of at most 125 nA.
+
+The levers are the pair, the Wilson mirror (MW1 and MW2) and the devices above it (MW3 and MW4),
+the tail, load and cascode together, and the restoring pull-up, each with a short list of sizes,
+and two levers that cost no footprint: the autozero level (the window) and the hold capacitance
+C_5. C_5 is a MIM capacitor over the core in the tile, so it is free up to its own bound of
+0.3 C_d = 0.75 pF. The search starts from the first schematic's sizes with C_5 at 0.75 pF. At each
+step it runs the neighbours that move one or two levers by one size (one up and one down included,
+so that a larger device can pay for a smaller one), smallest footprint first, fits V_az to each, and
+takes the first that keeps every rule. A neighbour that misses on noise alone is tried again with
+the Wilson mirror one and then two sizes larger. It stops when no smaller neighbour keeps the rules
+(or the twelve smallest do not), and a second pass that moves up to three levers at once then starts
+from where the first ended.
+
+Each lever alone, from the first schematic's sizes (sizing printout, worst over the corners and
+temperature crossings):
+
+.. list-table:: Each lever moved alone from the first sizes
+   :header-rows: 1
+
+   * - Lever
+     - Setting
+     - Area (um2)
+     - Noise (LSB)
+     - Gain (dB)
+     - GBW (MHz)
+     - Margin (mV)
+     - Spread (LSB)
+     - False trips
+     - Supply (nA)
+     - Verdict
+   * - start
+     - first sizes
+     - 578
+     - 0.148
+     - 69.3
+     - 2.87
+     - 76
+     - 0.04
+     - 0
+     - 124.1
+     - keeps every rule
+   * - pair
+     - 20/1
+     - 534
+     - 0.146
+     - 69.1
+     - 2.79
+     - 58
+     - 0.04
+     - 0
+     - 124.1
+     - keeps every rule
+   * - pair
+     - 20/0.75
+     - 515
+     - 0.153
+     - 68.8
+     - 2.83
+     - 80
+     - 0.03
+     - 0
+     - 124.1
+     - misses 1, first ss_1v62_cold: noise_lsb 0.1529 over 0.15
+   * - pair
+     - 15/0.5
+     - 482
+     - 0.165
+     - 67.7
+     - 2.84
+     - 84
+     - 0.03
+     - 0
+     - 124.2
+     - misses 2, first ss_1v62: noise_lsb 0.1643 over 0.15
+   * - pair
+     - 12/0.5
+     - 471
+     - 0.164
+     - 67.6
+     - 2.79
+     - 84
+     - 0.03
+     - 0
+     - 124.2
+     - misses 2, first ss_1v62: noise_lsb 0.1623 over 0.15
+   * - pair
+     - 10/0.5
+     - 465
+     - 0.162
+     - 67.6
+     - 2.76
+     - 84
+     - 0.03
+     - 0
+     - 124.2
+     - misses 2, first ss_1v62: noise_lsb 0.1609 over 0.15
+   * - Wilson MW1 and MW2
+     - 16/1
+     - 624
+     - 0.132
+     - 70.7
+     - 2.97
+     - 76
+     - 0.29
+     - 1
+     - 124.1
+     - misses 3, first tt: plane_spread_lsb 0.2625 over 0.25
+   * - Wilson MW1 and MW2
+     - 14/1
+     - 603
+     - 0.136
+     - 70.4
+     - 2.94
+     - 76
+     - 0.18
+     - 0
+     - 124.1
+     - keeps every rule
+   * - Wilson MW1 and MW2
+     - 12/1
+     - 595
+     - 0.141
+     - 69.9
+     - 2.91
+     - 76
+     - 0.06
+     - 0
+     - 124.1
+     - keeps every rule
+   * - Wilson MW1 and MW2
+     - 8/1
+     - 578
+     - 0.158
+     - 68.4
+     - 2.80
+     - 76
+     - 0.08
+     - 0
+     - 124.1
+     - misses 2, first ss_1v62: noise_lsb 0.1528 over 0.15
+   * - Wilson MW1 and MW2
+     - 6/1
+     - 567
+     - 0.172
+     - 66.5
+     - 2.68
+     - 65
+     - 0.10
+     - 0
+     - 124.1
+     - misses 3, first ss_1v62: noise_lsb 0.1656 over 0.15
+   * - Wilson MW1 and MW2
+     - 5/1
+     - 552
+     - 0.182
+     - 64.7
+     - 2.58
+     - 58
+     - 0.10
+     - 0
+     - 124.1
+     - misses 5, first ss_1v62: noise_lsb 0.1753 over 0.15
+   * - Wilson MW3 and MW4
+     - 5/1
+     - 552
+     - 0.156
+     - 68.6
+     - 3.96
+     - 76
+     - 0.22
+     - 0
+     - 124.1
+     - misses 2, first ss_1v62: noise_lsb 0.1519 over 0.15
+   * - Wilson MW3 and MW4
+     - 5/0.5
+     - 544
+     - 0.154
+     - 66.8
+     - 4.22
+     - 76
+     - 0.34
+     - 1
+     - 124.1
+     - misses 6, first tt: plane_spread_lsb 0.2558 over 0.25
+   * - Wilson MW3 and MW4
+     - 4/0.5
+     - 544
+     - 0.159
+     - 67.0
+     - 4.56
+     - 76
+     - 0.34
+     - 1
+     - 124.1
+     - misses 9, first tt: false_trips 1 over 0
+   * - Wilson MW3 and MW4
+     - 3/0.5
+     - 544
+     - 0.167
+     - 67.3
+     - 4.96
+     - 76
+     - 0.34
+     - 1
+     - 124.1
+     - misses 10, first tt: false_trips 1 over 0
+   * - tail, load and cascode
+     - 1/4
+     - 534
+     - 0.150
+     - 69.1
+     - 2.92
+     - 61
+     - 0.04
+     - 0
+     - 124.5
+     - misses 1, first ss_1v62_cold: noise_lsb 0.1501 over 0.15
+   * - tail, load and cascode
+     - 1/2
+     - 495
+     - 0.159
+     - 69.4
+     - 2.93
+     - 75
+     - 0.04
+     - 0
+     - 122.0
+     - misses 2, first ss_1v62: noise_lsb 0.1521 over 0.15
+   * - tail, load and cascode
+     - 0.5/2
+     - 485
+     - 0.165
+     - 69.2
+     - 2.93
+     - 61
+     - 0.04
+     - 0
+     - 121.5
+     - misses 2, first ss_1v62: noise_lsb 0.158 over 0.15
+   * - pull-up
+     - 0.5/16
+     - 551
+     - 0.148
+     - 69.3
+     - 2.87
+     - 76
+     - 0.04
+     - 0
+     - 123.1
+     - keeps every rule
+   * - pull-up
+     - 0.42/16
+     - 546
+     - 0.148
+     - 69.3
+     - 2.87
+     - 76
+     - 0.04
+     - 0
+     - 126.0
+     - misses 1, first ss_1v62_cold: supply_na 126 over 125
+   * - pull-up
+     - 0.42/12
+     - 544
+     - 0.148
+     - 69.3
+     - 2.87
+     - 76
+     - 0.04
+     - 0
+     - 128.6
+     - misses 4, first tt: supply_na 125.7 over 125
+   * - pull-up
+     - 0.42/10
+     - 525
+     - 0.148
+     - 69.3
+     - 2.87
+     - 76
+     - 0.04
+     - 0
+     - 130.4
+     - misses 5, first tt: supply_na 127.1 over 125
+   * - window
+     - V_az vdd/2 - 0.19
+     - 578
+     - 0.141
+     - 71.2
+     - 3.02
+     - 57
+     - 0.04
+     - 0
+     - 124.1
+     - keeps every rule
+   * - window
+     - V_az vdd/2 - 0.17
+     - 578
+     - 0.134
+     - 72.6
+     - 3.16
+     - 38
+     - 0.04
+     - 0
+     - 124.1
+     - misses 1, first ss_1v62_cold: margin_mv 38.17 under 50
+   * - window
+     - V_az vdd/2 - 0.15
+     - 578
+     - 0.129
+     - 73.8
+     - 3.18
+     - 22
+     - 0.04
+     - 0
+     - 124.0
+     - misses 2, first ff_1v62: margin_mv 43.06 under 50
+   * - C_5
+     - 0.6 pF
+     - 578
+     - 0.144
+     - 69.3
+     - 2.87
+     - 76
+     - 0.04
+     - 0
+     - 124.1
+     - keeps every rule
+   * - C_5
+     - 0.75 pF
+     - 578
+     - 0.142
+     - 69.3
+     - 2.87
+     - 76
+     - 0.04
+     - 0
+     - 124.1
+     - keeps every rule
+
+No single lever reaches the target, and noise is what stops nearly every move. The pair's and the
+Wilson mirror's gate area set the flicker noise, which enters twice, as drift between autozero and
+decision and inside the autozero sample. Smaller devices above the mirror (MW3 and MW4) raise the
+GBW but let a 128 LSB step of RAMP kick COMP through the trip: the tail node follows RAMP down
+through MR's gate-to-well capacitance, MV cuts off, and MR's burst is turned around onto COMP faster
+than S recovers. Every size of MW3 and MW4 under W = 10 tried showed this as a plane spread above
+0.25 LSB or a false trip in the decision bench. A shorter tail and load save area but add the
+load's flicker. The pull-up needs about 20 um of channel length at W = 0.42 to keep the supply under
+125 nA, and the window and C_5 buy 0.007 LSB and 0.006 LSB of noise at no area.
+
+The search ended at the drawn sizes, about 356 um2, after 95 choices beside the 25 of the lever
+table. The smallest choices it tried, 304 um2 to 313 um2, missed on noise (0.162 LSB to 0.176 LSB),
+and those with smaller MW3 and MW4 also on the decision rules.
+
+.. list-table:: Attempts at the 300 um2 target
+   :header-rows: 1
+
+   * - Attempt
+     - Smallest footprint keeping every rule (um2)
+     - Where it stopped
+   * - Earlier version of the search: one lever at a time, smaller sizes only, C_5 at 0.75 pF, V_az
+       not fitted, the hand decision model in place of the decision bench
+     - 454 (pair 20/0.75, Wilson 10/1 under 10/1, tail and load 1/4, pull-up 0.42/16)
+     - every neighbour missed the noise total at ss_1v62 or the slow-cold crossing
+   * - Earlier version: one or two levers at once, V_az fitted, the Wilson mirror enlarged for
+       noise, still the hand decision model; then three levers at once
+     - 330 on the hand model (pair 10/0.5, Wilson 14/1 under 5/0.5, tail and load 1/2, pull-up
+       0.42/10, V_az = VDD/2 - 0.18 V), rejected
+     - the decision bench on these sizes gave a false trip and a plane spread above 0.25 LSB, the
+       kick described above, so the bench joined the search
+   * - The search as committed, the decision bench run at every condition, then three levers at once
+     - 356 (the drawn sizes)
+     - the twelve smallest of 13, and then of 25, smaller neighbours missed on noise, plane spread
+       or false trips
+
+The first two attempts were runs of the search code while it was being written, outside ``make
+sizing``, and their logs were not kept. The analysis says the target is out of reach with these
+rules. At the slow-cold crossing the LSB is 1.60 mV, so 0.15 LSB is 240 uV. Of the 237 uV total,
+the autozero sample's thermal part (98 uV by hand), the sampling noise (60 uV) and the decision
+noise (132 uV) make 175 uV whatever the sizes, which leaves about 164 uV for flicker. The drawn
+pair and Wilson mirror hold 34 um2 of gate for that, the least that kept the total in the search,
+and their two rings (the pair's well and the substrate ring with the Wilson and the restoring
+n-channel devices) already take 223 um2 of the 356 um2.
+
+The comparator therefore stays at about 356 um2, 56 um2 over its budget, and leaves 244 um2 of the
+core for the rest against the 300 um2 budgeted. The budget's 75 um2 for an n-channel hold capacitor
+falls away with the MIM capacitor over the core, so the other parts (switches and clamps 115 um2,
+latch 15 um2, bias, rings and wiring 95 um2, 225 um2 in all) still fit, with 19 um2 to spare on
+these estimates. The area row itself is measured on the laid-out core.
 
 Decision and T_c
 ----------------
@@ -339,7 +823,9 @@ coarse plane) or from 64 LSB above through the trip plus 2 LSB less the overdriv
 to the trip less 0.25, 0.5, 1 and 2 LSB, with one step to 0.25 LSB above the trip from each start
 that must not decide. It takes the LSB as 1.2 mV, below every window's own LSB. The overdrive that
 decides in exactly T_c is interpolated in log(overdrive); where 0.25 LSB already decides within
-T_c it is extrapolated from the 0.25 LSB and 0.5 LSB points.
+T_c it is extrapolated from the 0.25 LSB and 0.5 LSB points. Where two overdrives decide at the
+same time the decision does not follow the overdrive at all (a kick through the trip), so the bench
+takes the smaller overdrive and the false trips show the fault.
 
 .. list-table:: Decision bench (signoff sim, schematic) with the hand figures of the sizing run
    :header-rows: 1
@@ -354,77 +840,80 @@ T_c it is extrapolated from the 0.25 LSB and 0.5 LSB points.
      - False trips
    * - tt
      - 0.138
-     - 6.93 / 6.84
-     - 4.66 / 4.05
-     - 8.70 / 5.03
-     - 0.247 / 0.250
-     - 0.003
+     - 6.16 / 7.11
+     - 4.04 / 4.11
+     - 12.23 / 6.79
+     - 0.200 / 0.268
+     - 0.068
      - 0
    * - ss_1v62
-     - 0.133
-     - 6.48 / 6.36
-     - 4.30 / 3.90
-     - 8.33 / 4.61
-     - 0.222 / 0.224
-     - 0.002
+     - 0.132
+     - 5.46 / 6.76
+     - 3.55 / 4.17
+     - 11.80 / 6.37
+     - 0.163 / 0.253
+     - 0.090
      - 0
    * - ss_1v98
      - 0.131
-     - 8.68 / 8.25
-     - 5.90 / 4.56
-     - 8.89 / 5.20
-     - 0.388 / 0.363
-     - 0.025
+     - 7.98 / 8.50
+     - 5.32 / 4.72
+     - 12.34 / 6.96
+     - 0.336 / 0.384
+     - 0.048
      - 0
    * - ff_1v62
      - 0.141
-     - 5.70 / 5.76
-     - 3.80 / 3.57
-     - 8.65 / 4.90
-     - 0.158 / 0.170
-     - 0.012
+     - 5.10 / 6.03
+     - 3.32 / 3.69
+     - 12.21 / 6.67
+     - 0.133 / 0.191
+     - 0.058
      - 0
    * - ff_1v98
-     - 0.142
-     - 7.08 / 6.90
-     - 4.84 / 3.84
-     - 9.13 / 5.43
-     - 0.249 / 0.249
-     - 0.000
-     - 0
-   * - ss_1v62_cold
-     - 0.133
-     - 5.62 / 5.67
-     - 3.79 / 3.51
-     - 8.31 / 4.64
-     - 0.152 / 0.161
-     - 0.010
-     - 0
-   * - ff_1v62_hot
      - 0.141
-     - 6.66 / 6.57
-     - 4.42 / 4.05
-     - 8.74 / 4.94
-     - 0.237 / 0.239
-     - 0.002
+     - 6.64 / 7.08
+     - 4.45 / 3.90
+     - 12.59 / 7.15
+     - 0.224 / 0.267
+     - 0.043
+     - 0
+   * - ss_1v62_cold (crossing)
+     - 0.133
+     - 4.83 / 5.76
+     - 3.13 / 3.51
+     - 11.76 / 6.34
+     - 0.116 / 0.175
+     - 0.059
+     - 0
+   * - ff_1v62_hot (crossing)
+     - 0.141
+     - 5.64 / 6.90
+     - 3.67 / 4.26
+     - 12.28 / 6.73
+     - 0.175 / 0.261
+     - 0.086
      - 0
 
-The restoring trip lies 0.131 V to 0.142 V under COMP's resting level, within the 0.15 V of the
-second review's case 2, and the two plane histories decide within 0.025 LSB of each other, far
-inside the 0.25 LSB of case 3. The coarse start, with the Wilson input starved by 128 LSB, decides
-at most 0.43 us later than the fine one (ss_1v98, 0.5 LSB), so no bleed is needed on the Wilson
-input node. The hand figures take the pair's low-frequency G_m and read up to 52 % above the bench,
-most at the cold corners, and below it only at ss_1v98 for 1 LSB. A test holds the hand figure at
-tt within 50 % of the bench.
+The corners come from ``signoff run signoff/mcbs.toml``, which holds the trip gap, the two deciding
+overdrives, the spread and the false trips as goals on the schematic, and the crossings from
+``signoff sim doc/crossings/mcbs.toml decision --corner NAME --schematic``. The restoring trip lies
+0.131 V to 0.141 V under COMP's resting level, within the 0.15 V of the second review's case 2, and
+the two plane histories decide within 0.090 LSB of each other, inside the 0.25 LSB of case 3. The
+coarse start now decides before the fine one at 0.5 LSB, because the 128 LSB step moves the tail
+node and lends the first part of the slew a burst of current. With MW3 and MW4 any smaller that burst
+was enough to trip COMP on its own (see Area search). The hand figures take the pair's
+low-frequency G_m and leave the burst out, so they read 1.3 to 2.4 times the bench, on the slow
+side. A test holds the hand figure at tt within 50 % of the bench.
 
-We choose **T_c = 10 us**, the paper's comparison period. It decides 0.39 LSB (0.47 mV) within
+We choose **T_c = 10 us**, the paper's comparison period. It decides 0.38 LSB (0.46 mV) within
 T_c at the slowest corner, well under the 2 LSB step, and gives a conversion of 255 comparisons or
 2.55 ms, which is also the stretch retention figure. A longer T_c would lower the decision noise
 below but lengthens the droop and hold times of the tile.
 
-The trip lies 2.6 mV to 5.7 mV above V5 (``vtrip`` less V_az), because the clamp and the sense
-device still carry a few nA at the trip. This shift is the same in every comparison, so the gain
-and offset fit removes it, and its mismatch belongs to the offset row of the tile.
+The static trip lies -2.4 mV to 2.6 mV from V5 (``vtrip`` less V_az in the bench), a systematic
+offset of the Wilson and the restoring stage. This shift is the same in every comparison, so the
+gain and offset fit removes it, and its mismatch belongs to the offset row of the tile.
 
 Static current
 --------------
@@ -437,37 +926,38 @@ Static current
      - Resting high
      - Decided low
    * - tt
-     - 118.3
-     - 123.1
-     - 118.3
+     - 118.4
+     - 123.3
+     - 118.4
    * - ss_1v62
      - 118.8
-     - 124.0
+     - 122.0
      - 118.8
    * - ss_1v98
-     - 119.1
-     - 124.3
-     - 119.1
+     - 119.2
+     - 122.4
+     - 119.2
    * - ff_1v62
-     - 117.1
-     - 120.9
-     - 117.1
+     - 116.9
+     - 121.8
+     - 117.0
    * - ff_1v98
-     - 118.0
-     - 122.3
-     - 118.0
-   * - ss_1v62_cold
-     - 116.5
-     - 119.9
-     - 116.7
-   * - ff_1v62_hot
-     - 121.4
-     - 123.8
-     - 121.4
+     - 118.1
+     - 123.6
+     - 118.1
+   * - ss_1v62_cold (crossing)
+     - 115.9
+     - 123.3
+     - 116.3
+   * - ff_1v62_hot (crossing)
+     - 121.5
+     - 122.6
+     - 121.5
 
-The tail (80 nA) and the load (40 nA) make up nearly all of it. At rest the pull-up and the sink
-add 2.4 nA to 5.2 nA. That leaves the tile 26 nA of its 150 nA for the bias share, the latch,
-the switches and their leakage.
+The corners and the crossings come from ``signoff sim`` of the supply bench on the schematic. The
+tail (80 nA) and the load (40 nA) make up nearly all of it. At rest the pull-up and the sink add
+1.1 nA to 7.4 nA. That leaves the tile 26 nA of its 150 nA for the bias share, the latch, the
+switches and their leakage.
 
 Noise
 -----
@@ -477,17 +967,18 @@ The codes row allows 1 LSB including quantization, so the total input noise is h
 noise bench (``xschem/noise_tb.sch``) gives the densities and the autozero sample that size the
 conversion bench's ``trnoise`` and ``trrandom``.
 
-- Autozero sample: the closed loop (COMP on V5, V5 on C_d + C_5 = 2.95 pF) integrated from 1 kHz.
-  By hand it is sqrt(4kT / (κ C)): in weak inversion the two pair devices count a quarter of
-  2 q I_d each, the tail a half and MW1, MW2 and ML one each, referred through G_m, over the loop's
-  noise bandwidth G_m / (4 C). The simulation reads 25 % above the hand figure, and the noise
+- Autozero sample: the closed loop (COMP on V5 through the closed autozero switch, V5 on
+  C_d + C_5 = 3.25 pF) integrated from 1 kHz. By hand it is sqrt(4kT / (κ C)): in weak inversion
+  the two pair devices count a quarter of 2 q I_d each, the tail a half and MW1, MW2 and ML one
+  each, referred through G_m, over the loop's noise bandwidth G_m / (4 C). The simulation reads
+  about 30 % above the hand figure, because flicker noise above 1 kHz also enters, and the noise
   table uses the simulation. A test holds the two within 35 % at tt and ss_1v62.
 - Sampling: kT C_d / (C_5 (C_d + C_5)) frozen on V5 when S_k opens (second review, case 5).
 - Drift: the flicker noise K / f (K from the densities at 10 Hz and 100 Hz less the white level)
   over one conversion, the integral of 2 K (1 - cos 2 π f T) / f up to 1 / (2 T_c).
 - Decision: the white density over a bandwidth of 1 / (2 T_c), the decision's own integration.
 
-.. list-table:: Input noise (uV rms) at C_d = 2.5 pF, C_5 = 0.45 pF and T_c = 10 us, sizing run
+.. list-table:: Input noise (uV rms) at C_d = 2.5 pF, C_5 = 0.75 pF and T_c = 10 us, sizing run
    :header-rows: 1
 
    * - Corner
@@ -499,80 +990,82 @@ conversion bench's ``trnoise`` and ``trrandom``.
      - Total
      - Total (LSB)
    * - tt
-     - 567
-     - 100 / 126
-     - 88
-     - 101
-     - 127
-     - 223
-     - 0.113
+     - 614
+     - 98 / 127
+     - 65
+     - 126
+     - 137
+     - 235
+     - 0.116
    * - ss_1v62
-     - 617
-     - 102 / 128
-     - 96
-     - 97
-     - 138
-     - 233
+     - 652
+     - 99 / 128
+     - 71
+     - 121
+     - 146
+     - 240
      - 0.144
    * - ss_1v98
-     - 616
-     - 102 / 128
-     - 96
-     - 97
-     - 138
-     - 233
-     - 0.100
+     - 649
+     - 99 / 128
+     - 71
+     - 121
+     - 145
+     - 239
+     - 0.101
    * - ff_1v62
-     - 548
-     - 100 / 128
-     - 81
-     - 109
-     - 122
-     - 223
-     - 0.133
+     - 594
+     - 98 / 130
+     - 60
+     - 134
+     - 133
+     - 236
+     - 0.135
    * - ff_1v98
-     - 549
-     - 100 / 127
-     - 81
-     - 109
-     - 123
-     - 222
-     - 0.093
-   * - ss_1v62_cold
-     - 547
-     - 100 / 128
-     - 81
-     - 109
-     - 122
-     - 223
+     - 593
+     - 98 / 128
+     - 60
+     - 134
+     - 132
+     - 235
+     - 0.096
+   * - ss_1v62_cold (crossing)
+     - 592
+     - 98 / 132
+     - 60
+     - 133
+     - 132
+     - 237
      - 0.148
-   * - ff_1v62_hot
-     - 613
-     - 102 / 128
-     - 96
-     - 97
-     - 137
-     - 232
-     - 0.129
+   * - ff_1v62_hot (crossing)
+     - 648
+     - 99 / 128
+     - 71
+     - 120
+     - 145
+     - 238
+     - 0.132
 
-The total meets 0.15 LSB everywhere, with only 0.002 LSB to spare at the slow-cold crossing. The
-noise bench on the schematic prints the same autozero sample (125.7 uV to 128.4 uV at the five
-corners and four crossings) and a white density of 547 nV/rtHz to 617 nV/rtHz at 1 MHz, in line
-with the table. The Wilson devices MW1 and MW2 carry most of both the white and the flicker noise,
-because each passes its whole noise current to COMP while a pair device passes half.
+The total meets 0.15 LSB everywhere, with 0.002 LSB to spare at the slow-cold crossing. The noise
+bench on the schematic prints the same autozero sample (127.3 uV to 131.7 uV at the five corners
+and four crossings) and a white density of 591 nV/rtHz to 654 nV/rtHz at 1 MHz, in line with the
+table. The Wilson devices MW1 and MW2 carry most of both the white and the flicker noise, because
+each passes its whole noise current to COMP while a pair device passes half.
 
 The conversion bench takes its noise from these figures. The decision noise enters as ``trnoise``
-at the white density with a time step of T_c, which gives the decision term above (122 uV to
-138 uV rms). The autozero sample (126 uV to 128 uV) and the sampling noise (81 uV to 96 uV) enter
+at the white density with a time step of T_c, which gives the decision term above (132 uV to
+146 uV rms). The autozero sample (127 uV to 132 uV) and the sampling noise (60 uV to 71 uV) enter
 per pixel as ``trrandom`` steps on V5 when AZ and S_k open. A transient analysis carries no device
 noise, so the drift either enters the same ``trnoise`` source through its 1/f terms, with the K of
-the sizing run (sqrt(K) of 25 uV to 29 uV), or stays in the budget by hand.
+the sizing run (sqrt(K) of 31 uV to 35 uV), or stays in the budget by hand.
 
 The pixel therefore needs C_d of 2.5 pF, about 2,300 um2 of the ``diode_pw2nd_05v5`` junction at
-1.07 fF/um2, and C_5 between 0.40 pF (the lower bound that keeps the total within 0.15 LSB at the
-slow-cold crossing) and 0.75 pF (0.3 C_d). We take C_5 = 0.45 pF. The autozero switch's step with
-its dummy, shared onto 2.95 pF, is 24 uV to 140 uV from the ``wp_switch_n`` injection bench; it is
-the same at every autozero, so the fit removes it and it is left out of the total.
+1.07 fF/um2, and C_5 between 0.61 pF (the lower bound that keeps the total within 0.15 LSB at the
+slow-cold crossing) and 0.75 pF (0.3 C_d). We take C_5 = 0.75 pF, the kit's MIM capacitor over the
+core (about 375 um2 at its nominal 2 fF/um2). Drawn for 0.75 pF, it keeps about 0.67 pF at the low
+capacitance corner, still above the bound. The autozero switch's step with its dummy, shared onto
+3.25 pF, is 22 uV to 127 uV from the ``wp_switch_n`` injection bench; it is the same at every
+autozero, so the fit removes it and it is left out of the total.
 
 Area
 ----
@@ -580,31 +1073,32 @@ Area
 .. list-table:: Gate area and estimated footprint (um2), sizing run
    :header-rows: 1
 
-   * - Group
+   * - Tap ring
+     - Groups
      - Gate
      - Footprint
-   * - input pair, floating well
-     - 60.0
-     - 164.1
-   * - tail, load and cascode
-     - 32.0
-     - 110.8
-   * - Wilson mirror
-     - 40.0
-     - 112.8
-   * - restoring stage p-channel
-     - 34.1
-     - 110.2
-   * - restoring stage n-channel
-     - 1.8
-     - 14.2
+   * - pair well
+     - input pair
+     - 10.0
+     - 62.1
+   * - VDD well
+     - tail, load and cascode, restoring stage p-channel
+     - 18.5
+     - 103.9
+   * - substrate
+     - Wilson mirror, restoring stage n-channel
+     - 45.8
+     - 161.3
 
-The footprint puts each group in one row of fingers of the best common width, with end dummies for
-the matched groups, a tap ring 0.27 um from the diffusion, and the n-well 0.18 um around its tap.
-With about 45 um2 between groups the comparator comes to about 557 um2. That is a rough figure, but
-it leaves little of the core's 600 um2 for the hold capacitor, the five switches, the clamps and the
-latch, so the area row is the largest risk of the tile. The p-channel pull-up alone takes 32 um2 of
-gate, because the kit's narrow p-channel devices do not scale their weak-inversion current with W.
+Devices that share a body share a tap ring: the pair's n-well floats on S, the other p-channel
+devices sit in the n-well on VDD, and the n-channel devices in the substrate. Inside a ring each
+group is drawn in one to three rows of fingers of its own width, with end dummies on every row of a
+matched group, a strip of poly contacts along each row (0.52 um), 0.27 um between rows, the tap
+ring 0.27 um from the diffusion and the n-well 0.18 um around its tap. The model takes the
+smallest arrangement. With about 29 um2 between the rings the comparator comes to about 356 um2.
+On this model the first schematic's sizes come to about 578 um2 (the printout of those sizes, which
+had one ring per group and no contact strip, said 557 um2). The drawn area of the comparator will
+be held against this estimate when it is laid out.
 
 The tail_shrunk fault
 ---------------------
@@ -612,9 +1106,9 @@ The tail_shrunk fault
 The planted fault must shrink the tail so that the GBW falls below 1 MHz with the comparator still
 balanced (design review, finding 11). By hand, a tail that keeps a fraction f of its current leaves
 MV (f - 0.5) of it, so G_m falls by 2 (f - 0.5) / f: 0.55 of the current still balances, and the
-GBW falls below 1 MHz under 0.56. In the kit's p-channel models the weak-inversion current barely
-follows W at these widths: MT narrowed to W = 1.1 keeps 0.90 to 1.04 of its current, and even
-W = 1 keeps 0.89 to 1.07. Length works: L = 7 keeps 0.52 to 0.55.
+GBW falls below 1 MHz under 0.59. In the kit's p-channel models the weak-inversion current barely
+follows W at these widths: MT narrowed from W = 1 to W = 0.55 keeps 0.87 to 0.94 of its current,
+and W = 0.5 keeps 0.93 to 1.00. Length works: L = 4 keeps 0.47 to 0.50.
 
 .. list-table:: Tail lengthened, GBW (MHz) / MV current (nA), sizing run
    :header-rows: 1
@@ -625,65 +1119,85 @@ W = 1 keeps 0.89 to 1.07. Length works: L = 7 keeps 0.52 to 0.55.
      - ss_1v98
      - ff_1v62
      - ff_1v98
-   * - L = 6.0
-     - 2.47 / 10.6
-     - 2.23 / 11.6
-     - 2.41 / 11.7
-     - 2.31 / 9.2
-     - 2.55 / 9.7
-   * - L = 6.5
-     - 1.71 / 6.4
-     - 1.61 / 7.4
-     - 1.74 / 7.5
-     - 1.53 / 5.0
-     - 1.68 / 5.4
-   * - L = 7.0
-     - 0.88 / 2.8
-     - 0.95 / 3.9
-     - 1.04 / 4.0
-     - 0.60 / 1.4
-     - 0.69 / 1.8
-   * - L = 7.2
-     - 0.52 / 1.5
-     - 0.68 / 2.6
-     - 0.74 / 2.7
-     - 0.14 / 0.2
-     - 0.23 / 0.5
+   * - L = 3.0
+     - 1.90 / 13.4
+     - 1.71 / 13.5
+     - 1.81 / 13.7
+     - 1.73 / 11.0
+     - 1.85 / 11.7
+   * - L = 3.2
+     - 1.59 / 10.1
+     - 1.41 / 10.2
+     - 1.50 / 10.4
+     - 1.37 / 7.7
+     - 1.48 / 8.3
+   * - L = 3.3
+     - 1.42 / 8.6
+     - 1.26 / 8.7
+     - 1.34 / 8.9
+     - 1.19 / 6.2
+     - 1.28 / 6.8
+   * - L = 3.4
+     - 1.25 / 7.2
+     - 1.10 / 7.3
+     - 1.18 / 7.5
+     - 0.99 / 4.7
+     - 1.08 / 5.4
+   * - L = 3.5
+     - 1.07 / 5.9
+     - 0.94 / 5.9
+     - 1.02 / 6.2
+     - 0.79 / 3.4
+     - 0.87 / 4.0
+   * - L = 3.6
+     - 0.89 / 4.6
+     - 0.78 / 4.7
+     - 0.85 / 4.9
+     - 0.57 / 2.2
+     - 0.65 / 2.7
+   * - L = 3.8
+     - 0.50 / 2.3
+     - 0.44 / 2.4
+     - 0.49 / 2.6
+     - 0.10 / 0.0
+     - 0.13 / 0.4
 
-The fault patch will lengthen MT to L = 7, where the GBW falls below 1 MHz at four of the five
-corners and MV keeps at least 1.4 nA. At L = 7.3 the ff_1v62 run left COMP at 1.14 V with no gain,
-which is the
-voided case that the review warned of (a run outside the sizing code). The ``[[fault]]`` entry
-comes with the comparator's layout.
+The fault patch will lengthen MT to L = 3.5, the shortest scanned length at which the GBW
+falls below 0.9 MHz, a tenth under the row so that the extracted cell still falls under it, at one
+corner or more while MV keeps at least 1 nA at every corner. At L = 3.8 MV keeps almost nothing at
+ff_1v62, which is the voided case that the review warned of. The ``[[fault]]`` entry comes with the
+comparator's layout.
 
-Attempts
---------
+Earlier attempts
+----------------
 
-The design reached these figures in the following steps. Each was simulated with the kit models
-at the corners and crossings named; the first two were exploratory ngspice decks outside the
-project, which were not kept.
+The first schematic reached its figures in the following steps. Each was simulated with the kit
+models at the corners and crossings named; the first two were exploratory ngspice decks outside
+the project, which were not kept. The attempts at the area target are in Area search.
 
 #. A p-channel restoring input with its source on VDD, as planned, decided 2 LSB (3 mV) in 17 us
    to 20 us, because COMP had to fall 0.6 V from its rail to the trip.
 #. A clamp referred to a stack of two diode-connected p-channel devices did not fit: at 1.62 V and
    -20 C the two V_SG add to about 1.74 V. The common-gate sense device and clamp on VBPC replaced
    it. With a minimum inverter on SENSE the decision bench then gave 4.7 us to 7.2 us at 0.5 LSB.
-#. The noise total, from the sizing code run on the final comparator with other hold
+#. The noise total, from the sizing code run on the first comparator with other hold
    capacitances: C_d = 1 pF and C_5 = 0.3 pF gave 0.174 LSB at the slow-cold crossing and missed
    at four corners and crossings; C_d = 2 pF and C_5 = 0.4 pF gave 0.154 LSB there; C_d = 2.5 pF and
-   C_5 = 0.45 pF gives 0.148 LSB. The first sizing counted the autozero sample as N kT / (4 κ C)
+   C_5 = 0.45 pF gave 0.148 LSB. The first sizing counted the autozero sample as N kT / (4 κ C)
    with four devices, half the closed-loop simulation, before the hand figure was derived again.
 #. The minimum inverter on SENSE leaked in the resting state: the comparator drew 143.5 nA and
    148.6 nA at the ss corners and 403 nA at the fast, hot crossing. The VBP-biased pull-up brought
-   this to 119.9 nA to 124.3 nA. A single W = 0.42 L = 8 pull-up carried 26 nA and 35 nA at the two
-   corners tried, so the pull-up is two W = 1 L = 16 devices in series.
+   this under 125 nA. With the first tail reference (W = 2, L = 4) a single W = 0.42 L = 8 pull-up
+   carried 26 nA and 35 nA at the two corners tried, so the first pull-up was two W = 1 L = 16
+   devices in series. With the W = 1 L = 2 reference two W = 0.42 L = 10 devices do (lever table).
 #. With MK at W = 1 the trip gap was 0.1508 V at ss_1v62, and at W = 2 it was 0.15003 V at the
-   fast, hot crossing. MK at W = 3 brings it to 0.131 V to 0.142 V everywhere.
+   fast, hot crossing. MK at W = 3 brings it to 0.131 V to 0.141 V everywhere.
 
 Open items
 ----------
 
 The comparator is not laid out, so nothing here is after extraction, and the gain, gbw and
-gbw_tail rows stay in ``signoff/pending`` for the extracted cell. The noise and decision benches
-still have to run on the extracted tile, the mismatch of the decision is not simulated, and the
-tail_shrunk fault waits for the layout.
+gbw_tail rows stay in ``signoff/pending`` for the extracted cell. Its footprint estimate is 56 um2
+over the comparator's share of the core. The noise and decision benches still have to run on the
+extracted tile, the mismatch of the decision is not simulated, and the tail_shrunk fault waits for
+the layout.

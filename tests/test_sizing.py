@@ -6,9 +6,11 @@ from dataclasses import replace
 from pathlib import Path
 
 import pytest
+from scipy.integrate import IntegrationWarning
 
 from winplane import sizing
 from winplane.netlist import netlist
+from winplane.sizing.search import figures, trial_row
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -47,6 +49,12 @@ def test_unity_frequency_of_one_pole():
     assert frequency == pytest.approx(1e6, rel=1e-3)
 
 
+def test_unity_frequency_of_one_pole_to_the_root():
+    # |1000 / (1 + j f / 1 kHz)| = 1 at f = 1 kHz x sqrt(1000^2 - 1)
+    frequency = sizing.unity_frequency(lambda f: 1000 / complex(1, f / 1e3))
+    assert frequency == pytest.approx(1e3 * math.sqrt(1e6 - 1), rel=1e-9)
+
+
 def test_unity_frequency_of_two_poles_by_hand():
     # 1000 / ((1 + j f / 1 kHz)(1 + j f / 1 MHz)): |f^2/1e9| ~ 1 near f = 786 kHz
     frequency = sizing.unity_frequency(lambda f: 1000 / (complex(1, f / 1e3) * complex(1, f / 1e6)))
@@ -83,6 +91,33 @@ def test_flicker_drift_against_closed_form():
     assert drift == pytest.approx(math.sqrt(2e-10 * (math.log(2 * math.pi * 1e5 * 1e-3) + 0.5772)), rel=0.02)
 
 
+def _flicker_drift_by_steps(flicker_v2, conversion_s, bandwidth_hz):
+    # 4000 log-spaced midpoint steps, the sum that quad replaced
+    low, high = 1 / (100 * conversion_s), bandwidth_hz
+    steps = 4000
+    total = 0.0
+    ratio = (high / low) ** (1 / steps)
+    frequency = low
+    for _ in range(steps):
+        upper = frequency * ratio
+        middle = math.sqrt(frequency * upper)
+        total += 2 * (1 - math.cos(2 * math.pi * middle * conversion_s)) / middle * (upper - frequency)
+        frequency = upper
+    return math.sqrt(flicker_v2 * total)
+
+
+@pytest.mark.parametrize("conversion_s, bandwidth_hz", [(2.55e-3, 50e3), (1e-3, 1e6)])
+def test_flicker_drift_against_the_stepped_sum(conversion_s, bandwidth_hz):
+    assert sizing.flicker_drift(1e-10, conversion_s, bandwidth_hz) == pytest.approx(
+        _flicker_drift_by_steps(1e-10, conversion_s, bandwidth_hz), rel=0.01)
+
+
+def test_flicker_drift_that_does_not_converge_fails():
+    # a hundred thousand cycles of the cosine are past the integrator's subintervals
+    with pytest.raises(sizing.SizingError), pytest.warns(IntegrationWarning):
+        sizing.flicker_drift(1e-10, 0.1, 1e6)
+
+
 def test_smallest_c5_meets_the_limit_and_no_less():
     limit = 0.2e-3
     c5 = sizing.smallest_c5(85, 0.64, 2e-12, 0.1e-3, limit)
@@ -95,6 +130,19 @@ def test_smallest_c5_meets_the_limit_and_no_less():
 
 def test_smallest_c5_none_when_out_of_reach():
     assert sizing.smallest_c5(85, 0.64, 1e-12, 0.3e-3, 0.2e-3) is None
+
+
+def test_smallest_c5_at_the_root_and_just_past_the_upper_bound():
+    def total(c5):
+        return sizing.total_noise(sizing.autozero_noise(85, 0.64, 2e-12 + c5), sizing.sampling_noise(85, 2e-12, c5),
+                                  0.1e-3)
+
+    c5 = sizing.smallest_c5(85, 0.64, 2e-12, 0.1e-3, 0.2e-3)
+    assert total(c5) == pytest.approx(0.2e-3, rel=1e-6)
+    # C_5 is held to 0.3 C_d, so a limit just under the total there is out of reach
+    highest = total(0.3 * 2e-12)
+    assert sizing.smallest_c5(85, 0.64, 2e-12, 0.1e-3, highest * 1.001) is not None
+    assert sizing.smallest_c5(85, 0.64, 2e-12, 0.1e-3, highest * 0.999) is None
 
 
 def test_decision_noise_by_hand():
@@ -157,9 +205,11 @@ def test_tail_fault_choice_in_both_orders_and_with_a_failed_run():
     assert sizing.tail_fault_choice(results(unbalanced)) is None
     failed = alive[:2] + [(7.0, "tt", (0.9e6, 3e-9)), (7.0, "ff_1v62", None)]
     assert sizing.tail_fault_choice(results(failed)) is None
-    # just above the row everywhere
-    above = alive[:2] + [(7.0, "tt", (1.001e6, 3e-9)), (7.0, "ff_1v62", (1.001e6, 2e-9))]
+    # just above the fault's 0.9 MHz everywhere, then just under it at one corner
+    above = alive[:2] + [(7.0, "tt", (0.901e6, 3e-9)), (7.0, "ff_1v62", (0.901e6, 2e-9))]
     assert sizing.tail_fault_choice(results(above)) is None
+    under = alive[:2] + [(7.0, "tt", (0.901e6, 3e-9)), (7.0, "ff_1v62", (0.899e6, 2e-9))]
+    assert sizing.tail_fault_choice(results(under)) == 7.0
 
 
 def test_tail_fault_by_hand():
@@ -233,11 +283,12 @@ def _calibration(nodes=None, devices=None, temp=27):
 
 def test_headroom_takes_the_nearer_side_in_both_orders():
     # floor G + vdsat(MW3), ceiling VDD - vdsat(MT) - V_SG(MV); V_az is 0.69 V at 1.8 V
-    near_floor = sizing.headroom(_calibration(nodes={"G": 0.6, "Y": 1.7}, devices={"MV": {"vgs": -0.9}}))
+    design = replace(sizing.DESIGN, vaz_offset=0.21)
+    near_floor = sizing.headroom(_calibration(nodes={"G": 0.6, "Y": 1.7}, devices={"MV": {"vgs": -0.9}}), design)
     assert near_floor.floor == pytest.approx(0.65)
     assert near_floor.ceiling == pytest.approx(0.85)
     assert near_floor.margin == pytest.approx(0.04)
-    near_ceiling = sizing.headroom(_calibration(nodes={"G": 0.4, "Y": 1.7}, devices={"MV": {"vgs": -1.04}}))
+    near_ceiling = sizing.headroom(_calibration(nodes={"G": 0.4, "Y": 1.7}, devices={"MV": {"vgs": -1.04}}), design)
     assert near_ceiling.margin == pytest.approx(0.02)
     assert near_ceiling.ceiling == pytest.approx(0.71)
 
@@ -261,23 +312,69 @@ def test_predicted_gain_by_hand():
 
 
 def test_injection_step_scales_onto_the_hold_capacitance():
-    assert sizing.injection_step("tt") == pytest.approx(4.43e-3 * 0.05 / 2.95)
+    assert sizing.injection_step("tt") == pytest.approx(4.43e-3 * 0.05 / sizing.DESIGN.hold_pf)
+    assert sizing.injection_step("tt", replace(sizing.DESIGN, c5_pf=0.45)) == pytest.approx(4.43e-3 * 0.05 / 2.95)
     with pytest.raises(sizing.SizingError):
         sizing.injection_step("nokit")
 
 
-def test_group_area_by_hand():
-    # two W=2 L=1 devices as four 1 um fingers, six gates with dummies in a row of 6 + 7 x 0.58 um,
-    # ring 1.36 um: (10.06 + 1.36) x (1 + 1.36)
-    devices = [sizing.Device("A", "n", "D", "G", "S", "B", 2, 1), sizing.Device("B", "n", "D", "G", "S", "B", 2, 1)]
-    assert sizing.group_area(devices, False, finger_widths=(1,)) == pytest.approx((6 + 7 * 0.58 + 1.36) * 2.36)
+def _pair_of_devices(width=2, length=1):
+    return [sizing.Device("A", "n", "D", "G", "S", "B", width, length),
+            sizing.Device("B", "n", "D", "G", "S", "B", width, length)]
 
 
-def test_group_area_without_dummies_keeps_each_length():
-    # W=1 L=16 and W=1 L=0.5 in one row without dummies: 16.5 + 3 x 0.58 um long, ring 1.36 um
+def test_rows_by_hand():
+    # two W=2 L=1 devices as four 1 um fingers with a dummy at each end: 4 + 2 + 7 x 0.58 um long,
+    # 1 um of finger and 0.52 um of gate contacts high; in two rows 2 + 2 + 5 x 0.58 long, two rows high
+    assert sizing.rows(_pair_of_devices(), 1, 1) == pytest.approx((6 + 7 * 0.58, 1.52))
+    assert sizing.rows(_pair_of_devices(), 1, 2) == pytest.approx((4 + 5 * 0.58, 2 * 1.52 + 0.27))
+
+
+def test_rows_without_dummies_keep_each_length():
+    # W=1 L=16 and W=1 L=0.5 in one row without dummies: 16.5 + 3 x 0.58 um long
     devices = [sizing.Device("A", "p", "D", "G", "S", "B", 1, 16), sizing.Device("B", "p", "D", "G", "S", "B", 1, 0.5)]
-    assert sizing.group_area(devices, False, matched=False, finger_widths=(1,)) == pytest.approx(
-        (16.5 + 3 * 0.58 + 1.36) * 2.36)
+    assert sizing.rows(devices, 1, 1, matched=False) == pytest.approx((16.5 + 3 * 0.58, 1.52))
+
+
+def test_ring_area_by_hand():
+    # one group in one row inside a substrate ring of 2 x (0.27 + 0.41) um
+    area = sizing.ring_area([(_pair_of_devices(), True)], False, finger_widths=(1,), folds=(1,))
+    assert area == pytest.approx((6 + 7 * 0.58 + 1.36) * (1.52 + 1.36))
+    # in a well the ring grows by 0.18 um of n-well on each side
+    area = sizing.ring_area([(_pair_of_devices(), True)], True, finger_widths=(1,), folds=(1,))
+    assert area == pytest.approx((6 + 7 * 0.58 + 1.72) * (1.52 + 1.72))
+
+
+def test_ring_area_stacks_groups_in_either_order():
+    short = (_pair_of_devices(1, 0.5), False)
+    long = (_pair_of_devices(2, 1), True)
+    expected = (6 + 7 * 0.58 + 1.36) * (1.52 + 1.52 + 0.27 + 1.36)
+    for groups in ([short, long], [long, short]):
+        assert sizing.ring_area(groups, False, finger_widths=(1,), folds=(1,)) == pytest.approx(expected)
+
+
+def test_ring_area_takes_the_smaller_fold():
+    # eight fingers of L=8 fold into two rows of four
+    one = sizing.ring_area([(_pair_of_devices(4, 8), True)], False, finger_widths=(1,), folds=(1,))
+    both = sizing.ring_area([(_pair_of_devices(4, 8), True)], False, finger_widths=(1,), folds=(1, 2))
+    assert both < one
+
+
+def test_area_refuses_an_empty_group_or_no_rows():
+    with pytest.raises(sizing.SizingError):
+        sizing.rows([], 1, 1)
+    with pytest.raises(sizing.SizingError):
+        sizing.rows(_pair_of_devices(), 1, 0)
+    with pytest.raises(sizing.SizingError):
+        sizing.ring_area([], False)
+
+
+def test_area_table_covers_every_device_once():
+    names = [name for _, _, groups in sizing.RINGS for _, members, _ in groups for name in members]
+    assert sorted(names) == sorted(device.name for device in sizing.DESIGN.devices)
+    table, spacing = sizing.area_table()
+    assert sum(row[2] for row in table) == pytest.approx(sum(device.gate_area for device in sizing.DESIGN.devices))
+    assert sizing.footprint() == pytest.approx(sum(row[3] for row in table) + spacing)
 
 
 # reading runs and netlists
@@ -317,8 +414,9 @@ def test_schematic_matches_the_design(tmp_path):
 
 
 def test_schematic_with_another_width_is_caught():
-    text = sizing.subcircuit().replace("XMT S VBP VDD VDD sky130_fd_pr__pfet_01v8 L=4 W=2 ",
-                                       "XMT S VBP VDD VDD sky130_fd_pr__pfet_01v8 L=4 W=1.1 ")
+    tail = sizing.DESIGN.device("MT")
+    drawn = f"XMT S VBP VDD VDD sky130_fd_pr__pfet_01v8 L={tail.l} W={tail.w} "
+    text = sizing.subcircuit().replace(drawn, drawn.replace(f"W={tail.w} ", f"W={tail.w * 0.55:g} "))
     assert text != sizing.subcircuit()
     assert any(line.startswith("MT is") for line in sizing.compare_schematic(text))
 
@@ -387,3 +485,224 @@ def test_decision_time_against_the_decision_bench(calibrations, tmp_path):
     hand = sizing.decision(item, _c_out(calibrations), sizing.DECISION_LSB)
     assert printed["t_coarse_one_us"] == pytest.approx(hand.t_one_us, rel=0.5)
     assert printed["t_coarse_half_us"] == pytest.approx(hand.t_half_us, rel=0.5)
+    # the sizing's own run of the bench, moved to tt and to the drawn sizes, prints nearly the same;
+    # its subcircuit leaves out the symbols' nrd and nrs
+    moved = sizing.decision_figures(sizing.condition("tt"), tmp_path, deck.read_text())
+    for key, value in moved.items():
+        assert value == pytest.approx(printed[key], rel=0.02, abs=0.005), key
+
+
+def test_bench_deck_moves_the_bench_to_a_corner_and_the_design():
+    deck = ROOT / "build/bench/decision.spice"
+    subprocess.run(["make", "build/bench/decision.spice"], cwd=ROOT, check=True, capture_output=True)
+    text = deck.read_text()
+    design = sizing.Choice().design()
+    moved = sizing.bench_deck(text, sizing.condition("ss_1v62"), design)
+    assert "sky130.lib.spice ss\n.temp 85\n" in moved
+    assert "\n.param vdd=1.62\n" in moved and "\n.param vdd=1.8\n" not in moved
+    assert "\n.param vaz={vdd/2 - 0.21}\n" in moved
+    assert "XMRP VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 L=4 W=2 " in moved
+    assert sizing.subcircuit(design) in moved
+    with pytest.raises(sizing.SizingError, match="vdd"):
+        sizing.bench_deck(text.replace(".param vdd=1.8", ".param vdd=1.80"), sizing.condition("tt"))
+
+
+def test_gain_and_gbw_against_the_ac_bench(calibrations, tmp_path):
+    # both load COMP with the tile's switch and wiring, so they must agree closely at tt
+    deck = ROOT / "build/bench/ac.spice"
+    subprocess.run(["make", "build/bench/ac.spice"], cwd=ROOT, check=True, capture_output=True)
+    printed = sizing.run_ngspice(deck.read_text(), tmp_path, "ac", timeout=600)
+    item = calibrations["tt"]
+    assert printed["gain_db"] == pytest.approx(sizing.db(item.gain_dc), abs=1.0)
+    assert printed["gbw_mhz"] == pytest.approx(item.gbw_hz / 1e6, rel=0.1)
+    # the tail node follows RAMP by about half, also at 1 MHz
+    assert 0.3 < printed["s_follow_1meg"] < 0.7
+
+
+def test_search_figures_of_a_run(calibrations):
+    item = calibrations["tt"]
+    bench = {"trip_gap_v": 0.14, "ov_coarse_lsb": 0.3, "ov_fine_lsb": 0.2, "plane_spread_lsb": 0.1, "false_trips": 0}
+    row = figures(item, bench)
+    assert (row.trip_gap_v, row.ov_coarse_lsb, row.ov_fine_lsb, row.plane_spread_lsb) == (0.14, 0.3, 0.2, 0.1)
+    room = sizing.headroom(item)
+    assert row.gain_db == pytest.approx(sizing.db(item.gain_dc))
+    assert row.margin_mv == pytest.approx(room.margin * 1e3)
+    assert row.noise_lsb == pytest.approx(sizing.total_noise(*sizing.noise_terms(item)) / room.lsb)
+    assert row.supply_na == pytest.approx(sizing.supply_na(item)[0])
+
+
+# the area search
+
+def _figures(condition="tt", **values):
+    passing = dict(gain_db=66, gbw_mhz=2, margin_mv=50, trip_gap_v=0.15, ov_coarse_lsb=2, ov_fine_lsb=2,
+                   plane_spread_lsb=0.25, false_trips=0, noise_lsb=0.15, supply_na=125, floor_v=0.45, ceiling_v=0.75,
+                   vdd=1.62)
+    passing.update(values)
+    return sizing.Figures(condition, **passing)
+
+
+def test_figures_at_every_limit_keep_the_rules():
+    assert sizing.misses([_figures()]) == []
+
+
+@pytest.mark.parametrize("name,sense,limit", sizing.rules())
+def test_just_past_each_limit_misses(name, sense, limit):
+    past = limit * (0.999 if sense == "min" else 1.001) if limit else 1e-6
+    found = sizing.misses([_figures(**{name: past})])
+    assert len(found) == 1 and name in found[0]
+
+
+def test_decision_limits_are_read_from_the_configuration(tmp_path):
+    limits = {name: limit for name, _, limit in sizing.rules()}
+    assert (limits["trip_gap_v"], limits["ov_coarse_lsb"], limits["plane_spread_lsb"]) == (0.15, 2, 0.25)
+    broken = tmp_path / "mcbs.toml"
+    broken.write_text((ROOT / "signoff/mcbs.toml").read_text().replace('name = "plane_spread"', 'name = "spread"'))
+    with pytest.raises(sizing.SizingError, match="plane_spread"):
+        sizing.rules(broken)
+    with pytest.raises(sizing.SizingError, match="cannot read"):
+        sizing.misses([_figures()], tmp_path / "nothing.toml")
+
+
+def test_missing_or_garbled_figures_miss():
+    assert sizing.misses([_figures(noise_lsb=math.nan)]) != []
+    with pytest.raises(sizing.SizingError):
+        sizing.misses([])
+
+
+def test_worst_in_both_orders():
+    low, high = _figures("a", gain_db=70, noise_lsb=0.10), _figures("b", gain_db=67, noise_lsb=0.14)
+    for rows in ([low, high], [high, low]):
+        assert sizing.worst(rows, "gain_db") == 67
+        assert sizing.worst(rows, "noise_lsb") == 0.14
+    with pytest.raises(sizing.SizingError):
+        sizing.worst([low], "area")
+
+
+def test_fitted_offset_by_hand():
+    # 0.81 V less (0.70 V - 50 mV - 10 mV) is 0.17 V; the floor then keeps 0.64 - 0.50 = 140 mV
+    assert sizing.fitted_offset([_figures(floor_v=0.50, ceiling_v=0.70)]) == pytest.approx(0.17)
+    # 0.1712 V is rounded up to the next 5 mV
+    assert sizing.fitted_offset([_figures(floor_v=0.50, ceiling_v=0.6988)]) == pytest.approx(0.175)
+
+
+def test_fitted_offset_takes_the_tighter_ceiling_in_both_orders():
+    loose, tight = _figures("a", ceiling_v=0.75, floor_v=0.45), _figures("b", ceiling_v=0.70, floor_v=0.45)
+    for rows in ([loose, tight], [tight, loose]):
+        assert sizing.fitted_offset(rows) == pytest.approx(0.17)
+
+
+def test_fitted_offset_just_past_the_floor_is_none():
+    # vaz 0.64 V: a floor of 0.58 V leaves exactly 60 mV, 0.581 V leaves less
+    assert sizing.fitted_offset([_figures(floor_v=0.58, ceiling_v=0.70)]) == pytest.approx(0.17)
+    assert sizing.fitted_offset([_figures(floor_v=0.581, ceiling_v=0.70)]) is None
+
+
+def test_fitted_offset_refuses_missing_figures():
+    with pytest.raises(sizing.SizingError):
+        sizing.fitted_offset([_figures(floor_v=math.nan)])
+    with pytest.raises(sizing.SizingError):
+        sizing.fitted_offset([])
+
+
+def test_choice_round_trip_and_a_design_off_the_levers():
+    assert sizing.choice_of(sizing.DESIGN).design() == sizing.DESIGN
+    devices = tuple(replace(device, w=device.w / 2) if device.name == "MW4" else device
+                    for device in sizing.DESIGN.devices)
+    with pytest.raises(sizing.SizingError):
+        sizing.choice_of(replace(sizing.DESIGN, devices=devices))
+
+
+def test_neighbours_move_one_or_two_levers_by_one_option():
+    start = sizing.Choice()
+    fields = [field for _, field, _ in sizing.AREA_LEVERS]
+    found = sizing.neighbours(start)
+    assert len(found) == len(set(found))
+    for item in found:
+        moved = [field for field in fields if getattr(item, field) != getattr(start, field)]
+        assert 1 <= len(moved) <= 2
+        for field in moved:
+            options = dict((each, values) for _, each, values in sizing.AREA_LEVERS)[field]
+            assert abs(options.index(getattr(item, field)) - options.index(getattr(start, field))) == 1
+
+
+class _ToySearch(sizing.Search):
+    """Keeps every rule while the pair and the Wilson mirror hold 50 um2 of gate between them, so the
+    smallest choice trades one against the other."""
+
+    def trial(self, choice, note=""):
+        if choice not in self.trials:
+            design = choice.design(self.base)
+            gate = sum(design.device(name).gate_area for name in ("MR", "MV", "MW1", "MW2"))
+            noise = 0.15 * 50 / gate
+            self.trials[choice] = sizing.Trial(choice, sizing.footprint(design), [_figures(noise_lsb=noise)], note)
+        return self.trials[choice]
+
+
+def test_descent_ends_at_a_smaller_choice_that_keeps_the_rules(tmp_path):
+    search = _ToySearch(tmp_path)
+    start = sizing.Choice()
+    best, reason = search.descend(start, per_step=100, limit=1000)
+    assert best.ok and best.area_um2 < search.trial(start).area_um2
+    assert reason == "no smaller neighbour keeps every rule"
+    # no neighbour of the end is both smaller and inside the rules
+    for item in sizing.neighbours(best.choice):
+        trial = search.trial(item)
+        assert not (trial.ok and trial.area_um2 < best.area_um2 - 0.5)
+
+
+def test_descent_refuses_a_start_that_misses(tmp_path):
+    search = _ToySearch(tmp_path)
+    start = replace(sizing.Choice(), pair=(10, 0.5), wilson=(5, 1))
+    with pytest.raises(sizing.SizingError, match="misses"):
+        search.descend(start)
+
+
+# the tile's load on COMP
+
+def test_tile_load_matches_the_switch_symbol_by_hand():
+    # W=2 in two fingers: one shared drain of 1 um x 0.29 um, two outer sources
+    switch, wire = sizing.tile_load("COMP", "V5", "0")
+    assert " L=0.15 W=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16" in switch
+    assert switch.split()[1:4] == ["COMP", "0", "V5"]
+    assert wire == "CWIRE COMP 0 5.26f"
+
+
+def test_benches_load_comp_as_the_sizing_does(tmp_path):
+    width, length, fingers = sizing.DESIGN.switch
+    for bench in ("ac", "decision", "noise"):
+        text = netlist(ROOT / f"xschem/{bench}_tb.sch", tmp_path / f"{bench}.spice").read_text()
+        switches = [line for line in text.splitlines() if line.startswith("XMAZ")]
+        assert switches, bench
+        for line in switches:
+            assert f" L={length:g} W={width:g} nf={fingers} " in line
+        assert f".param cwire={sizing.DESIGN.wire_ff:g}f" in text
+        assert f".param vaz={{vdd/2 - {sizing.DESIGN.vaz_offset:g}}}" in text
+
+
+def test_bench_references_follow_the_tail(tmp_path):
+    tail = sizing.DESIGN.device("MT")
+    for bench in ("ac", "supply", "noise", "decision"):
+        text = netlist(ROOT / f"xschem/{bench}_tb.sch", tmp_path / f"{bench}.spice").read_text()
+        lines = [line for line in text.replace("\n+", " ").splitlines() if line.startswith(("XMRP ", "XMTR "))]
+        assert any(line.startswith("XMRP VBP VBP VDD VDD ") for line in lines), bench
+        for line in lines:
+            multiple = tail.m if line.startswith("XMTR") else 1
+            assert f" L={tail.l:g} W={tail.w:g} nf=1 " in line and f" m={multiple}" in line, line
+
+
+def test_autozero_switch_is_the_switch_primitive(tmp_path):
+    text = netlist(ROOT / "xschem/wp_switch_n.sch", tmp_path / "switch.spice", subckt=True).read_text()
+    width, length, fingers = sizing.DESIGN.switch
+    assert any(line.startswith("XMS A CK B ") and f"L={length:g} W={width:g} nf={fingers} " in line
+               for line in text.splitlines())
+
+
+def test_a_choice_whose_runs_fail_is_a_miss(tmp_path):
+    def refused(design, folder):
+        raise sizing.SizingError("ngspice reported an error on calibrate_tt: Fatal error")
+
+    search = sizing.Search(tmp_path, runner=refused)
+    trial = search.trial(sizing.Choice())
+    assert not trial.ok and "the runs failed" in trial.misses[0]
+    assert search.fitted(sizing.Choice()) is trial
+    assert "the runs failed" in trial_row("x", trial)[-1]

@@ -65,8 +65,8 @@ def ratio_error(in_a, out_a, hand):
     return [100 * (output / reference / hand - 1) for reference, output in zip(in_a, out_a)]
 
 
-def limits(path, row):
-    """The min and max of one [[spec]] row of a limits file."""
+def spec_bound(path, row, key):
+    """One bound ("min" or "max") of one [[spec]] row of a limits or configuration file."""
     path = Path(path)
     try:
         with path.open("rb") as file:
@@ -82,18 +82,20 @@ def limits(path, row):
         raise ValueError(f"{path} has no [[spec]] row named {row!r}")
     if len(found) > 1:
         raise ValueError(f"{path} has {len(found)} [[spec]] rows named {row!r}")
+    value = found[0].get(key)
+    if value is None:
+        raise ValueError(f"{path}: row {row} has no {key}")
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ValueError(f"{path}: row {row} has {key} = {value!r}, which is not a finite number")
+    return float(value)
 
-    bounds = []
-    for key in ("min", "max"):
-        value = found[0].get(key)
-        if value is None:
-            raise ValueError(f"{path}: row {row} has no {key}")
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-            raise ValueError(f"{path}: row {row} has {key} = {value!r}, which is not a finite number")
-        bounds.append(float(value))
-    if bounds[0] > bounds[1]:
-        raise ValueError(f"{path}: row {row} has min {bounds[0]:g} above max {bounds[1]:g}")
-    return tuple(bounds)
+
+def limits(path, row):
+    """The min and max of one [[spec]] row of a limits file."""
+    low, high = spec_bound(path, row, "min"), spec_bound(path, row, "max")
+    if low > high:
+        raise ValueError(f"{path}: row {row} has min {low:g} above max {high:g}")
+    return low, high
 
 
 def window(out_v, error, low, high):

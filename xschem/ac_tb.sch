@@ -65,8 +65,8 @@ N 320 170 320 150 {lab=TAILS}
 N 320 230 320 250 {lab=0}
 T {bias references} -760 -520 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} -700 -440 0 0 {name=MRP
-L=4
-W=2
+L=2
+W=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -213,8 +213,8 @@ C {devices/vsource.sym} 120 0 0 0 {name=Vrep value=\{vdd\}}
 C {devices/lab_pin.sym} 120 -50 0 0 {name=l50 sig_type=std_logic lab=VREP}
 C {devices/gnd.sym} 120 50 0 0 {name=l51 lab=0}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -60 0 0 {name=MTR
-L=4
-W=2
+L=2
+W=1
 nf=1
 mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -238,7 +238,9 @@ C {devices/lab_pin.sym} 320 150 0 0 {name=l58 sig_type=std_logic lab=TAILS}
 C {devices/gnd.sym} 320 250 0 0 {name=l59 lab=0}
 C {devices/code_shown.sym} 900 -820 0 0 {name=control only_toplevel=true
 value=".param vdd=1.8
-.param vaz=\{vdd/2 - 0.21\}
+* tile wiring on COMP: wp_array_2x2 net S of one tile, 4.36 fF, and wp_switch_n net A, 0.90 fF, as extracted
+.param cwire=5.26f
+.param vaz=\{vdd/2 - 0.18\}
 .control
 set num_threads=1
 op
@@ -249,9 +251,11 @@ print tail_na
 print supply_na
 print comp_v
 * The product of the low-frequency gain and the -3 dB frequency is the GBW. The unity-gain
-* frequency is printed beside it, but it does not follow the tail current, because above a few
-* hundred kHz the tail node's capacitance lifts the pair's transconductance to that of the RAMP
-* device alone.
+* frequency is printed beside it, but it does not follow the tail current. The tail node S follows
+* RAMP by about half at every frequency: through the pair's transconductances at low frequency, and
+* above about 1 MHz through MR's gate-to-well capacitance (its well is on S). Up there the divider, not
+* the tail current, sets the pair's transconductance, so a starved tail lowers the gain and the GBW
+* but hardly moves the unity frequency. The follow of S is printed at four frequencies.
 ac dec 40 1 1G
 meas ac gain_db find vdb(comp) at=10
 let corner_db = gain_db - 3
@@ -261,4 +265,36 @@ let gbw_mhz = 10^(gain_db/20) * pole_hz / 1e6
 let unity_mhz = unity_hz / 1e6
 print gbw_mhz
 print unity_mhz
+meas ac s_follow_1k find vm(x1.S) at=1e3
+meas ac s_follow_100k find vm(x1.S) at=1e5
+meas ac s_follow_1meg find vm(x1.S) at=1e6
+meas ac s_follow_10meg find vm(x1.S) at=1e7
 .endc"}
+N 640 -330 670 -330 {lab=COMP}
+N 600 -300 580 -300 {lab=0}
+N 640 -270 670 -270 {lab=V5}
+N 640 -300 660 -300 {lab=0}
+N 770 -330 770 -350 {lab=COMP}
+N 770 -270 770 -250 {lab=0}
+T {autozero switch (wp_switch_n sizes) and tile wiring on COMP} 580 -410 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 620 -300 0 0 {name=MAZ1
+L=0.15
+W=2
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 670 -330 0 1 {name=lz1a sig_type=std_logic lab=COMP}
+C {devices/gnd.sym} 580 -300 0 0 {name=lz1b lab=0}
+C {devices/lab_pin.sym} 670 -270 0 1 {name=lz1c sig_type=std_logic lab=V5}
+C {devices/gnd.sym} 660 -300 0 0 {name=lz1d lab=0}
+C {devices/capa.sym} 770 -300 0 0 {name=CW1 m=1 value=\{cwire\}}
+C {devices/lab_pin.sym} 770 -350 0 0 {name=lz1e sig_type=std_logic lab=COMP}
+C {devices/gnd.sym} 770 -250 0 0 {name=lz1f lab=0}

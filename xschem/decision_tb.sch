@@ -55,8 +55,8 @@ N 460 -280 460 -300 {lab=V5}
 N 460 -220 460 -200 {lab=0}
 T {bias references} -760 -520 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} -700 -440 0 0 {name=MRP
-L=4
-W=2
+L=2
+W=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -200,7 +200,9 @@ C {devices/lab_pin.sym} 460 -300 0 0 {name=l48 sig_type=std_logic lab=V5}
 C {devices/gnd.sym} 460 -200 0 0 {name=l49 lab=0}
 C {devices/code_shown.sym} 900 -820 0 0 {name=control only_toplevel=true
 value=".param vdd=1.8
-.param vaz=\{vdd/2 - 0.21\}
+* tile wiring on COMP: wp_array_2x2 net S of one tile, 4.36 fF, and wp_switch_n net A, 0.90 fF, as extracted
+.param cwire=5.26f
+.param vaz=\{vdd/2 - 0.18\}
 .param lsb=1.2m
 .param tc=10u
 .param slot=\{20u + 3*tc\}
@@ -285,7 +287,9 @@ let false_trips = (low_coarse_negative gt 0) + (low_fine_negative gt 0)
 print false_trips
 
 * overdrive that decides in tc
-* Where even 0.25 LSB decides within tc, the first segment is extended below it.
+* Where even 0.25 LSB decides within tc, the first segment is extended below it. Where two
+* overdrives decide at the same time, the decision does not follow the overdrive (a step that kicks
+* COMP through the trip), so the smaller one is taken and the false trips show the fault.
 compose ovs values 0.25 0.5 1 2
 let coarse = vector(4)
 let coarse[0] = 3*tc - low_coarse_quarter
@@ -304,7 +308,10 @@ end
 if coarse[1] le tc
   let k = 0
 end
-let ov_coarse_lsb = exp(ln(ovs[k]) + (tc - coarse[k]) * (ln(ovs[k+1]) - ln(ovs[k])) / (coarse[k+1] - coarse[k]))
+let ov_coarse_lsb = ovs[k]
+if coarse[k+1] ne coarse[k]
+  let ov_coarse_lsb = exp(ln(ovs[k]) + (tc - coarse[k]) * (ln(ovs[k+1]) - ln(ovs[k])) / (coarse[k+1] - coarse[k]))
+end
 let k = 2
 if fine[2] le tc
   let k = 1
@@ -312,9 +319,40 @@ end
 if fine[1] le tc
   let k = 0
 end
-let ov_fine_lsb = exp(ln(ovs[k]) + (tc - fine[k]) * (ln(ovs[k+1]) - ln(ovs[k])) / (fine[k+1] - fine[k]))
+let ov_fine_lsb = ovs[k]
+if fine[k+1] ne fine[k]
+  let ov_fine_lsb = exp(ln(ovs[k]) + (tc - fine[k]) * (ln(ovs[k+1]) - ln(ovs[k])) / (fine[k+1] - fine[k]))
+end
 let plane_spread_lsb = abs(ov_coarse_lsb - ov_fine_lsb)
 print ov_coarse_lsb
 print ov_fine_lsb
 print plane_spread_lsb
 .endc"}
+N 640 -330 670 -330 {lab=COMP}
+N 600 -300 580 -300 {lab=0}
+N 640 -270 670 -270 {lab=V5}
+N 640 -300 660 -300 {lab=0}
+N 770 -330 770 -350 {lab=COMP}
+N 770 -270 770 -250 {lab=0}
+T {autozero switch (wp_switch_n sizes) and tile wiring on COMP} 580 -410 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 620 -300 0 0 {name=MAZ1
+L=0.15
+W=2
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 670 -330 0 1 {name=lz1a sig_type=std_logic lab=COMP}
+C {devices/gnd.sym} 580 -300 0 0 {name=lz1b lab=0}
+C {devices/lab_pin.sym} 670 -270 0 1 {name=lz1c sig_type=std_logic lab=V5}
+C {devices/gnd.sym} 660 -300 0 0 {name=lz1d lab=0}
+C {devices/capa.sym} 770 -300 0 0 {name=CW1 m=1 value=\{cwire\}}
+C {devices/lab_pin.sym} 770 -350 0 0 {name=lz1e sig_type=std_logic lab=COMP}
+C {devices/gnd.sym} 770 -250 0 0 {name=lz1f lab=0}

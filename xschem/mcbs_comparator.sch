@@ -86,8 +86,8 @@ T {Wilson mirror and cascode load} 500 -760 0 0 0.3 0.3 {}
 T {restoring stage} 1000 -760 0 0 0.3 0.3 {}
 T {WRITEB pull-down and pull-up, output inverter} 1380 -760 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 160 -640 0 0 {name=MT
-L=4
-W=2
+L=2
+W=1
 nf=1
 mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -104,8 +104,8 @@ C {devices/lab_pin.sym} 120 -640 0 0 {name=l2 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 210 -670 0 1 {name=l3 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 200 -640 0 1 {name=l4 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 80 -480 0 0 {name=MR
-L=1
-W=30
+L=0.5
+W=10
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -122,8 +122,8 @@ C {devices/lab_pin.sym} 40 -480 0 0 {name=l6 sig_type=std_logic lab=RAMP}
 C {devices/lab_pin.sym} 130 -510 0 1 {name=l7 sig_type=std_logic lab=S}
 C {devices/lab_pin.sym} 120 -480 0 1 {name=l8 sig_type=std_logic lab=S}
 C {sky130_fd_pr/pfet_01v8.sym} 260 -480 0 0 {name=MV
-L=1
-W=30
+L=0.5
+W=10
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -159,7 +159,7 @@ C {devices/lab_pin.sym} 610 -290 0 1 {name=l15 sig_type=std_logic lab=MID}
 C {devices/lab_pin.sym} 600 -320 0 1 {name=l16 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 560 -180 0 0 {name=MW1
 L=1
-W=10
+W=12
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -195,7 +195,7 @@ C {devices/lab_pin.sym} 810 -290 0 1 {name=l23 sig_type=std_logic lab=G}
 C {devices/lab_pin.sym} 800 -320 0 1 {name=l24 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 760 -180 0 0 {name=MW2
 L=1
-W=10
+W=12
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -212,8 +212,8 @@ C {devices/lab_pin.sym} 720 -180 0 0 {name=l26 sig_type=std_logic lab=G}
 C {devices/lab_pin.sym} 810 -150 0 1 {name=l27 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 800 -180 0 1 {name=l28 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 760 -640 0 0 {name=ML
-L=4
-W=2
+L=2
+W=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -230,8 +230,8 @@ C {devices/lab_pin.sym} 720 -640 0 0 {name=l30 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 810 -670 0 1 {name=l31 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 800 -640 0 1 {name=l32 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 760 -480 0 0 {name=MC
-L=4
-W=2
+L=2
+W=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -302,8 +302,8 @@ C {devices/lab_pin.sym} 1020 -320 0 0 {name=l46 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 1110 -290 0 1 {name=l47 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1100 -320 0 1 {name=l48 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1420 -640 0 0 {name=MP1
-L=16
-W=1
+L=10
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -316,8 +316,8 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 1780 -640 0 0 {name=MP3
-L=16
-W=1
+L=10
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

@@ -64,14 +64,12 @@ N 200 -120 200 -140 {lab=VDUT}
 N 200 120 200 140 {lab=0}
 N -40 120 -40 100 {lab=RAMP2}
 N -40 180 -40 200 {lab=0}
-N 460 70 460 50 {lab=COMP2}
-N 460 130 460 150 {lab=V52}
 N 460 210 460 190 {lab=V52}
 N 460 270 460 290 {lab=0}
 T {bias references} -760 -520 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} -700 -440 0 0 {name=MRP
-L=4
-W=2
+L=2
+W=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -228,17 +226,16 @@ C {devices/gnd.sym} 200 140 0 0 {name=l58 lab=0}
 C {devices/vsource.sym} -40 150 0 0 {name=Vramp2 value="dc \{vaz\} ac 1"}
 C {devices/lab_pin.sym} -40 100 0 0 {name=l59 sig_type=std_logic lab=RAMP2}
 C {devices/gnd.sym} -40 200 0 0 {name=l60 lab=0}
-C {devices/res.sym} 460 100 0 0 {name=Raz m=1 value=10k}
-C {devices/lab_pin.sym} 460 50 0 0 {name=l61 sig_type=std_logic lab=COMP2}
-C {devices/lab_pin.sym} 460 150 0 0 {name=l62 sig_type=std_logic lab=V52}
 C {devices/capa.sym} 460 240 0 0 {name=C2 m=1 value=\{chold\}}
 C {devices/lab_pin.sym} 460 190 0 0 {name=l63 sig_type=std_logic lab=V52}
 C {devices/gnd.sym} 460 290 0 0 {name=l64 lab=0}
 C {devices/code_shown.sym} 900 -820 0 0 {name=control only_toplevel=true
 value=".param vdd=1.8
-.param vaz=\{vdd/2 - 0.21\}
-* C_d + C_5 of the pixel, 2.5 pF and 0.45 pF
-.param chold=2.95p
+* tile wiring on COMP: wp_array_2x2 net S of one tile, 4.36 fF, and wp_switch_n net A, 0.90 fF, as extracted
+.param cwire=5.26f
+.param vaz=\{vdd/2 - 0.18\}
+* C_d + C_5 of the pixel, 2.5 pF and 0.75 pF
+.param chold=3.25p
 .control
 set num_threads=1
 * Points 0, 10, 20, 30, 40 and 50 of this sweep fall on the decades from 10 Hz to 1 MHz.
@@ -263,3 +260,59 @@ setplot noise4
 let az_noise_uv = onoise_total * 1e6
 print az_noise_uv
 .endc"}
+N 640 -330 670 -330 {lab=COMP1}
+N 600 -300 580 -300 {lab=0}
+N 640 -270 670 -270 {lab=V51}
+N 640 -300 660 -300 {lab=0}
+N 770 -330 770 -350 {lab=COMP1}
+N 770 -270 770 -250 {lab=0}
+T {autozero switch (wp_switch_n sizes) and tile wiring on COMP1} 580 -410 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 620 -300 0 0 {name=MAZ1
+L=0.15
+W=2
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 670 -330 0 1 {name=lz1a sig_type=std_logic lab=COMP1}
+C {devices/gnd.sym} 580 -300 0 0 {name=lz1b lab=0}
+C {devices/lab_pin.sym} 670 -270 0 1 {name=lz1c sig_type=std_logic lab=V51}
+C {devices/gnd.sym} 660 -300 0 0 {name=lz1d lab=0}
+C {devices/capa.sym} 770 -300 0 0 {name=CW1 m=1 value=\{cwire\}}
+C {devices/lab_pin.sym} 770 -350 0 0 {name=lz1e sig_type=std_logic lab=COMP1}
+C {devices/gnd.sym} 770 -250 0 0 {name=lz1f lab=0}
+N 640 70 670 70 {lab=COMP2}
+N 600 100 580 100 {lab=VDD}
+N 640 130 670 130 {lab=V52}
+N 640 100 660 100 {lab=0}
+N 770 70 770 50 {lab=COMP2}
+N 770 130 770 150 {lab=0}
+T {autozero switch (wp_switch_n sizes) and tile wiring on COMP2} 580 -10 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 620 100 0 0 {name=MAZ2
+L=0.15
+W=2
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 670 70 0 1 {name=lz2a sig_type=std_logic lab=COMP2}
+C {devices/lab_pin.sym} 580 100 0 0 {name=lz2b sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 670 130 0 1 {name=lz2c sig_type=std_logic lab=V52}
+C {devices/gnd.sym} 660 100 0 0 {name=lz2d lab=0}
+C {devices/capa.sym} 770 100 0 0 {name=CW2 m=1 value=\{cwire\}}
+C {devices/lab_pin.sym} 770 50 0 0 {name=lz2e sig_type=std_logic lab=COMP2}
+C {devices/gnd.sym} 770 150 0 0 {name=lz2f lab=0}

@@ -79,8 +79,8 @@ N 460 -390 460 -410 {lab=COMPA}
 N 460 -330 460 -310 {lab=V5A}
 T {bias references} -760 -520 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} -700 -440 0 0 {name=MRP
-L=4
-W=2
+L=2
+W=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -256,7 +256,7 @@ C {devices/lab_pin.sym} 460 -410 0 0 {name=l72 sig_type=std_logic lab=COMPA}
 C {devices/lab_pin.sym} 460 -310 0 0 {name=l73 sig_type=std_logic lab=V5A}
 C {devices/code_shown.sym} 900 -820 0 0 {name=control only_toplevel=true
 value=".param vdd=1.8
-.param vaz=\{vdd/2 - 0.21\}
+.param vaz=\{vdd/2 - 0.18\}
 .param lsb=1.2m
 .control
 set num_threads=1

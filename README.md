@@ -25,11 +25,11 @@ Both commands first make the project's Python environment in `build/venv` from t
 | ngspice 45 | simulation, with the kit's `combined/sky130.lib.spice` |
 | Netgen | LVS inside `signoff` |
 | `signoff` | the sign-off: DRC, LVS, extraction, the specification rows and the planted faults |
-| klayout 0.30.12, numpy 2.4.6, pytest 9.2.0 | Python packages from PyPI, installed into `build/venv` (numpy only for the tests) |
+| klayout 0.30.12, scipy 1.17.1, numpy 2.4.6, pytest 9.2.0 | Python packages from PyPI, installed into `build/venv` |
 
 `pyproject.toml` pins every package that goes into `build/venv` to one exact version, pytest's own requirements included, so that two machines build with the same ones. To raise a version, change its pin in `pyproject.toml` and commit it with whatever the new version changes. The next `make` or `make test` sees the changed file and makes the environment again.
 
-The requirements also name scipy and spicelib. No code of the project imports them yet, so the environment does not install them. Each is added to `pyproject.toml` with the first code that imports it.
+The comparator's sizing takes its roots and integrals from scipy. The requirements also name spicelib, which no code imports, so the environment does not install it. The sizing runs its ngspice decks in a thread pool of the standard library and reads the figures that the decks print, not a raw file, so spicelib is not taken in for that.
 
 `signoff` is the project's sign-off. A configuration is signed off only when the last line of `signoff run` is SIGNOFF PASS. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints, and no release is cut while that list holds a row.
 
@@ -37,7 +37,7 @@ The requirements also name scipy and spicelib. No code of the project imports th
 
 | folder | contents |
 |---|---|
-| `winplane/` | the Magic driver (`magic`), layers and rules (`layers`), rows (`place`), wiring (`route`), tap rings (`ring`), the Release 1 generators (`primitives`), one entry per signed-off cell (`cells`), the layout check (`check`, `connectivity`), layout pictures (`picture`), the primitives' characterisation (`datasheet`, `pelgrom`, `sweep`) and the MCBS comparator's sizing (`sizing`) |
+| `winplane/` | the Magic driver (`magic`), layers and rules (`layers`), rows (`place`), wiring (`route`), tap rings (`ring`), the Release 1 generators (`primitives`), one entry per signed-off cell (`cells`), the layout check (`check`, `connectivity`), layout pictures (`picture`), the primitives' characterisation (`datasheet`, `pelgrom`, `sweep`) and the MCBS comparator's sizing (`sizing`, a package of one module per concern) |
 | `xschem/` | cell schematics and symbols, and testbenches (`NAME_tb.sch`) |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `tests/` | pytest, with inputs we write in `tests/cases/`, files taken from elsewhere in `tests/fixtures/` and planted fault patches in `tests/faults/` |
@@ -50,4 +50,4 @@ A cell is built with `python -m winplane.cells NAME`, which writes `build/gds/NA
 
 `make datasheet` characterises the primitives for their datasheet outside CI (about four minutes on eight cores). It signs off the primitives for their areas, then runs `signoff sim` on the benches of `doc/datasheet/primitives.toml` at every corner and crossing and over 40 and 300 mismatch samples at tt, and writes the figures to `doc/datasheet/figures.csv`. `python -m winplane.datasheet render` makes the tables of `doc/primitives_datasheet.rst` from that file, the kit's mismatch constants and the schematics, and a test fails when the committed tables differ from what it makes.
 
-The MCBS comparator (`xschem/mcbs_comparator.sch`) is drawn in xschem and held on its schematic until it is laid out. `make sizing` runs `python -m winplane.sizing --sweep`, which calibrates the paper's gain and GBW equations on the kit models at every corner and crossing and writes its tables to `doc/mcbs_comparator_sizing.txt` (about three minutes on eight cores, outside CI). `doc/mcbs_comparator.rst` is the comparator's datasheet.
+The MCBS comparator (`xschem/mcbs_comparator.sch`) is drawn in xschem and held on its schematic until it is laid out. `make sizing` runs `python -m winplane.sizing --sweep --search`, which calibrates the paper's gain and GBW equations on the kit models at every corner and crossing, moves each sizing lever alone, searches for the smallest footprint that keeps every rule and writes its tables to `doc/mcbs_comparator_sizing.txt` (outside CI; see the comparator's datasheet for the time). `doc/mcbs_comparator.rst` is the comparator's datasheet.
