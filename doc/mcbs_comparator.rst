@@ -9,7 +9,7 @@ by ``signoff run signoff/mcbs.toml``. It is not laid out yet, so no figure here 
 
 The sizes come from ``winplane.sizing``, which calibrates the paper's equations on the kit models,
 searches for the smallest footprint that keeps every rule below, and prints every table of this
-page as ``doc/mcbs_comparator_sizing.txt`` (``make sizing``, outside CI, about 35 minutes on eight
+page as ``doc/mcbs_comparator_sizing.txt`` (``make sizing``, outside CI, about 27 minutes on eight
 cores, most of it the search). A test holds the schematic's netlist to the sizes in
 ``winplane.sizing`` device by device. The sizes were shrunk from a first schematic of about
 578 um2 to about 356 um2 for the core's area row, which is still over the comparator's 300 um2

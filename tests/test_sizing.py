@@ -369,6 +369,15 @@ def test_area_refuses_an_empty_group_or_no_rows():
         sizing.ring_area([], False)
 
 
+def test_area_report_takes_the_core_row_of_the_specification(tmp_path):
+    assert sizing.core_um2() == 600
+    assert "of the core's 600 um2" in sizing.area_report()
+    limits = tmp_path / "limits.toml"
+    limits.write_text('[[spec]]\nname = "area"\nmax = "600"\n')
+    with pytest.raises(sizing.SizingError, match="area"):
+        sizing.area_report(limits=limits)
+
+
 def test_area_table_covers_every_device_once():
     names = [name for _, _, groups in sizing.RINGS for _, members, _ in groups for name in members]
     assert sorted(names) == sorted(device.name for device in sizing.DESIGN.devices)

@@ -25,7 +25,7 @@ from winplane.sizing.headroom import AUTOZERO_MARGIN, Headroom, headroom
 from winplane.sizing.noise import (NOISE_LIMIT_LSB, SWITCH_STEP_50FF_MV, Noise, autozero_noise, decision_noise,
                                    flicker_drift, injection_step, noise_ok, noise_terms, sampling_noise, smallest_c5,
                                    split_density, total_noise)
-from winplane.sizing.report import (COMPARATOR_BUDGET_UM2, CORE_UM2, SWEEP, area_report, c_out_mean, hand_sizing, report,
+from winplane.sizing.report import (COMPARATOR_BUDGET_UM2, SWEEP, area_report, c_out_mean, core_um2, hand_sizing, report,
                                     sweep, tail_report)
 from winplane.sizing.search import (AREA_LEVERS, HOLD_PF, SEARCH_CONDITIONS, WINDOW_OFFSETS, Choice, Figures,
                                     Search, Trial, choice_of, fitted_offset, lever_report, misses, neighbours, rules,

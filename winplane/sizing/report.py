@@ -16,11 +16,20 @@ from winplane.sizing.faults import tail_fault, tail_variants
 from winplane.sizing.headroom import AUTOZERO_MARGIN, headroom
 from winplane.sizing.noise import (NOISE_LIMIT_LSB, autozero_noise, injection_step, noise_ok, noise_terms, smallest_c5,
                                    split_density, total_noise)
+from winplane.sweep import spec_bound
 
 
-# the core's area row and the comparator's share of it
-CORE_UM2 = 600
+# the comparator's share of the core's area row
 COMPARATOR_BUDGET_UM2 = 300
+LIMITS = Path(__file__).resolve().parents[2] / "signoff/mcbs.limits.toml"
+
+
+def core_um2(limits=LIMITS):
+    """The core's area row of the specification."""
+    try:
+        return spec_bound(limits, "area", "max")
+    except ValueError as error:
+        raise SizingError(str(error)) from None
 
 
 def _table(title, header, rows):
@@ -153,15 +162,16 @@ def report(calibrations, design=DESIGN):
     return "\n".join(out)
 
 
-def area_report(design=DESIGN):
+def area_report(design=DESIGN, limits=LIMITS):
     table, spacing = area_table(design)
+    core = core_um2(limits)
     text = _table("area by tap ring (um2; each group in rows of its own finger width, stacked in the ring)",
                   ("ring", "groups", "gate", "footprint"),
                   [(label, groups, f"{gate:.1f}", f"{footprint:.1f}") for label, groups, gate, footprint in table])
     total = sum(row[3] for row in table) + spacing
     return text + (f"\nspacing between the rings, about {spacing:.0f} um2; comparator about {total:.0f} um2 of the "
-                   f"core's {CORE_UM2:g} um2, {COMPARATOR_BUDGET_UM2:g} um2 budgeted; {CORE_UM2 - total:.0f} um2 remain "
-                   f"for the rest of the core, {CORE_UM2 - COMPARATOR_BUDGET_UM2:g} um2 budgeted")
+                   f"core's {core:g} um2, {COMPARATOR_BUDGET_UM2:g} um2 budgeted; {core - total:.0f} um2 remain "
+                   f"for the rest of the core, {core - COMPARATOR_BUDGET_UM2:g} um2 budgeted")
 
 
 def c_out_mean(calibrations):
