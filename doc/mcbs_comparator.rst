@@ -140,14 +140,15 @@ Load on COMP
 
 In the tile COMP also drives the autozero switch M4, a ``wp_switch_n`` primitive (W = 2 in two
 fingers, L = 0.15, its A side on COMP and the dummy on V5), and the wire to it. The ac, decision and
-noise benches and the sizing code's own decks carry that load. The switch is open in the ac and
-decision benches (gate on VSS) and closed in the noise bench's autozero loop (gate on VDD), where
-it replaces the 10 kohm resistor of the first bench. The wiring is 5.26 fF from COMP to ground, two
-figures of ``signoff run signoff/primitives.toml`` after extraction: net A of ``wp_switch_n``
-(0.90 fF) and the largest signal net of one tile of ``wp_array_2x2`` (the pair's tail node, 4.36 fF),
-which we take as the wire from the comparator to the switch. That is more than the 3 fF of the
-review's own runs. On the first schematic's sizes the load took the worst GBW from 3.95 MHz to
-2.87 MHz (the previous sizing printout, and the start row of the lever table below).
+noise benches and the sizing code's own decks carry that load. The switch is open (gate on VSS) in
+the ac and decision benches and in the open-loop half of the noise bench, and closed (gate on VDD)
+in the noise bench's autozero loop, where it replaces the 10 kohm resistor of the first bench. The
+wiring is 5.26 fF from COMP to ground, two figures of ``signoff run signoff/primitives.toml`` after
+extraction: net A of ``wp_switch_n`` (0.90 fF) and the largest signal net of one tile of
+``wp_array_2x2`` (the pair's tail node, 4.36 fF), which we take as the wire from the comparator to
+the switch. That is more than the 3 fF of the review's own runs. On the first schematic's sizes the
+load took the worst GBW from 3.95 MHz to 2.87 MHz (the previous sizing printout, and the start row
+of the lever table below).
 
 Autozero level and input window
 -------------------------------
