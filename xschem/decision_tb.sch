@@ -288,8 +288,9 @@ print false_trips
 
 * overdrive that decides in tc
 * Where even 0.25 LSB decides within tc, the first segment is extended below it. Where two
-* overdrives decide at the same time, the decision does not follow the overdrive (a step that kicks
-* COMP through the trip), so the smaller one is taken and the false trips show the fault.
+* overdrives decide within tc at the same time, the decision does not follow the overdrive (a step
+* that kicks COMP through the trip), so the smaller one is taken and the false trips show the fault.
+* Equal times beyond tc are left to the division, which fails the run.
 compose ovs values 0.25 0.5 1 2
 let coarse = vector(4)
 let coarse[0] = 3*tc - low_coarse_quarter
@@ -308,8 +309,15 @@ end
 if coarse[1] le tc
   let k = 0
 end
-let ov_coarse_lsb = ovs[k]
-if coarse[k+1] ne coarse[k]
+let take_lower = 0
+if coarse[k+1] eq coarse[k]
+  if coarse[k] le tc
+    let take_lower = 1
+  end
+end
+if take_lower
+  let ov_coarse_lsb = ovs[k]
+else
   let ov_coarse_lsb = exp(ln(ovs[k]) + (tc - coarse[k]) * (ln(ovs[k+1]) - ln(ovs[k])) / (coarse[k+1] - coarse[k]))
 end
 let k = 2
@@ -319,8 +327,15 @@ end
 if fine[1] le tc
   let k = 0
 end
-let ov_fine_lsb = ovs[k]
-if fine[k+1] ne fine[k]
+let take_lower = 0
+if fine[k+1] eq fine[k]
+  if fine[k] le tc
+    let take_lower = 1
+  end
+end
+if take_lower
+  let ov_fine_lsb = ovs[k]
+else
   let ov_fine_lsb = exp(ln(ovs[k]) + (tc - fine[k]) * (ln(ovs[k+1]) - ln(ovs[k])) / (fine[k+1] - fine[k]))
 end
 let plane_spread_lsb = abs(ov_coarse_lsb - ov_fine_lsb)
