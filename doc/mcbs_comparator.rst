@@ -801,10 +801,10 @@ The first two attempts were runs of the search code while it was being written, 
 sizing``, and their logs were not kept. The analysis says the target is out of reach with these
 rules. At the slow-cold crossing the LSB is 1.60 mV, so 0.15 LSB is 240 uV. Of the 237 uV total,
 the autozero sample's thermal part (98 uV by hand), the sampling noise (60 uV) and the decision
-noise (132 uV) make 175 uV whatever the sizes, which leaves about 164 uV for flicker. The drawn
-pair and Wilson mirror hold 34 um2 of gate for that, the least that kept the total in the search,
-and their two rings (the pair's well and the substrate ring with the Wilson and the restoring
-n-channel devices) already take 223 um2 of the 356 um2.
+noise (132 uV) make 175 uV whatever the sizes, which leaves about 164 uV for flicker. Every
+choice that kept the total held at least 32 um2 of gate in the pair and the Wilson mirror (the drawn
+sizes hold 34 um2), and the two rings around them (the pair's well and the substrate ring with the
+Wilson and the restoring n-channel devices) already take 223 um2 of the 356 um2.
 
 The comparator therefore stays at about 356 um2, 56 um2 over its budget, and leaves 244 um2 of the
 core for the rest against the 300 um2 budgeted. The budget's 75 um2 for an n-channel hold capacitor
