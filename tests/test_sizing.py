@@ -221,13 +221,13 @@ def test_tail_fault_by_hand():
 
 def test_sizing_steps_by_hand():
     # (150 - 10 - 6) / 1.5 = 89.3 nA; 80 nA x 0.64 / (8 pi x 30.9 mV x 2 MHz) = 33.0 fF
-    assert sizing.tail_budget_na(6.0) == pytest.approx(89.33, rel=1e-3)
+    assert sizing.tail_budget_na(6.0, sizing.specification_max("static_current")) == pytest.approx(89.33, rel=1e-3)
     assert sizing.c_out_budget(80e-9, 0.64, 0.0309) == pytest.approx(32.96e-15, rel=2e-3)
     # equation (6) read backwards gives the gain it started from
     early = sizing.early_voltage_for_gain(66.0, 0.6, 0.0218)
     assert sizing.db(sizing.gain_eq6(early, 0.6, 0.0218)) == pytest.approx(66.0)
     with pytest.raises(sizing.SizingError):
-        sizing.tail_budget_na(150.0)
+        sizing.tail_budget_na(150.0, sizing.specification_max("static_current"))
 
 
 def test_narrowest_ratio_at_and_past_the_margin():
@@ -370,7 +370,8 @@ def test_area_refuses_an_empty_group_or_no_rows():
 
 
 def test_area_report_takes_the_core_row_of_the_specification(tmp_path):
-    assert sizing.core_um2() == 600
+    assert sizing.specification_max("area") == 600
+    assert sizing.specification_max("static_current") == 150
     assert "of the core's 600 um2" in sizing.area_report()
     limits = tmp_path / "limits.toml"
     limits.write_text('[[spec]]\nname = "area"\nmax = "600"\n')

@@ -14,7 +14,7 @@ from winplane.sizing.design import (BOLTZMANN, CALIBRATION_CORNERS, CHARGE, CORN
                                     OXIDE_F_PER_UM2, PFET, PORTS, Condition, Design, Device, SizingError, condition,
                                     thermal_voltage)
 from winplane.sizing.equations import (GAIN_TARGET_DB, GBW_TARGET_HZ, MODEL_TOLERANCE_DB, OTHER_STATIC_NA,
-                                       STATIC_LIMIT_NA, Prediction, c_out_budget, check_model, db, early_voltage,
+                                       Prediction, c_out_budget, check_model, db, early_voltage,
                                        early_voltage_for_gain, gain_eq6, gbw_eq7, kappa, narrowest_ratio,
                                        output_capacitance, parallel, predict, slowest, tail_budget_na, unity_frequency,
                                        wilson_response)
@@ -25,7 +25,7 @@ from winplane.sizing.headroom import AUTOZERO_MARGIN, Headroom, headroom
 from winplane.sizing.noise import (NOISE_LIMIT_LSB, SWITCH_STEP_50FF_MV, Noise, autozero_noise, decision_noise,
                                    flicker_drift, injection_step, noise_ok, noise_terms, sampling_noise, smallest_c5,
                                    split_density, total_noise)
-from winplane.sizing.report import (COMPARATOR_BUDGET_UM2, SWEEP, area_report, c_out_mean, core_um2, hand_sizing, report,
+from winplane.sizing.report import (COMPARATOR_BUDGET_UM2, SWEEP, area_report, c_out_mean, specification_max, hand_sizing, report,
                                     sweep, tail_report)
 from winplane.sizing.search import (AREA_LEVERS, HOLD_PF, SEARCH_CONDITIONS, WINDOW_OFFSETS, Choice, Figures,
                                     Search, Trial, choice_of, fitted_offset, lever_report, misses, neighbours, rules,

@@ -164,15 +164,14 @@ def slowest(predictions):
 
 # sizing steps from the equations
 
-STATIC_LIMIT_NA = 150.0
 # the tile's own share beyond the comparator: bias lines, latch, switches and their leakage
 OTHER_STATIC_NA = 10.0
 GBW_TARGET_HZ = 2e6
 GAIN_TARGET_DB = 66.0
 
 
-def tail_budget_na(restoring_na, limit_na=STATIC_LIMIT_NA, other_na=OTHER_STATIC_NA):
-    """Largest tail current that the static row allows: the load adds half the tail."""
+def tail_budget_na(restoring_na, limit_na, other_na=OTHER_STATIC_NA):
+    """Largest tail current that the static row (limit_na) allows: the load adds half the tail."""
     budget = (limit_na - other_na - restoring_na) / 1.5
     if budget <= 0:
         raise SizingError("the static row leaves no tail current")

@@ -9,7 +9,7 @@ from winplane.sizing.area import area_table
 from winplane.sizing.calibration import calibrate
 from winplane.sizing.decision import DECISION_LSB, decision, supply_na
 from winplane.sizing.design import CALIBRATION_CORNERS, DESIGN, SizingError, _devices, condition
-from winplane.sizing.equations import (GAIN_TARGET_DB, GBW_TARGET_HZ, OTHER_STATIC_NA, STATIC_LIMIT_NA, c_out_budget,
+from winplane.sizing.equations import (GAIN_TARGET_DB, GBW_TARGET_HZ, OTHER_STATIC_NA, c_out_budget,
                                        db, early_voltage_for_gain, narrowest_ratio, output_capacitance, predict,
                                        slowest, tail_budget_na)
 from winplane.sizing.faults import tail_fault, tail_variants
@@ -24,10 +24,10 @@ COMPARATOR_BUDGET_UM2 = 300
 LIMITS = Path(__file__).resolve().parents[2] / "signoff/mcbs.limits.toml"
 
 
-def core_um2(limits=LIMITS):
-    """The core's area row of the specification."""
+def specification_max(row, limits=LIMITS):
+    """The max of one row of the specification, as the static current or the core's area."""
     try:
-        return spec_bound(limits, "area", "max")
+        return spec_bound(limits, row, "max")
     except ValueError as error:
         raise SizingError(str(error)) from None
 
@@ -44,8 +44,9 @@ def hand_sizing(calibrations, c_out, design=DESIGN):
     """The sizing steps with their equations, against what is drawn."""
     lines = ["sizing steps"]
     restoring = design.sense_na + max(item.restoring_a.get("pull_up", 0) for item in calibrations) * 1e9
-    budget = tail_budget_na(restoring)
-    lines.append(f"tail: the static row leaves ({STATIC_LIMIT_NA:g} - {OTHER_STATIC_NA:g} - {restoring:.1f}) / 1.5 "
+    static = specification_max("static_current")
+    budget = tail_budget_na(restoring, static)
+    lines.append(f"tail: the static row leaves ({static:g} - {OTHER_STATIC_NA:g} - {restoring:.1f}) / 1.5 "
                  f"= {budget:.0f} nA for the tail; drawn {design.tail_na:g} nA")
 
     predictions = [(item, predict(item, c_out, design)) for item in calibrations]
@@ -164,7 +165,7 @@ def report(calibrations, design=DESIGN):
 
 def area_report(design=DESIGN, limits=LIMITS):
     table, spacing = area_table(design)
-    core = core_um2(limits)
+    core = specification_max("area", limits)
     text = _table("area by tap ring (um2; each group in rows of its own finger width, stacked in the ring)",
                   ("ring", "groups", "gate", "footprint"),
                   [(label, groups, f"{gate:.1f}", f"{footprint:.1f}") for label, groups, gate, footprint in table])
