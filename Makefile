@@ -23,8 +23,8 @@ export OMP_NUM_THREADS := 1
 
 CELLS := wp_pair_n wp_pair_p wp_mirror_n wp_cascode_p wp_switch_n wp_wilson_n wp_array_2x2
 # drawn in xschem, not laid out yet
-SCHEMATICS := mcbs_comparator
-BENCHES := wilson well switch ac supply noise decision mirror wilson_sweep cascode pair_n pair_p array
+SCHEMATICS := mcbs_comparator mcbs_core mcbs_tile
+BENCHES := wilson well switch ac supply noise decision static offset hold mirror wilson_sweep cascode pair_n pair_p array
 
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice) $(SCHEMATICS:%=build/netlist/%.spice)
@@ -32,7 +32,7 @@ DECKS := $(BENCHES:%=build/bench/%.spice)
 PICTURES := $(CELLS:%=build/pictures/%.png)
 SOURCES := $(wildcard winplane/*.py winplane/cells/*.py winplane/sizing/*.py)
 
-.PHONY: all environment build layouts netlists pictures check-layout signoff sizing datasheet test clean
+.PHONY: all environment build layouts netlists pictures check-layout signoff sizing hold-sizing datasheet test clean
 
 all: build signoff
 
@@ -66,15 +66,20 @@ build/pictures/%.png: build/gds/%.gds winplane/picture.py | $(VENV_STAMP)
 check-layout: $(GDS) | $(VENV_STAMP)
 	$(PYTHON) -m winplane.check $(GDS)
 
-build/netlist/%.spice: xschem/%.sch xschem/*.sym winplane/netlist.py | $(VENV_STAMP)
+# xschem writes the whole hierarchy into each netlist, so every netlist depends on every schematic
+build/netlist/%.spice: xschem/%.sch xschem/*.sch xschem/*.sym winplane/netlist.py | $(VENV_STAMP)
 	$(PYTHON) -m winplane.netlist $< $@ --subckt
 
-build/bench/%.spice: xschem/%_tb.sch xschem/*.sym winplane/netlist.py | $(VENV_STAMP)
+build/bench/%.spice: xschem/%_tb.sch xschem/*.sch xschem/*.sym winplane/netlist.py | $(VENV_STAMP)
 	$(PYTHON) -m winplane.netlist $< $@
 
 # comparator sizing printout, a few minutes of ngspice runs; outside CI
 sizing: build/bench/decision.spice | $(VENV_STAMP)
 	$(PYTHON) -m winplane.sizing --sweep --search --out doc/mcbs_comparator_sizing.txt
+
+# hold node, clamp, photodiode and latch sizing printout, about a minute of ngspice runs; outside CI
+hold-sizing: | $(VENV_STAMP)
+	$(PYTHON) -m winplane.sizing --hold --out doc/mcbs_hold_sizing.txt
 
 # primitives datasheet: signed-off areas, then a few minutes of characterisation runs; outside CI
 datasheet: build
