@@ -22,6 +22,17 @@ from winplane.sizing.faults import (BALANCE_A, FAULT_GBW_HZ, FAULT_LENGTHS, TAIL
                                     tail_fault, tail_fault_choice, tail_variants,
                                     tail_fault_deck, tail_fault_scan, tail_fractions, tail_scan_deck)
 from winplane.sizing.headroom import AUTOZERO_MARGIN, Headroom, headroom
+from winplane.sizing.hold import (BRIGHT_A, CANCEL_WIDTHS, CLAMP_FLOOR, CORE, CORE_PORTS, DROOP_LIMIT_LSB, HOLD_BENCH,
+                                  HOLD_BENCH_WIDTH, MIM_DENSITY, MIM_GROWTH, PASSIVES, PIXEL_LOW, PLANE_PERIODS,
+                                  RETENTION_DV, STORED_DROP, SWITCH_PORTS, UPPER_C5_RATIO, WRITE_LENGTHS, Core, Droop,
+                                  HoldRun, c5_misses, cancel_choice, cancel_current, cancel_line, cancel_width,
+                                  channels, clamp_bends, clamp_misses, compare_core, compare_tile, core_parts,
+                                  droop_lsb, droop_ok, droops, hold_deck, hold_keys, hold_report,
+                                  junction_coefficients, junction_current, levels, lever_report, lowest_c5,
+                                  mim_capacitance, mim_side, n_plus, p_plus, parameter_value, photodiode_choice,
+                                  read_hold, replica_residual, run_hold, run_holds, share, slow_hot, square_side,
+                                  storage_needed, switch_parts, tile_parts, v5_junctions, worst_droop, worst_net,
+                                  write_choice, write_length, write_off)
 from winplane.sizing.noise import (NOISE_LIMIT_LSB, SWITCH_STEP_50FF_MV, Noise, autozero_noise, decision_noise,
                                    flicker_drift, injection_step, noise_ok, noise_terms, sampling_noise, smallest_c5,
                                    split_density, total_noise)
@@ -30,3 +41,6 @@ from winplane.sizing.report import (COMPARATOR_BUDGET_UM2, SWEEP, area_report, c
 from winplane.sizing.search import (AREA_LEVERS, HOLD_PF, SEARCH_CONDITIONS, WINDOW_OFFSETS, Choice, Figures,
                                     Search, Trial, choice_of, fitted_offset, lever_report, misses, neighbours, rules,
                                     trade_report, worst)
+from winplane.sizing.mismatch import (REFERRAL_LIMIT, RESTORING_STAGE, SIMULATED_OFFSET_MV, SIMULATED_RUN, Contribution,
+                                      contribution_table, contributions, largest, offset_sigma, offset_table,
+                                      referral_factors, simulated_sigma_mv)
