@@ -106,7 +106,12 @@ Findings
      - The sizing code prints C_5 at both ends of the window at every corner, checked once
        against an ac run on the extracted tile, and the conversion bench runs at ff_1v62 and at
        the slow-cold crossing.
-     - not built yet
+     - In part. C5 is the kit's MIM capacitor (0.75 pF over the core, ``xschem/mcbs_core.sch``),
+       linear and with no junction on V5, in place of the MOS capacitor. ``python -m
+       winplane.sizing --hold`` prints C_5 against its noise bound and against 0.3 C_d at both ends
+       of the pixel range, at every corner and crossing (``doc/mcbs_hold_sizing.txt``). C_5 is
+       0.33 C_d to 0.36 C_d at the ff corners and 0.44 C_d at ff with slow passives, above the
+       rule. The ac run on the extracted tile and the conversion bench are still to come.
    * - 6
      - With a rising RAMP the latch writes only once RAMP is below V5. A saturated pixel (node
        near -0.3 V, V5 at 0.14 V or below) is never reached and reads the previous pixel's bits
@@ -185,7 +190,11 @@ Findings
        now lists all seven Release 1 cells with their layouts and ends SIGNOFF PASS, and the
        pending list keeps two Release 1 rows (the datasheet's missing figures and the missed
        stretch row of the injection bench), each with its reason.
-     - signoff run signoff/primitives.toml in CI, and signoff run signoff/mcbs.toml in CI
+     - signoff run signoff/primitives.toml in CI, and signoff run signoff/mcbs.toml in CI, which
+       now lists ``mcbs_core`` and ``mcbs_tile`` with their schematics and ``layout = ""``, holds the
+       static and offset rows on the schematic at the five corners (offset over 40 samples), and
+       ends SIGNOFF OPEN with the missed offset row and the ``autozero_open`` fault that it leaves
+       uncaught on the pending list
    * - 11
      - The ``tail_shrunk`` fault at a quarter width leaves 12.5 nA of tail against 25 nA of load
        on the same VBP, so COMP sticks at a rail, no GBW is measured and the run is voided
@@ -244,7 +253,13 @@ LSB figures take the 1.2 mV LSB at 1.62 V.
        switches stay at L = 0.15. The conversion bench keeps all four photocurrents flowing for
        the whole conversion and puts a bright neighbour (1 nA) beside a mid-scale pixel. V5 is
        also held to the droop rule below.
-     - not built yet (``unbuilt:mcbs:mcbs_tile``, ``mcbs:spec:codes*``)
+     - in part: every pixel node has a clamp from VDD with its gate on VBN, which holds it at
+       0.053 V to 0.069 V with 1 nA of light (``doc/mcbs_hold_sizing.txt``). The hold bench, with
+       all four photocurrents flowing, holds V5 within 0.03 LSB over 2.55 ms at ss_1v62 and
+       ss_1v98 (a goal in ``signoff run signoff/mcbs.toml``), but at the ff 1.62 V 85 C crossing
+       it droops 7.5 LSB through the channels of the off select switches
+       (``crossing:mcbs:hold_ff_1v62_hot``). The conversion bench is still to come
+       (``mcbs:spec:codes*``)
    * - 2
      - Before a decision COMP rests at VDD. The first device of the restoring stage is a
        p-channel input from VDD against a few nA, so it trips a whole V_SG below the rail, far
@@ -301,9 +316,10 @@ LSB figures take the 1.2 mV LSB at 1.62 V.
        0.113 mV and leaves 0.14 mV for every other term, so C_d is sized with this term counted.
        The conversion bench adds it per pixel as a ``trrandom`` step on V5 when S_k opens after
        sampling.
-     - in part: the sizing code's noise table carries the term at each corner's temperature and
-       bounds C_5 from below (0.40 pF at the slow-cold crossing with C_d of 2.5 pF); the
-       ``trrandom`` step waits for the conversion bench (``unbuilt:mcbs:noise``)
+     - in part: the sizing code's noise table carries the term at each corner's temperature, and
+       the hold sizing bounds C_5 from below at every corner and crossing with C_d and the MIM
+       simulated there (at most 0.505 pF, at the slow-cold crossing, against the 0.75 pF drawn);
+       the ``trrandom`` step waits for the conversion bench (``unbuilt:mcbs:noise``)
    * - 6
      - The requirement limits the tile area without the photodiodes, but the row measures
        ``mcbs_core``, which leaves out the spacing around the junctions and any ring, rail or
@@ -341,15 +357,73 @@ kit's junction models, which have no process corner, so ss and ff print the same
        corner and at the ff 85 C crossing, counting the off switches and every junction on V5,
        as printed by a hold bench on the extracted tile. One minimum diffusion alone would need
        about 5 pF to stay within it, so the hold capacitance, the diffusions on V5 and the
-       conversion time are chosen together. Carried in ``mcbs:spec:codes*``.
+       conversion time are chosen together. Now covered on the schematic by the hold bench at
+       ss_1v62 and ss_1v98, with a cancelling p+ diffusion on V5 (see below); the extracted tile
+       and the ff 85 C crossing are still open (``mcbs:spec:codes*``,
+       ``crossing:mcbs:hold_ff_1v62_hot``).
    * - The storage node of the latch is M1's diffusion as well.
      - ``select_leak_ss.sp`` prints about 0.30 pA at 85 C for a minimum drain, six to ten times
        the channel leakage of M1 at L = 0.15 (28 fA to 49 fA).
      - The I_off of the storage-node rule is M1's channel and junction leakage together. With
-       0.3 pA, T_c of 20 us and ΔV of 0.2 V, C_st is at least 1.9 fF. Carried in
-       ``unbuilt:mcbs:sizing``.
+       0.3 pA, T_c of 20 us and ΔV of 0.2 V, C_st is at least 1.9 fF. The hold sizing now
+       simulates M1's channel and drain junction together, takes L = 2 (3.47 pA at worst, at the
+       ff 85 C crossing) and sizes the storage MIM for both stored levels (13 fF to 19 fF, at least
+       1.23 times the need). The retention bench is still to come (``stretch:mcbs:retention``).
    * - The photodiode's own reverse current is large at 85 C.
      - ``select_leak_ss.sp`` prints 0.43 nA for a 30 um junction at 0.4 V, which discharges
        1 pF by about 0.43 V/ms (``select_leak_tt.sp`` prints 1.8 pA at 27 C).
      - At 85 C the conversion bench integrates for a short enough time that the dark discharge
        leaves its levels inside the window. Carried in ``mcbs:spec:codes*``.
+
+Found while building the tile
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Running the tile's schematic at the five corners showed the cases below. Each names the run that
+shows it. The tile's datasheet (``doc/mcbs_tile.rst``) gives the tables.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Case
+     - Run and figure
+     - Rule or status
+   * - The restoring stage decides when the sense device passes the sink's 1.2 nA, with the clamp
+       then carrying three times that, so the Wilson mirror sinks about 12 % less than at
+       autozero, where COMP equals V5 and the whole load flows through the mirror. Autozero does
+       not cancel that difference.
+     - The offset bench over 40 samples (``signoff run signoff/mcbs.toml``): a residual of 2.8 mV
+       to 5.0 mV of mean and 1.2 mV to 1.3 mV of sigma, so the band reaches 6.5 mV to 8.8 mV
+       against 4 mV. A DC sweep of the comparator alone at tt puts WRITE's trip 5.6 mV above the
+       RAMP level at which COMP equals V5. Three attempts outside CI reached 4.35 mV at best.
+     - The offset row stays pending (``mcbs:spec:offset*``), and with it the ``autozero_open``
+       fault, which cannot be caught while the row misses. The fix belongs to the comparator: the
+       ratio of the restoring sink to the load current, or an autozero that balances the
+       comparator at its trip.
+   * - The kit's ``diode_pd2nw_05v5`` does not hold charge on a floating node in ngspice at gmin
+       1e-15. Its anode resistance is 6e-10 ohm.
+     - A 0.75 pF node held by the diode drifted from 0.7 V to 2.4 V in 100 us when VDD stepped by
+       0.1 V, and in the tile the diode pushed tens of nA into V5 (own decks outside the project).
+     - The cancelling p+ diffusion on V5 is a p-channel device with its drain, gate and source on
+       V5 in a well on VDD (MPC, W = 4.1). Its width cancels the n+ leakage in the hold bench at
+       ss to 0.03 LSB, where the uncancelled n+ would droop 6.4 LSB.
+   * - At the ff 1.62 V 85 C crossing the off select switches leak from V5 into the other pixel
+       nodes through their channels, because the clamps hold those nodes near 0.05 V.
+     - Hold bench at that crossing: 7.5 LSB of droop. The sizing's levers table puts a clamp at
+       about 0.1 V at 2.9 LSB, with more bend of the lowest levels.
+     - Kept as ``crossing:mcbs:hold_ff_1v62_hot``. A channel leak differs from pixel to pixel, so
+       neither the p+ diffusion nor a replica hold node can cancel it.
+   * - With C_d and the MIM simulated at each corner, C_5 = 0.75 pF is above 0.3 C_d at the ff
+       corners.
+     - ``doc/mcbs_hold_sizing.txt``: 0.33 to 0.36 at ff_1v62, ff_1v98 and the fast-hot crossing,
+       0.44 at ff with slow passives.
+     - Left to the conversion bench, which shows what the ratio does to the codes. The rule was
+       set for the MOS capacitor, whose own capacitance moved with V5.
+   * - V5 and the pixel nodes float in DC while AZ and S_k are open, so at gmin 1e-15 the circuit
+       does not define their operating point.
+     - The first transient of the static bench's tile started with V5 near 0 V, and the autozero
+       loop had not reached V_az after 25 us.
+     - Every tile bench sets V5 and the pixel it autozeroes to V_az with ``.ic``, as after the
+       previous reset. In the tile the load's 40 nA charges C_d + C_5 at about 12 mV/us, so a
+       reset from a saturated pixel takes some 50 us before the loop settles (hand figure).
+

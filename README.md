@@ -41,7 +41,7 @@ The comparator's sizing takes its roots and integrals from scipy. The requiremen
 | `xschem/` | cell schematics and symbols, and testbenches (`NAME_tb.sch`) |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `tests/` | pytest, with inputs we write in `tests/cases/`, files taken from elsewhere in `tests/fixtures/` and planted fault patches in `tests/faults/` |
-| `doc/` | datasheets, the design review, the CI budget, the crossing configurations (`doc/crossings/`) and the primitives' characterisation runs and figures (`doc/datasheet/`) |
+| `doc/` | datasheets (primitives, comparator, tile), the design review, the CI budget, the crossing configurations (`doc/crossings/`) and the primitives' characterisation runs and figures (`doc/datasheet/`) |
 | `build/` | everything built (never committed) |
 
 A cell is built with `python -m winplane.cells NAME`, which writes `build/gds/NAME.gds` and its match groups in `build/gds/NAME.json`, and `make` also writes a picture of each cell to `build/pictures/NAME.png`. Device GDS files are cached in `build/devices/` under a hash of their parameters, so one Magic run draws only what is new.
@@ -51,3 +51,5 @@ A cell is built with `python -m winplane.cells NAME`, which writes `build/gds/NA
 `make datasheet` characterises the primitives for their datasheet outside CI (about four minutes on eight cores). It signs off the primitives for their areas, then runs `signoff sim` on the benches of `doc/datasheet/primitives.toml` at every corner and crossing and over 40 and 300 mismatch samples at tt, and writes the figures to `doc/datasheet/figures.csv`. `python -m winplane.datasheet render` makes the tables of `doc/primitives_datasheet.rst` from that file, the kit's mismatch constants and the schematics, and a test fails when the committed tables differ from what it makes.
 
 The MCBS comparator (`xschem/mcbs_comparator.sch`) is drawn in xschem and held on its schematic until it is laid out. `make sizing` runs `python -m winplane.sizing --sweep --search`, which calibrates the paper's gain and GBW equations on the kit models at every corner and crossing, moves each sizing lever alone, searches for the smallest footprint that keeps every rule and writes its tables to `doc/mcbs_comparator_sizing.txt` (outside CI; see the comparator's datasheet for the time). `doc/mcbs_comparator.rst` is the comparator's datasheet.
+
+The MCBS core and tile (`xschem/mcbs_core.sch`, `xschem/mcbs_tile.sch`) are drawn around the comparator in xschem and held on their schematics in the same way: the select switches, pixel clamps, MIM hold capacitor, autozero switch and 2T latch, and in the tile the four photodiodes. Their static, offset and hold testbenches run in `signoff run signoff/mcbs.toml`. `make hold-sizing` runs `python -m winplane.sizing --hold`, which sizes the hold node, clamps, photodiodes and latch on the kit models and writes its tables to `doc/mcbs_hold_sizing.txt` (under a minute on eight cores, outside CI). `doc/mcbs_tile.rst` is the tile's datasheet.
