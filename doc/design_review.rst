@@ -409,8 +409,8 @@ shows it. The tile's datasheet (``doc/mcbs_tile.rst``) gives the tables.
        ss to 0.03 LSB, where the uncancelled n+ would droop 6.4 LSB.
    * - At the ff 1.62 V 85 C crossing the off select switches leak from V5 into the other pixel
        nodes through their channels, because the clamps hold those nodes near 0.05 V.
-     - Hold bench at that crossing: 7.5 LSB of droop. The sizing's levers table puts a clamp at
-       about 0.1 V at 2.9 LSB, with more bend of the lowest levels.
+     - Hold bench at that crossing: 7.5 LSB of droop. A scan of the clamp's width with the sizing's
+       hold deck left 2.9 LSB with the clamp near 0.09 V, with more bend of the lowest levels.
      - Kept as ``crossing:mcbs:hold_ff_1v62_hot``. A channel leak differs from pixel to pixel, so
        neither the p+ diffusion nor a replica hold node can cancel it.
    * - With C_d and the MIM simulated at each corner, C_5 = 0.75 pF is above 0.3 C_d at the ff

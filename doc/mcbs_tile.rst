@@ -558,8 +558,9 @@ The two binding 85 C corners run in CI as a stretch row with a goal on it. The c
 At the fast-hot crossing (ff, 1.62 V, 85 C) V5 droops by 7.5 LSB. The three pixels that are not
 selected sit at their clamps, near 0.05 V, and at ff and 85 C the off select switches leak through
 their channels from V5 into them. MPC cancels only what is the same in every pixel, so it cannot
-help. The sizing code's levers table puts a clamp at about 0.1 V at 2.9 LSB of droop (clamp W = 6),
-at the cost of a bend of the last code's level of about 0.5 LSB. This case stays on the pending list
+help. A scan of the clamp's width with the sizing's hold deck, run outside the printout, left 4.6 LSB
+with W = 4 (clamp near 0.08 V) and 2.9 LSB with W = 6 (near 0.09 V), while the bend of the last
+code's level grew to about 0.5 LSB. This case stays on the pending list
 as a crossing row.
 
 Open items
