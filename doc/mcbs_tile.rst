@@ -178,8 +178,9 @@ capacitor would add diffusions on V5 or bend the codes (design review, finding 5
 p+ diffusion is a p-channel device with its gate on V5, not the kit's ``diode_pd2nw_05v5``. That
 diode has an anode resistance of 6e-10 ohm, and on a floating node at gmin 1e-15 ngspice does not
 converge it: in a run of our own, a 0.75 pF node that the diode held drifted from 0.7 V to 2.4 V in
-100 us when VDD stepped by 0.1 V, and in the tile it pushed tens of nA into V5. A shorted device of
-this kind is dropped by LVS, so the layout must keep it by hand.
+100 us when VDD stepped by 0.1 V, and in the tile it pushed tens of nA into V5. LVS drops a device
+with its source and drain shorted, so it will not see MPC, and the core's layout must be checked
+for it in another way.
 
 Sizing
 ------
@@ -307,8 +308,8 @@ crossing, where it is the autozero state.
      - 118.4
      - 118.4
      - 123.3
-     - 95
-     - 1.38
+     - 81
+     - 1.31
    * - ss_1v62
      - 121.6
      - 124.8
@@ -323,40 +324,40 @@ crossing, where it is the autozero state.
      - 122.0
      - 122.0
      - 125.2
-     - 89
-     - 1.53
+     - 87
+     - 1.52
    * - ff_1v62
      - 116.9
      - 121.6
      - 116.9
      - 116.9
      - 121.6
-     - 89
-     - 1.21
+     - 67
+     - 1.11
    * - ff_1v98
      - 118.1
      - 123.6
      - 118.1
      - 118.1
      - 123.6
-     - 199
-     - 1.67
+     - 143
+     - 1.42
    * - ss_1v62_cold (crossing)
      - 115.9
      - 122.3
      - 116.1
      - 116.1
      - 122.3
-     - 26
-     - 1.09
+     - 23
+     - 1.07
    * - ff_1v62_hot (crossing)
      - 126.8
      - 125.3
      - 124.2
      - 124.2
      - 126.8
-     - 95
-     - 1.27
+     - 91
+     - 1.25
    * - ss_fastrc (crossing)
      - 121.6
      - 124.8
@@ -371,15 +372,15 @@ crossing, where it is the autozero state.
      - 116.9
      - 116.9
      - 121.6
-     - 84
-     - 1.18
+     - 68
+     - 1.11
 
 The binding corners come from ``signoff run signoff/mcbs.toml`` and ``signoff sim signoff/mcbs.toml
 static --corner NAME --schematic``, the crossings from ``signoff sim doc/crossings/mcbs.toml static
 --corner NAME --schematic``, all on the schematics of this landing. The stored one is ST at 115 us,
 after WRITE has fallen, and the read current is M2's with that gate voltage and RWL at 0 V. The
-bench takes steps of at most 20 ns, because with the default steps ST overshot to within 0.14 V of
-VDD while M1 charged it, where M1 alone charges a 15 fF node to 1.32 V at tt.
+bench integrates with Gear's method, because with the trapezoidal rule ST overshot by tenths of a
+volt while M1 charged it (1.67 V at tt, where M1 alone charges a 15 fF node to 1.32 V in 40 us).
 
 Residual offset
 ---------------

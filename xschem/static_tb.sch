@@ -208,11 +208,14 @@ C {devices/code_shown.sym} 900 -820 0 0 {name=control only_toplevel=true
 value=".param vdd=1.8
 .param vaz=\{vdd/2 - 0.18\}
 .param lsb=1.2m
-.option gmin=1e-15
+* Gear integration, because the trapezoidal rule let ST overshoot by tenths of a volt while M1 charged it.
+.option gmin=1e-15 method=gear
+* The hold node and the pixel start at the autozero level, as after the previous reset, because
+* with gmin at 1e-15 their operating point is otherwise undefined.
+.ic v(xdut.x1.v5)=\{vaz\} v(pd0)=\{vaz\}
 .control
 set num_threads=1
-* A step of at most 20 ns, because with longer ones ST overshoots while M1 charges it.
-tran 0.1u 160u 0 20n
+tran 0.1u 160u
 
 * The pixels that are not selected sit at their clamps throughout, carrying their dark current from VDD.
 meas tran supply_az avg i(vdut) from=20u to=30u
