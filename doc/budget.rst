@@ -23,29 +23,30 @@ of each item beside the wall time measured for what exists so far. Each landing 
      - 4
      - 3 min
      - 2 min
-     - 20 s (with the Python environment in ``build/venv``, now with scipy)
-     - 14 s
+     - 36 s
+     - 39 s
    * - pytest
      -
      - 4
      - 2 min
      - 1 min
-     - 45 s (with the sizing tests' ngspice runs)
-     - 36 s
+     - 167 s (with the sizing, hold and tile-bench tests' ngspice runs)
+     - 177 s
    * - primitives: DRC, LVS, extraction, Wilson at 5 corners, injection, layout-check faults
      - 10
      - 6
      - 3 min
      - 2 min
-     - 13 s (7 of 7 cells, 3 benches, 3 faults)
-     - 6 s
+     - 23 s (7 of 7 cells, 3 benches, 3 faults)
+     - 16 s
    * - mcbs: offset, ``autozero_open``, ac, static, decision, retention, conversion
      - 430
      - 81
      - 42 min
      - 13 min
-     - 21 s (ac and decision at 5 corners on the comparator's schematic)
-     - 7 s
+     - 347 s (on the schematics: ac, decision, static and offset at 5 corners, offset over 40
+       samples, hold at 2, and ``autozero_open`` over the same 200 offset runs)
+     - 138 s
    * - readout: pattern test and the 1.4 V bench
      - 65
      - 18
@@ -58,22 +59,25 @@ of each item beside the wall time measured for what exists so far. Each landing 
      - about 113
      - about 59 min
      - about 21 min
-     - 100 s
-     - 65 s
+     - 574 s
+     - 371 s
 
-The measured figures come from ``.ci/run`` on a fresh clone of the landing that re-sized the MCBS
-comparator for the core's area, with an empty HOME, once under ``taskset -c 0,1`` and once on all
-eight cores. ``.ci/run`` calls ``make`` (the environment, the build and the three sign-off runs) and
-then ``make test``. The install and build row is the wall time of ``make`` less its three sign-off
-runs. The same run on the first commit of this landing took 88 s and 69 s, so the figures move by
-about a tenth from run to run. At an earlier landing the same steps once took about twice as long
-(188 s and 131 s for all of CI). We have not found why, and the planned figures keep their margin
-for it. The mcbs row runs the ac and decision benches at the five corners, ten ngspice runs, so it
-is the step that gains most from more cores (21 s against 7 s). The sizing tests start twelve
-ngspice runs of their own inside the pytest row, the ac and decision benches among them, and the
-datasheet tests one more. The install downloads scipy into a fresh environment on every run, because
-the empty HOME leaves pip no cache. ``make sizing`` and ``make datasheet`` are outside CI. ``make
-sizing`` took 27 min on eight cores, most of it the area search (120 choices, each a calibration and
-a decision bench run at 7 conditions). The datasheet's characterisation runs took 4 min 9 s on eight
-cores (``python -m winplane.datasheet run``, 9 benches at 9 corners and 6 of them over 40 and 300
-samples).
+The measured figures come from ``.ci/run`` on fresh clones of the landing that drew the MCBS core
+and tile in xschem, with an empty HOME: on all eight cores at commit 192bf57, and under ``taskset -c
+0,1`` at commit a6a9d69, which changed a document only. ``.ci/run`` calls ``make`` (the environment,
+the build and the three sign-off runs) and then ``make test``. The install and build row is the
+wall time of ``make`` less its three sign-off runs. The previous landing's figures were 100 s and
+65 s for all of CI, and at an earlier landing the same steps once took about twice as long, which
+we have not explained, so the planned figures keep their margin.
+
+The mcbs row now carries 417 ngspice runs of the planned 430: the offset row's 40 samples at five
+corners (its lower end is read from the same runs), the 200 runs of ``autozero_open``, and ac,
+decision, static and hold. Only the conversion and retention benches are still to come, with about
+18 CPU-minutes of the plan. On two cores the row took 347 s, under six minutes against the plan's
+42, because a whole offset run took about 7 s (its deck alone at tt, models included). The pytest row gains
+least from more cores, because pytest runs one test at a time; its ngspice runs are the sizing
+calibrations, the hold decks and the tile benches' planted cases, a few at once within a test. The
+install downloads scipy into a fresh environment on every run, because the empty HOME leaves pip no
+cache. ``make sizing``, ``make hold-sizing`` and ``make datasheet`` are outside CI. ``make sizing``
+took 27 min on eight cores, most of it the area search. ``make hold-sizing`` took 45 s on eight
+cores. The datasheet's characterisation runs took 4 min 9 s on eight cores.

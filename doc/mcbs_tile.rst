@@ -561,7 +561,9 @@ selected sit at their clamps, near 0.05 V, and at ff and 85 C the off select swi
 their channels from V5 into them. MPC cancels only what is the same in every pixel, so it cannot
 help. A scan of the clamp's width with the sizing's hold deck, run outside the printout, left 4.6 LSB
 with W = 4 (clamp near 0.08 V) and 2.9 LSB with W = 6 (near 0.09 V), while the bend of the last
-code's level grew to about 0.5 LSB. This case stays on the pending list
+code's level grew to about 0.5 LSB. Two select devices in series per pixel, each 0.42/0.15 and both
+gated by S_k, left 4.1 LSB at the crossing (and 0.13 LSB at ss_1v62), a run of the hold bench on a
+scratch copy of the tile's netlist outside CI. This case stays on the pending list
 as a crossing row.
 
 Open items
