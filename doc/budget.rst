@@ -74,10 +74,10 @@ The mcbs row now carries 417 ngspice runs of the planned 430: the offset row's 4
 corners (its lower end is read from the same runs), the 200 runs of ``autozero_open``, and ac,
 decision, static and hold. Only the conversion and retention benches are still to come, with about
 18 CPU-minutes of the plan. On two cores the row took 347 s, under six minutes against the plan's
-42, because a whole offset run took about 7 s (its deck alone at tt, models included). The pytest row gains
-least from more cores, because pytest runs one test at a time; its ngspice runs are the sizing
-calibrations, the hold decks and the tile benches' planted cases, a few at once within a test. The
-install downloads scipy into a fresh environment on every run, because the empty HOME leaves pip no
-cache. ``make sizing``, ``make hold-sizing`` and ``make datasheet`` are outside CI. ``make sizing``
-took 27 min on eight cores, most of it the area search. ``make hold-sizing`` took 45 s on eight
-cores. The datasheet's characterisation runs took 4 min 9 s on eight cores.
+42, because a whole offset run took about 7 s (its deck alone at tt, models included). The pytest
+row gains least from more cores, because pytest runs one test at a time; its ngspice runs are the
+sizing calibrations, the hold decks and the tile benches' planted cases, a few at once within a
+test. The install downloads scipy into a fresh environment on every run, because the empty HOME
+leaves pip no cache. ``make sizing``, ``make hold-sizing`` and ``make datasheet`` are outside CI.
+``make sizing`` took 27 min on eight cores, most of it the area search. ``make hold-sizing`` took 45
+s on eight cores. The datasheet's characterisation runs took 4 min 9 s on eight cores.
