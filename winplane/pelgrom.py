@@ -18,7 +18,7 @@ class PelgromError(ValueError):
     pass
 
 
-def _not_negative(name, value):
+def not_negative(name, value):
     if isinstance(value, bool) or not isinstance(value, numbers.Real):
         raise ValueError(f"{name} = {value!r} is not a number")
     if not math.isfinite(value) or value < 0:
@@ -249,9 +249,9 @@ def finger_sigma(device, w_finger, l, fingers, folder=None):
 def difference_sigma(*sigmas):
     if len(sigmas) < 2:
         raise ValueError(f"a difference needs at least two sigmas, got {len(sigmas)}")
-    return math.sqrt(sum(_not_negative("sigma", sigma) ** 2 for sigma in sigmas))
+    return math.sqrt(sum(not_negative("sigma", sigma) ** 2 for sigma in sigmas))
 
 
 def current_sigma_pct(vt_sigma_v, slope_v):
     """Current mismatch in percent for a VT sigma in weak inversion, where slope_v is n*U_T in volts."""
-    return 100 * _not_negative("vt_sigma_v", vt_sigma_v) / positive_number("slope_v", slope_v)
+    return 100 * not_negative("vt_sigma_v", vt_sigma_v) / positive_number("slope_v", slope_v)

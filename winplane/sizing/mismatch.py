@@ -1,12 +1,12 @@
 """Pelgrom hand figure of the comparator's raw input offset at autozero, beside the simulated one."""
 
 import math
-import numbers
 from dataclasses import dataclass
 
-from winplane.pelgrom import difference_sigma, vt_sigma
+from winplane.pelgrom import difference_sigma, not_negative, vt_sigma
 from winplane.sizing.design import DESIGN, SizingError
 from winplane.sizing.report import _table
+from winplane.wilson import positive_number
 
 
 # stored_mv of the offset bench, mean and sigma in mV
@@ -40,13 +40,11 @@ class Contribution:
 
 
 def _figure(calibration, device, parameter, positive=True):
-    value = calibration.op(device, parameter)
-    if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
-        raise SizingError(f"{calibration.corner.name}: {parameter} of {device} is {value!r}, not a number")
-    if value < 0 or (positive and value == 0):
-        bound = "above zero" if positive else "zero or above"
-        raise SizingError(f"{calibration.corner.name}: {parameter} of {device} is {value:g}, it must be {bound}")
-    return float(value)
+    check = positive_number if positive else not_negative
+    try:
+        return check(f"{calibration.corner.name}: {parameter} of {device}", calibration.op(device, parameter))
+    except ValueError as error:
+        raise SizingError(str(error)) from None
 
 
 def referral_factors(calibration):
