@@ -79,5 +79,5 @@ row gains least from more cores, because pytest runs one test at a time; its ngs
 sizing calibrations, the hold decks and the tile benches' planted cases, a few at once within a
 test. The install downloads scipy into a fresh environment on every run, because the empty HOME
 leaves pip no cache. ``make sizing``, ``make hold-sizing`` and ``make datasheet`` are outside CI.
-``make sizing`` took 27 min on eight cores, most of it the area search. ``make hold-sizing`` took 45
+``make sizing`` took 27 min on eight cores, most of it the area search. ``make hold-sizing`` took 49
 s on eight cores. The datasheet's characterisation runs took 4 min 9 s on eight cores.

@@ -449,12 +449,12 @@ the crossings from ``signoff sim doc/crossings/mcbs.toml offset --corner NAME --
 printout gives the band and the sigma. The raw offset is V5 less RAMP at the end of autozero.
 
 The raw offset's sigma agrees with its Pelgrom figure from the kit's mismatch constants
-(``winplane.sizing.mismatch``, printed at the end of ``doc/mcbs_hold_sizing.txt``): each device's V_T sigma, referred to the input by its
-transconductance over the pair's at the autozero operating point of the sizing calibration, summed
-in squares. At tt the load ML gives 48 % of the variance, the tail MT 24 % (MV drains to VSS, so
-the tail's error does not cancel), the pair 14 % and the Wilson mirror MW1 and MW2 13 %. The
-cascode, the Wilson's upper pair and the restoring stage give nothing, because at autozero COMP is
-far below the trip.
+(``winplane.sizing.mismatch``, printed at the end of ``doc/mcbs_hold_sizing.txt``): each device's
+V_T sigma, referred to the input by its transconductance over the pair's at the autozero operating
+point of the sizing calibration, summed in squares. At tt the load ML gives 48 % of the variance,
+the tail MT 24 % (MV drains to VSS, so the tail's error does not cancel), the pair 14 % and the
+Wilson mirror MW1 and MW2 13 %. The cascode, the Wilson's upper pair and the restoring stage give
+nothing, because at autozero COMP is far below the trip.
 
 .. list-table:: Raw offset sigma (mV), hand figure (``make hold-sizing``) against 40 samples
    :header-rows: 1
