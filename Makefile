@@ -24,7 +24,7 @@ export OMP_NUM_THREADS := 1
 CELLS := wp_pair_n wp_pair_p wp_mirror_n wp_cascode_p wp_switch_n wp_wilson_n wp_array_2x2
 # drawn in xschem, not laid out yet
 SCHEMATICS := mcbs_comparator mcbs_core mcbs_tile
-BENCHES := wilson well switch ac supply noise decision static offset hold mirror wilson_sweep cascode pair_n pair_p array
+BENCHES := wilson well switch ac supply noise decision static offset hold mirror wilson_sweep cascode pair_n pair_p array conversion retention
 
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice) $(SCHEMATICS:%=build/netlist/%.spice)

@@ -40,8 +40,11 @@ Findings
        signoff/mcbs.toml`` at the five corners: the restoring trip 0.131 V to 0.142 V under COMP's
        resting level, the overdrive that decides within T_c = 10 us at most 0.39 LSB of 1.2 mV from
        both plane histories, the two within 0.025 LSB, no false trip, held by goals. The same bench
-       at the four crossings outside CI (``doc/crossings/mcbs.toml``). The run on the extracted tile
-       and the conversion levels are not built yet.
+       at the four crossings outside CI (``doc/crossings/mcbs.toml``). The conversion bench in
+       ``signoff run signoff/mcbs.toml`` places levels 0.5 LSB and 1.5 LSB above thresholds 64, 128
+       and 192 and 0.2 LSB and 1.8 LSB above thresholds of planes 0 and 1 at the five corners; each
+       reads within 0.74 LSB of the fit (the ``beside_codes`` goal), the 0.2 LSB level reading the
+       next code. The run on the extracted tile is not built yet.
    * - 2
      - The noise that the autozero loop leaves on V5 when AZ opens (4kT/(κC) and more) was
        missing from the budget. At ss_1v62 it came to 0.81 mV at 100 fF and 0.33 mV at 1 pF,
@@ -59,7 +62,12 @@ Findings
        (at most 0.148 LSB with C_d of 2.5 pF and C_5 of 0.45 pF), and a test holds the closed-loop
        simulation of the autozero sample within 35 % of 4kT/(κC). The noise bench on the schematic
        prints the densities and the autozero sample that size ``trnoise`` and ``trrandom``. The
-       conversion runs are not built yet.
+       conversion bench takes its ``trnoise`` and ``trrandom`` from ``.noise`` of the tile at each
+       corner, and a test holds them to the hand figures at tt. Of 20 conversion runs at ss_1v62
+       with noise seeds 1 to 20 (outside CI, the tile's datasheet), three miss the codes row
+       (1.00 LSB to 1.23 LSB), and the code minus fit scatters by 0.29 LSB rms against 0.15 LSB:
+       at 1.62 V the pixel's range allows an LSB of 1.42 mV, not the 1.66 mV to 1.75 mV of the
+       budget, so the noise with its drift is about 0.17 LSB. Not met; ``mcbs:spec:codes*``.
    * - 3
      - On a 2-core machine the model loading alone of the roughly 560 ngspice runs that the
        limits imply took about 42 minutes, and the conversions at the T_c of finding 1 would have
@@ -71,8 +79,8 @@ Findings
        20 us.
      - The whole of CI under ``taskset -c 0,1`` and on 8 cores, with the wall times entered in
        the budget table on each landing.
-     - In part. ``.ci/run`` on a fresh clone took 36 s on 8 cores and 34 s on 2, entered in the
-       CI budget. The benches that carry the budget are not built yet.
+     - In part. ``.ci/run`` on fresh clones, entered in the CI budget (``doc/budget.rst``) with the
+       conversion and retention benches of this landing. The readout benches are not built yet.
    * - 4
      - The dummies of the p-channel pair were tied to VDD inside an n-well that floats with the
        pair's source. With V5 at 0.2 V their p+ diffusion is forward-biased by about 0.79 V into
@@ -111,7 +119,10 @@ Findings
        winplane.sizing --hold`` prints C_5 against its noise bound and against 0.3 C_d at both ends
        of the pixel range, at every corner and crossing (``doc/mcbs_hold_sizing.txt``). C_5 is
        0.33 C_d to 0.36 C_d at the ff corners and 0.44 C_d at ff with slow passives, above the
-       rule. The ac run on the extracted tile and the conversion bench are still to come.
+       rule, and the conversion bench found that ratio bending the codes by up to 1.8 LSB. The
+       tile now has a 5 pF photodiode and C_5 of 0.5 pF, 0.08 C_d to 0.15 C_d, and the codes row
+       holds at the five corners (``signoff run signoff/mcbs.toml``, ff_1v62 among them) and at the
+       slow-cold crossing outside CI. The ac run on the extracted tile is still to come.
    * - 6
      - With a rising RAMP the latch writes only once RAMP is below V5. A saturated pixel (node
        near -0.3 V, V5 at 0.14 V or below) is never reached and reads the previous pixel's bits
@@ -125,7 +136,10 @@ Findings
      - Conversion cases at ss_1v62 and ff_1v62 with the pixel forced to -0.3 V and to 0 V and a
        dark pixel, each after a neighbour whose last bit was 1 and from both power-on states of
        the storage node.
-     - not built yet
+     - The conversion bench in ``signoff run signoff/mcbs.toml`` at the five corners (ss_1v62 and
+       ff_1v62 among them): pixels forced to V_az, -0.3 V and 0 V before sampling, each from a
+       stored one and a stored zero, read codes 0 and 255 (the ``range_ends`` goal). At the fast-hot
+       crossing two dark pixels read 1, with V5's droop there (``crossing:mcbs:conversion_ff_1v62_hot``).
    * - 7
      - The latch must hold from its decision to the end of the plane (up to 128 T_c) at the
        binding 85 C corners, not only in the stretch row. A long M1 leaks more in this kit: at ss
@@ -138,7 +152,10 @@ Findings
        stored levels. The second review adds the node's junction leakage to I_off.
      - Retention bench over 128 T_c with BITX toggling at ss_1v62, ss_1v98 and the ff 85 C
        crossing, and a conversion level at the bottom of the range.
-     - not built yet
+     - The retention bench (BITX toggling every T_c) in ``signoff run signoff/mcbs.toml`` at 85 C at
+       the five corners, and at the crossings outside CI: a stored one reads right for 3.25 ms at
+       worst (ff, 1.62 V, 85 C), more than one plane and the whole conversion. The conversion's top
+       spread level (code 240) and the saturated pixels read right at the five corners.
    * - 8
      - Equation (6) of the paper overstates the gain. With V_E of about 6 V it predicts about
        70 dB at L = 1, while the hand-sized schematic gave 53.7 dB (ff_1v62) to 60 dB. Clearing
@@ -257,9 +274,10 @@ LSB figures take the 1.2 mV LSB at 1.62 V.
        0.053 V to 0.069 V with 1 nA of light (``doc/mcbs_hold_sizing.txt``). The hold bench, with
        all four photocurrents flowing, holds V5 within 0.03 LSB over 2.55 ms at ss_1v62 and
        ss_1v98 (a goal in ``signoff run signoff/mcbs.toml``), but at the ff 1.62 V 85 C crossing
-       it droops 7.5 LSB through the channels of the off select switches
-       (``crossing:mcbs:hold_ff_1v62_hot``). The conversion bench is still to come
-       (``mcbs:spec:codes*``)
+       it droops 14.6 LSB through the channels of the off select switches
+       (``crossing:mcbs:hold_ff_1v62_hot``, on the C_5 of 0.5 pF that the conversion brought). The
+       conversion bench keeps all four photocurrents of every tile flowing and holds the codes row
+       at the five corners; at the fast-hot crossing it misses (``crossing:mcbs:conversion_ff_1v62_hot``)
    * - 2
      - Before a decision COMP rests at VDD. The first device of the restoring stage is a
        p-channel input from VDD against a few nA, so it trips a whole V_SG below the rail, far
@@ -288,8 +306,10 @@ LSB figures take the 1.2 mV LSB at 1.62 V.
      - The deciding overdrives of any two planes, from both plane histories, differ by at most
        0.25 LSB at every corner, as printed by the decision bench. The conversion bench adds
        levels 0.5 LSB and 1.5 LSB on the undecided side of thresholds 64, 128 and 192.
-     - in part: the two plane histories decide within 0.025 LSB on the comparator's schematic;
-       the conversion levels are not built yet (``unbuilt:mcbs:decision_bench``, ``mcbs:spec:codes*``)
+     - in part: the two plane histories decide within 0.025 LSB on the comparator's schematic, and
+       the conversion's levels 0.5 LSB and 1.5 LSB above thresholds 64, 128 and 192 read their own
+       codes at the five corners (``signoff run signoff/mcbs.toml``); the extracted tile is still
+       to come (``unbuilt:mcbs:decision_bench``)
    * - 4
      - A pixel below a plane's last threshold is never passed, so its write device stays on and
        its latch follows BITX while the rows are read. In the MSB plane that is half of all
@@ -302,7 +322,9 @@ LSB figures take the 1.2 mV LSB at 1.62 V.
        read, and the port table of ``mcbs_tile`` says so. The conversion bench reads with both
        held, and the Release 3 pattern test places pixels that are never passed in the last row
        read.
-     - not built yet (``unbuilt:mcbs:datasheet``, ``mcbs:spec:codes*``, ``readout:spec:pattern*``)
+     - in part: the conversion bench holds RAMP and BITX through the four row reads of each plane
+       and puts the saturated pixels, which RAMP never passes, in the last row read; they read 255
+       at the five corners. The readout pattern test is still to come (``readout:spec:pattern*``)
    * - 5
      - When S_k opens after sampling, the switch's thermal noise is frozen on V5 with a variance
        of kT C_d / (C_5 (C_d + C_5)). The noise table has no such term, and C_5 is bounded only
@@ -318,8 +340,9 @@ LSB figures take the 1.2 mV LSB at 1.62 V.
        sampling.
      - in part: the sizing code's noise table carries the term at each corner's temperature, and
        the hold sizing bounds C_5 from below at every corner and crossing with C_d and the MIM
-       simulated there (at most 0.505 pF, at the slow-cold crossing, against the 0.75 pF drawn);
-       the ``trrandom`` step waits for the conversion bench (``unbuilt:mcbs:noise``)
+       simulated there (at most 0.279 pF with the 5 pF photodiode, against the 0.5 pF drawn); the
+       conversion bench adds the term per pixel as a ``trrandom`` step from ``.noise`` across S0,
+       78 uV to 84 uV at the five corners
    * - 6
      - The requirement limits the tile area without the photodiodes, but the row measures
        ``mcbs_core``, which leaves out the spacing around the junctions and any ring, rail or
@@ -427,3 +450,48 @@ shows it. The tile's datasheet (``doc/mcbs_tile.rst``) gives the tables.
        previous reset. In the tile the load's 40 nA charges C_d + C_5 at about 12 mV/us, so a
        reset from a saturated pixel takes some 50 us before the loop settles (hand figure).
 
+
+Found while building the conversion
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Running the conversion bench (``python -m winplane.conversion`` under ``signoff sim``) showed the
+cases below. The tile's datasheet gives the tables.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Case
+     - Run and figure
+     - Rule or status
+   * - Sharing the pixel's charge onto a linear C_5 bends the codes, because the junction's
+       capacitance grows as the pixel falls. At C_5 = 0.3 C_d the bend is more than the codes row
+       allows.
+     - With C_d of 2.5 pF and C_5 of 0.75 pF the worst code error after the fit was 1.04 LSB to
+       1.81 LSB at the five corners, while the fit of code against V5 stayed within 0.7 LSB.
+       C_d of 5 pF with C_5 of 0.5 pF gave 0.46 LSB to 0.86 LSB.
+     - The tile's photodiode is doubled (4542 um2, outside the area row) and C_5 is 0.5 pF, about
+       0.1 C_d. The comparator keeps the sizes it got with 2.5 pF and 0.75 pF. Droops on V5 grow
+       1.5 times, and the reset from a saturated pixel slews 5.5 pF at about 7 mV/us, some 80 us,
+       longer than the bench's 60 us of autozero from V_az.
+   * - BITX changing with RAMP's step lets every pixel that the step passes write the new
+       interval's bit until its comparator turns WRITE off.
+     - The first conversion read every MSB as one.
+     - BITX lags RAMP by 8 us of the 10 us T_c, and M1 writes in the last 2 us.
+   * - A comparator that RAMP has kept far below V5 for a whole plane recovers slowly at the next
+       plane's start.
+     - With a start step of 16 LSB a dark pixel at ff_1v62 raised WRITE 10 us into the start
+       interval of plane 0 and read code 1.
+     - The start step is 64 LSB. The dark and saturated pixels read their end codes at every
+       corner.
+   * - M1 writes slowly at slow and cold.
+     - At ss, 1.62 V, -20 C every stored one read BL at 0.27 to 0.51 of VDD through the bench's
+       100 kohm pull-up after its 2 us of write; the codes still read within 0.73 LSB.
+     - Kept as ``crossing:mcbs:conversion_reads_cold``. The read margin comes with the sense
+       amplifier of Release 3, or a longer write within T_c.
+   * - The comparator's noise budget took the window's LSB (1.66 mV to 1.75 mV at 1.62 V), but the
+       pixel's range allows 1.42 mV there.
+     - The bench's own noise is 0.146 LSB to 0.148 LSB at the 1.62 V corners, and with the drift
+       of the noise table added by hand about 0.17 LSB.
+     - Left to the 20-run scatter at ss_1v62 (the tile's datasheet), which the budget's 0.15 LSB
+       was set to keep free of misses.

@@ -1068,6 +1068,13 @@ capacitance corner, still above the bound. The autozero switch's step with its d
 3.25 pF, is 22 uV to 127 uV from the ``wp_switch_n`` injection bench; it is the same at every
 autozero, so the fit removes it and it is left out of the total.
 
+The tile has since taken a photodiode of 5 pF and C_5 of 0.5 pF in place of 2.5 pF and 0.75 pF,
+because the conversion bench showed the sharing onto C_5 bending the codes by up to 1.8 LSB at
+0.3 C_d (the tile's datasheet, Conversion). The comparator keeps the sizes of this search, made
+with 2.5 pF and 0.75 pF. With the larger photodiode every term of the table falls but the sampling
+noise, which grows to 78 uV to 84 uV, and the conversion bench measures the noise that it carries
+at each corner.
+
 Area
 ----
 

@@ -144,9 +144,9 @@ Circuit
      - pixel clamps
    * - XC5
      - ``cap_mim_m3_1``
-     - 19.21 x 19.21
+     - 15.62 x 15.62
      - V5 to VSS
-     - hold capacitor C5, 0.75 pF, over the core
+     - hold capacitor C5, 0.5 pF, over the core
    * - MPC
      - p
      - 4.1 / 0.15
@@ -169,9 +169,9 @@ Circuit
      - storage capacitor of the latch
    * - D0 to D3 (tile)
      - ``diode_pw2nd_05v5``
-     - area 2269 um2, perimeter 190.5 um
+     - area 4542 um2, perimeter 269.6 um
      - PDk to VSS
-     - photodiodes, 2.5 pF each at 0.435 V and tt
+     - photodiodes, 5 pF each at 0.435 V and tt
 
 The hold capacitor is a MIM capacitor because it puts no junction on V5 and is linear, where a MOS
 capacitor would add diffusions on V5 or bend the codes (design review, finding 5). The cancelling
@@ -189,29 +189,31 @@ The sizes come from ``python -m winplane.sizing --hold`` (``make hold-sizing``),
 ``doc/mcbs_hold_sizing.txt``. It simulates each junction and device on its own at every corner and
 crossing and prints the tables summarised here.
 
-Photodiodes. The noise table of the comparator asks for C_d = 2.5 pF per pixel. The junction gives
-1.099 fF/um2 and 0.036 fF/um at 0.435 V and tt, so the square is 47.63 um on a side. C_d is 1.81 pF
-to 3.37 pF over the corners and the pixel range.
-
-Hold capacitor. C_5 = 0.75 pF lies between its lower bound from the noise budget (the sampled
-autozero noise and the kT/C that S_k freezes on V5, at most 0.505 pF at the slow-cold crossing) and
-0.3 C_d with the nominal figures. With C_d and the MIM simulated at each corner, C_5 is 0.33 to 0.36
-C_d at the ff corners and 0.44 C_d at the ff crossing with slow passives, so the 0.3 C_d rule of the
-plan is missed there. The rule was set for the nonlinear MOS capacitor. Its effect on the codes is
-for the conversion bench to show.
+Photodiodes and hold capacitor. The comparator was sized with C_d = 2.5 pF and C_5 = 0.75 pF (its
+noise table), and the tile was first drawn so. The conversion bench then showed that sharing the
+junction's charge onto a linear C_5 bends the codes by more than the codes row allows: the
+junction's capacitance rises as the pixel falls, so V5 follows the pixel level with a slope that
+grows by some 5 % over the range, and at C_5 = 0.3 C_d the bend alone reached about 1.3 LSB after
+the fit. The bend scales with C_5 / C_d, so the tile now has twice the photodiode (C_d = 5 pF) and
+C_5 = 0.5 pF, about 0.1 C_d (see Conversion for the attempts). The larger C_d lowers the autozero
+sample and the drift in LSB, and only the sampling noise grows, from about 65 uV to about 80 uV.
+The photodiode is outside the area row. The junction gives 1.099 fF/um2 and 0.036 fF/um at 0.435 V
+and tt, so the square is 67.39 um on a side. C_5 lies between its lower bound from the noise
+budget (the sampled autozero noise and the kT/C that S_k freezes on V5, at most 0.279 pF, at
+ss_1v62) and 0.3 C_d, 0.08 C_d to 0.15 C_d over the corners and crossings.
 
 Droop of V5. Every n+ diffusion on V5 leaks into the substrate, about 0.285 pA for a minimum drain at
 85 C, and the droop over one conversion must stay within 0.25 LSB (second review, S7). The
 schematic carries four half drains of the paired select switches and the switch's V5 side with its
 dummy, 1.40 um2 and 13.2 um of n+ in all, which leak 2.54 pA at ss and 85 C and without MPC would
-droop V5 by 6.4 LSB (the sizing printout). MPC's p+ diffusions in a well on VDD leak the other way.
-Its width was set on the tile with the hold bench, as below. The sizing code, choosing from the
-junction figures alone, lands on W = 4.10, the same. In the kit models the n+ and p+ leakage track
-each other within a few percent at every corner, which they will not do as well in silicon. Each
-micrometre of MPC's width is worth about 1.37 LSB, so a 10 % error in the p+ leakage would leave
-about 0.6 LSB.
+droop V5 by 9.7 LSB on C_5 of 0.5 pF (the sizing printout). MPC's p+ diffusions in a well on VDD leak
+the other way. Its width was set on the tile with the hold bench, as below, while C_5 was 0.75 pF.
+The sizing code, choosing from the junction figures alone, lands on W = 4.09. In the kit models the
+n+ and p+ leakage track each other within a few percent at every corner, which they will not do as
+well in silicon. Each micrometre of MPC's width is worth about 2.06 LSB on 0.5 pF, so a 10 % error
+in the p+ leakage would leave about 0.9 LSB.
 
-.. list-table:: MPC width against the droop, hold bench at 85 C
+.. list-table:: MPC width against the droop, hold bench at 85 C with C_5 of 0.75 pF (1.5 times these on 0.5 pF)
    :header-rows: 1
 
    * - MPC W (um)
@@ -233,9 +235,11 @@ about 0.6 LSB.
 Pixel clamps. A clamp holds its pixel node above VSS, so that the off select switch never sees its
 source below its gate (second review, case 1). MCL0 to MCL3 are source followers from VDD with their
 gate on VBN. With 1 nA of light and the dark current the clamp holds the node at 0.053 V to 0.069 V
-over the corners and crossings. At the lowest pixel level used, 0.15 V, a clamp still passes 18 pA
-to 141 pA, which bends that level by 0.5 LSB to 1.5 LSB, but the last code's pixel level sits at
-0.23 V to 0.41 V, where the bend is 0.14 LSB to 0.21 LSB.
+over the corners, and at 0.043 V at the fast-hot crossing, where the doubled photodiode's dark
+current (2 nA at 85 C) takes it under the 0.05 V that the sizing asks. At the lowest pixel level
+used, 0.15 V, a clamp still passes 18 pA to 141 pA, which bends that level by 0.5 LSB to 1.3 LSB in
+the sizing's hand model, but the conversion bench keeps the pixel at 0.23 V or above, where the bend
+is at most 0.1 LSB.
 
 Latch. M1's off current with its drain junction is least at L = 2 over the 85 C conditions
 (3.47 pA at the ff 1.62 V 85 C crossing). At ss and 85 C alone L = 0.15 would leak least (0.30 pA),
@@ -277,19 +281,37 @@ references are never counted. Each deck starts V5 and PD0 at V_az with ``.ic``, 
        with RAMP 20 mV above V_az (COMP high) and once 20 mV below (COMP low).
      - ``droop_lsb``, the larger in magnitude of ``droop_high_lsb`` and ``droop_low_lsb``, V5's fall
        over the conversion in LSB of 1.2 mV (negative if V5 rises)
+   * - ``retention``
+     - Two tiles, one writing a one and one a zero while RAMP is above V5. RAMP then steps 20 mV
+       under V_az, and one T_c later on to V_az - 128 LSB, so WRITE falls and stays low, and BITX of
+       the two tiles toggles in opposite phase every T_c. Each tile's BL has a 100 kohm pull-up to
+       VDD, and the shared RWL is pulsed low for 2 us every 0.25 ms up to 10 ms.
+     - ``hold_ms``, the last read time up to which both tiles read right (10 if every read does);
+       ``hold_one_ms``, ``hold_zero_ms``; ``stored_one_v``, ``stored_zero_v`` after the write and
+       ``st_one_end_v``, ``st_zero_end_v`` at 2.56 ms
+   * - ``conversion``
+     - Sixteen tiles through a whole conversion, see Conversion below.
+     - ``code_error_lsb``, ``beside_error_lsb``, ``ends_wrong``, ``weak_reads`` and the noise
+       sources
 
 Tests in ``tests/test_tile_benches.py`` hold each bench to a planted case: a 3 mV step in series
 with RAMP after autozero moves ``residual_mv`` by -3 mV, 10 nA added in one state's window moves
 that state's figure by 10 nA and makes it the worst, in two orders, a 100 fA leak planted on V5
 moves the droop by its hand figure I T / C_5, and a leak that follows RAMP makes each of the two
-droops the larger one in turn.
+droops the larger one in turn. ``tests/test_retention.py`` plants a leak on each storage node in
+turn and holds ``hold_ms`` to the hand figure (V_stored - V_read) C_st / I, with the read threshold
+from a DC sweep of the bench's own read path (0.862 V at tt). The retention bench integrates with
+Gear's method at ``reltol`` 1e-4, because with the default tolerance one step spanned WRITE's fall
+and left a stored zero near -0.26 V where steps of 10 ns give -0.05 V.
 
 Static current
 --------------
 
 The static current row is met at every corner and crossing. The worst state is holding with COMP
 high, when the restoring stage's pull-down works against its pull-up, except at the fast-hot
-crossing, where it is the autozero state.
+crossing, where it is the autozero state. The four photodiodes' dark current (about 2 nA each at
+85 C) flows from VDD through the pixel clamps of the three pixels that are not selected, so the hot
+corners carry about 2 nA more than with the first photodiode.
 
 .. list-table:: Tile supply current (nA), static bench on the schematic, limit 150 nA
    :header-rows: 1
@@ -304,26 +326,26 @@ crossing, where it is the autozero state.
      - Stored one (V)
    * - tt
      - 118.4
-     - 123.3
+     - 123.4
      - 118.4
      - 118.4
-     - 123.3
+     - 123.4
      - 81
      - 1.31
    * - ss_1v62
-     - 121.6
-     - 124.8
-     - 121.6
-     - 121.6
-     - 124.8
+     - 123.8
+     - 127.0
+     - 123.8
+     - 123.8
+     - 127.0
      - 42
      - 1.20
    * - ss_1v98
-     - 122.0
-     - 125.2
-     - 122.0
-     - 122.0
-     - 125.2
+     - 124.2
+     - 127.4
+     - 124.2
+     - 124.2
+     - 127.4
      - 87
      - 1.52
    * - ff_1v62
@@ -344,26 +366,26 @@ crossing, where it is the autozero state.
      - 1.42
    * - ss_1v62_cold (crossing)
      - 115.9
-     - 122.3
+     - 122.4
      - 116.1
      - 116.1
-     - 122.3
+     - 122.4
      - 23
      - 1.07
    * - ff_1v62_hot (crossing)
-     - 126.8
-     - 125.3
-     - 124.2
-     - 124.2
-     - 126.8
+     - 128.8
+     - 127.3
+     - 126.1
+     - 126.1
+     - 128.8
      - 91
      - 1.25
    * - ss_fastrc (crossing)
-     - 121.6
-     - 124.8
-     - 121.6
-     - 121.6
-     - 124.8
+     - 123.8
+     - 127.0
+     - 123.8
+     - 123.8
+     - 127.0
      - 42
      - 1.21
    * - ff_slowrc (crossing)
@@ -385,10 +407,10 @@ volt while M1 charged it (1.67 V at tt, where M1 alone charges a 15 fF node to 1
 Residual offset
 ---------------
 
-The offset row is missed at every corner and crossing. The autozero itself works: it takes a raw
-offset with a sigma of 9 mV to 12 mV down to a residual with a sigma of 1.2 mV to 1.4 mV. But the
-residual has a mean of 2.8 mV to 5.5 mV, and the row holds the whole band, mean plus and minus
-three sigma, to 4 mV.
+The offset row is met at ss_1v62 and ss_1v98 and missed at tt, ff_1v62 and ff_1v98. The autozero
+itself works: it takes a raw offset with a sigma of 9 mV to 12 mV down to a residual with a sigma
+of 1.1 mV to 1.2 mV. But the residual has a mean of 4.1 mV to 4.9 mV at those three corners, and
+the row holds the whole band, mean plus and minus three sigma, to 4 mV.
 
 .. list-table:: Offset bench, 40 mismatch samples at each corner, on the schematic (mV)
    :header-rows: 1
@@ -399,54 +421,63 @@ three sigma, to 4 mV.
      - Residual, mean / sigma
      - Band, mean -3 sigma to +3 sigma
    * - tt
-     - 4.72 / 10.14
-     - -0.48
-     - 5.03 / 1.25
-     - 1.27 to 8.79
+     - 4.64 / 10.00
+     - -0.58
+     - 4.87 / 1.18
+     - 1.34 to 8.40
    * - ss_1v62
-     - 1.57 / 9.03
-     - -0.94
-     - 2.77 / 1.24
-     - -0.95 to 6.49
+     - -0.99 / 8.70
+     - -1.14
+     - -0.01 / 1.11
+     - -3.35 to 3.33
    * - ss_1v98
-     - 0.89 / 9.00
-     - -1.08
-     - 2.78 / 1.28
-     - -1.05 to 6.62
+     - -1.64 / 8.71
+     - -1.29
+     - 0.02 / 1.16
+     - -3.46 to 3.50
    * - ff_1v62
-     - 7.17 / 11.87
-     - -0.48
-     - 4.47 / 1.22
-     - 0.83 to 8.12
+     - 7.11 / 11.75
+     - -0.58
+     - 4.33 / 1.15
+     - 0.89 to 7.77
    * - ff_1v98
-     - 5.27 / 11.65
-     - -0.66
-     - 4.19 / 1.18
-     - 0.64 to 7.74
+     - 5.23 / 11.57
+     - -0.76
+     - 4.06 / 1.14
+     - 0.65 to 7.48
    * - ss_1v62_cold (crossing)
-     - sigma 12.0
-     - -0.29
-     - 5.52 / 1.40
-     - 1.31 to 9.72
-   * - ff_1v62_hot (crossing)
-     - sigma 9.05
-     - -1.30
-     - 0.35 / 1.37
-     - -3.75 to 4.46
+     - 8.31 / 11.59
+     - -0.38
+     - 5.21 / 1.21
+     - 1.57 to 8.85
+   * - ff_1v62_hot (crossing), 31 of 40 samples
+     - -1.31 / 8.87
+     - -1.55
+     - -3.37 / 1.57
+     - -8.08 to 1.35
    * - ss_fastrc (crossing)
-     - sigma 9.04
-     - -1.06
-     - 2.68 / 1.25
-     - -1.06 to 6.41
+     - -0.99 / 8.71
+     - -1.26
+     - -0.13 / 1.12
+     - -3.49 to 3.23
    * - ff_slowrc (crossing)
-     - sigma 11.9
-     - -0.40
-     - 4.54 / 1.21
-     - 0.92 to 8.17
+     - 7.10 / 11.73
+     - -0.47
+     - 4.42 / 1.13
+     - 1.02 to 7.82
 
-The binding corners are from ``signoff run signoff/mcbs.toml`` (the sample logs of its offset runs),
-the crossings from ``signoff sim doc/crossings/mcbs.toml offset --corner NAME --schematic``, whose
-printout gives the band and the sigma. The raw offset is V5 less RAMP at the end of autozero.
+The binding corners ran with ``signoff sim signoff/mcbs.toml offset --corner NAME --schematic``,
+the crossings with ``signoff sim doc/crossings/mcbs.toml offset --corner NAME --schematic``, both
+on the schematics of this landing, and the mean and sigma are read from each sample's log. At the
+fast-hot crossing 9 of the 40 runs found no trip in the fine sweep: V5 droops there by about 6 mV/ms
+(Hold droop below), so the trip moves out of the 10 mV window while the sweep runs. The raw offset
+is V5 less RAMP at the end of autozero.
+
+At 85 C the mean falls by about 4.5 mV against the cold corners. During autozero the comparator
+sources the selected pixel's dark current through the autozero switch, about 2 nA at 85 C with
+the 5 pF photodiode, which moves the autozero balance the other way from the restoring stage's
+offset described below and nearly cancels it at ss. With the first photodiode of 2.5 pF the means
+were 2.8 mV at ss and 4.2 mV to 5.0 mV elsewhere (the previous landing's table).
 
 The raw offset's sigma agrees with its Pelgrom figure from the kit's mismatch constants
 (``winplane.sizing.mismatch``, printed at the end of ``doc/mcbs_hold_sizing.txt``): each device's
@@ -465,24 +496,24 @@ nothing, because at autozero COMP is far below the trip.
      - Ratio
    * - tt
      - 9.81
-     - 10.14
-     - 0.97
+     - 10.00
+     - 0.98
    * - ss_1v62
      - 8.90
-     - 9.03
-     - 0.99
+     - 8.70
+     - 1.02
    * - ss_1v98
      - 8.86
-     - 9.00
-     - 0.98
+     - 8.71
+     - 1.02
    * - ff_1v62
      - 11.31
-     - 11.87
-     - 0.95
+     - 11.75
+     - 0.96
    * - ff_1v98
      - 11.17
-     - 11.65
-     - 0.96
+     - 11.57
+     - 0.97
 
 A 40-sample sigma is uncertain by about 11 %, so the agreement is closer than the samples can
 show.
@@ -496,8 +527,9 @@ equals V5 at RAMP = 0.7199 V, and WRITE trips at 0.7255 V. The mismatch of the s
 clamp and the sink moves that current, which is most of the residual's sigma. The autozero switch's
 charge adds -0.3 mV to -1.3 mV and varies by only 0.02 mV.
 
-Three attempts were made outside CI on a scratch copy of the project, each with 40 samples at the
-five corners (mean plus and minus three sigma, mV):
+Three attempts were made outside CI on a scratch copy of the project, with the first photodiode of
+2.5 pF and C_5 of 0.75 pF, each with 40 samples at the five corners (mean plus and minus three
+sigma, mV):
 
 #. The sense device MS widened from 1 um to 3 um, so that the decision comes with 2.4 nA taken from
    the Wilson mirror in place of 4.8 nA: 1.65 to 7.76 at tt. The mean fell by 0.3 mV only.
@@ -518,9 +550,9 @@ to the load current, and an autozero in two phases whose second phase balances t
 its trip without the pixel.
 
 The planted fault ``autozero_open`` ties the autozero switch's gate to VSS, so the comparator is
-never autozeroed. Under it the band reaches -41.4 mV to 32.9 mV (ff_1v98) with no voided run, but
-``signoff`` counts a fault caught only when it turns a passing item into a failing one, and the
-offset row fails without the fault too.
+never autozeroed. With the first photodiode its band reached -41.4 mV to 32.9 mV (ff_1v98) with no
+voided run, but ``signoff`` counts a fault caught only when it turns a passing item into a failing
+one, and the offset row fails without the fault too.
 
 Hold droop
 ----------
@@ -532,46 +564,394 @@ Hold droop
      - COMP high
      - COMP low
    * - ss_1v62
-     - 0.024
-     - -0.021
+     - 0.043
+     - -0.004
    * - ss_1v98
-     - 0.029
-     - -0.006
-   * - tt
+     - 0.051
      - 0.015
-     - -0.041
-   * - ss_1v62_cold (crossing)
+   * - tt
+     - 0.021
+     - -0.062
+   * - ff_1v62
      - 0.010
-     - -0.053
+     - -0.085
+   * - ff_1v98
+     - 0.019
+     - -0.051
+   * - ss_1v62_cold (crossing)
+     - 0.014
+     - -0.078
    * - ff_1v62_hot (crossing)
-     - 7.54
-     - 7.52
+     - 14.57
+     - 14.50
    * - ss_fastrc (crossing)
-     - 0.030
-     - -0.026
+     - 0.054
+     - -0.005
    * - ff_slowrc (crossing)
-     - 0.006
-     - -0.045
+     - 0.008
+     - -0.068
 
-The two binding 85 C corners run in CI as a stretch row with a goal on it. The crossings ran with
-``signoff sim doc/crossings/mcbs.toml hold --corner NAME --schematic``.
+The two binding 85 C corners run in CI as a stretch row with a goal on it. The corners ran with
+``signoff sim signoff/mcbs.toml hold --corner NAME --schematic`` and the crossings with ``signoff sim
+doc/crossings/mcbs.toml hold --corner NAME --schematic``, on C_5 of 0.5 pF, so every droop is about
+1.5 times what it was on 0.75 pF.
 
-At the fast-hot crossing (ff, 1.62 V, 85 C) V5 droops by 7.5 LSB. The three pixels that are not
-selected sit at their clamps, near 0.05 V, and at ff and 85 C the off select switches leak through
-their channels from V5 into them. MPC cancels only what is the same in every pixel, so it cannot
-help. A scan of the clamp's width with the sizing's hold deck, run outside the printout, left 4.6 LSB
+At the fast-hot crossing (ff, 1.62 V, 85 C) V5 droops by 14.6 LSB (7.5 LSB on 0.75 pF). The three
+pixels that are not selected sit at their clamps, near 0.04 V, and at ff and 85 C the off select
+switches leak through their channels from V5 into them. MPC cancels only what is the same in every pixel, so it cannot
+help. With the first photodiode and C_5 of 0.75 pF, a scan of the clamp's width with the sizing's hold
+deck, run outside the printout, left 4.6 LSB
 with W = 4 (clamp near 0.08 V) and 2.9 LSB with W = 6 (near 0.09 V), while the bend of the last
 code's level grew to about 0.5 LSB. Two select devices in series per pixel, each 0.42/0.15 and both
 gated by S_k, left 4.1 LSB at the crossing (and 0.13 LSB at ss_1v62), a run of the hold bench on a
 scratch copy of the tile's netlist outside CI. This case stays on the pending list
 as a crossing row.
 
+Conversion
+----------
+
+The conversion bench runs the tile as an ADC. ``xschem/conversion_tb.sch`` holds sixteen tiles in
+four rows of four, each in a ``conversion_site`` (``xschem/conversion_site.sch``) with its four
+photocurrents, the noise sources of its pixel and a path that forces pixel 0 for the range ends.
+Every tile converts its pixel 0 at the same time, with the other three pixels' photocurrents
+flowing for the whole run (second review, case 1). The bias comes from one set of bench references,
+as in the other benches, and each column's BL has a 100 kohm pull-up to VDD. The deck has no
+stimulus of its own. ``python -m winplane.conversion``, which ``signoff`` runs as the bench's
+command at each corner, writes the sources, the levels and the noise figures for each run.
+
+.. list-table:: One conversion (times from the start of the run)
+   :header-rows: 1
+
+   * - Step
+     - Time
+     - What happens
+   * - Reset and autozero
+     - 0 to 60 us
+     - AZ and S0 high, RAMP at V_az
+   * - Integration
+     - 62 us to 162 us
+     - S0 low, the photocurrent discharges the pixel for T_int = 100 us
+   * - Sampling
+     - 162 us to 164 us
+     - S0 high, the pixel shares its charge onto V5; the range ends are forced from 100 us to
+       165 us
+   * - Bit planes
+     - from 167 us
+     - MSB plane first. Each plane starts with one T_c at V_az + 16 LSB, so every latch is written
+       with the first interval's bit, then steps down through its thresholds, one T_c = 10 us each.
+       BITX takes each interval's bit 8 us after RAMP's step.
+   * - Reads
+     - after each plane
+     - RWL0 to RWL3 low in turn for 2 us each, BL read 1.5 us in, RAMP and BITX held
+   * - End
+     - 2.86 ms
+     - 263 comparisons (255 thresholds and 8 start steps) and 8 reads of 8 us make 2.69 ms of
+       planes
+
+Threshold k of the ramp is at V_az - (k + 1) LSB, so a dark pixel passes at the first step with
+two LSB to spare and a pixel below V_az - 256 LSB is never passed. The ramp is ratiometric: its 256
+LSB span the pixel's range from V_az down to 0.23 V after sharing onto C_5, which is 1.42 mV at
+1.62 V, 1.74 mV at 1.8 V and 2.06 mV at 1.98 V. The decision and hold rows count in 1.2 mV, so they
+are the stricter, and 0.23 V keeps the last code's pixel clear of its clamp (see Sizing).
+
+BITX must lag RAMP. When it changed with RAMP's step, every pixel that the step passed wrote the new
+interval's bit for the 0.5 us to 2 us its comparator took to turn WRITE off, and the first run read
+every MSB as one. With the lag, a comparator has 8 us to decide and M1 has 2 us to write, which it
+does in under 0.5 us. A pixel whose comparator decides just as BITX changes stores part of a level,
+and its bitline then lands between the rails. The post script reads a bitline below VDD/2 as a one,
+as a sense amplifier with its reference there would, and counts reads between a quarter and three
+quarters of VDD as ``weak_reads``. Such a pixel sits within a fraction of an LSB of a threshold, so
+either reading is within one LSB.
+
+Noise enters as the comparator's datasheet sizes it. A first ngspice run takes ``.noise`` of the
+tile in its autozero state: V5 integrated from 1 kHz gives the autozero sample, and the voltage
+across S0 from 1 kHz to 10 GHz, times C_d / (C_d + C_5), the charge that S0 freezes on V5. A
+comparator beside the tiles, open-loop as in the comparator's noise bench, gives the white density
+at 1 MHz. Each tile then carries in series with its RAMP input a ``trrandom`` step with the
+autozero sigma from the time AZ opens, a second with the sampling sigma from the time S0 opens, and
+a ``trnoise`` source at the white density with a step of T_c (rms density / sqrt(2 T_c)), switched
+on after sampling so that the autozero loop does not sample it too. Flicker noise below 1 kHz stays
+in the budget by hand (the drift of the comparator's noise table, 120 uV to 134 uV), because a
+transient analysis carries no device noise and ``trnoise``'s 1/f terms are not calibrated against
+the comparator's flicker constant. ``tests/test_conversion.py`` holds the autozero sample at tt to
+1.3 to 2.2 times 4kT/(κC) with the sizing run's κ of 0.53 and 5.5 pF (it reads 1.75 times, because
+about 106 uV of flicker noise above 1 kHz enters whatever C is, and C_d at V_az is under its 5 pF),
+the sampling noise to within 20 % of kT C_d / (C_5 (C_d + C_5)), and the white density to within
+10 % of the noise bench's 614 nV/rtHz.
+
+The levels are placed in three passes, each a run of the sixteen tiles:
+
+#. A calibration of 164 us (autozero, integration and sampling only) with photocurrents from dark
+   to 1.3 times full scale gives sampled V5 against photocurrent.
+#. The sixteen spread levels are placed on it at codes 8.3 to 240.05 in steps of 15.45 LSB, so
+   that their fractions walk through the quantizer. At 85 C the dark current alone takes a pixel
+   about 20 LSB down in T_int, and the levels then start 2 LSB past the dark level. This pass is
+   the conversion whose codes the row judges. A level is named by the pixel-node voltage it leaves
+   when S0 closes for sampling, so the codes are fitted against that voltage, and the photodiode's
+   own charge-to-voltage curve, which is the sensor's, stays out of the row.
+#. The fit of code against sampled V5 from the spread levels places ten levels beside thresholds
+   (0.5 LSB and 1.5 LSB above thresholds 64, 128 and 192, where RAMP's step to the threshold must
+   decide, and 0.2 LSB and 1.8 LSB above threshold 101 of plane 0 and threshold 154 of plane 1),
+   interpolating photocurrent against V5 between the spread levels. Their errors are read against
+   the same fit on V5, which leaves the sharing's bend out and judges the decisions alone. The six
+   range ends take the other tiles, the saturated ones in row 3, the last read: pixel 0 forced to
+   V_az (dark), to -0.3 V and to 0 V before and during sampling, each once with ST starting at a
+   stored one (as after a neighbour whose last bit was one) and once at zero.
+
+The codes row is met on the schematic at the five corners in the run that CI makes (noise seed 1),
+with the worst error 0.86 LSB at ss_1v98, but it misses in 3 of 20 seeds at ss_1v62 (below). Every level beside a threshold reads within 0.74 LSB of the fit on V5, and every range end
+reads its end code from both stored levels.
+
+.. list-table:: Conversion bench on the schematic: worst errors after the fit (LSB), range ends that miss, and the noise sources
+   :header-rows: 1
+
+   * - Corner
+     - LSB (mV)
+     - Codes, 16 levels
+     - Beside thresholds
+     - Range ends wrong
+     - Weak reads
+     - Autozero / sampling / decision (uV)
+     - Noise in the bench (LSB)
+   * - tt
+     - 1.74
+     - -0.62
+     - +0.70
+     - 0
+     - 0
+     - 132 / 80 / 137
+     - 0.119
+   * - ss_1v62
+     - 1.41
+     - -0.46
+     - +0.67
+     - 0
+     - 0
+     - 127 / 84 / 145
+     - 0.148
+   * - ss_1v98
+     - 2.06
+     - +0.86
+     - +0.68
+     - 0
+     - 0
+     - 128 / 83 / 145
+     - 0.102
+   * - ff_1v62
+     - 1.42
+     - -0.71
+     - +0.66
+     - 0
+     - 0
+     - 139 / 78 / 133
+     - 0.146
+   * - ff_1v98
+     - 2.06
+     - -0.71
+     - +0.74
+     - 0
+     - 0
+     - 139 / 78 / 132
+     - 0.101
+
+These are from ``signoff sim signoff/mcbs.toml conversion --corner NAME --schematic`` on the
+schematics of this landing, with each run's table of levels in ``conversion.txt`` of its folder.
+The LSB is the one the fit on V5 measures, which matches the ramp's. The level 0.2 LSB above
+threshold 101 reads 101 at every corner, 0.7 LSB over the fit: the comparator does not decide 0.2 LSB
+within the 8 us before BITX changes, which the decision bench's deciding overdrive of up to 0.39 LSB
+in 10 us leads us to expect. Every other level beside a threshold reads its own code. The noise in
+the bench leaves out the drift below 1 kHz. With the drift of the comparator's noise table added by
+hand the total is 0.13 LSB to 0.17 LSB, above the 0.15 LSB of the budget at the 1.62 V corners,
+because the comparator's budget took the window's LSB (1.66 mV to 1.75 mV at 1.62 V) where the
+pixel's range allows 1.42 mV.
+
+T_c is the comparator datasheet's 10 us. A conversion takes 2.69 ms of planes, and the bench's run
+2.86 ms with autozero, integration and sampling. Each corner's run takes about 7 minutes of one
+core: a noise run of a few seconds, a calibration of about 20 s and two passes of about 3 minutes.
+
+The first runs found three faults of the bench's timing, each mended in the stimulus and not in the
+tile:
+
+- BITX must lag RAMP (above).
+- A start step of 16 LSB was too small. After plane 1, whose last threshold lies about 300 mV under
+  a dark pixel's V5, that pixel's comparator at ff_1v62 took 10 us to raise WRITE again at the start
+  of plane 0, so the start interval's zero was never written, and the pixel read code 1. The start
+  step is now 64 LSB.
+- The pixel level was first read 1 us before S0 closed and sampling lasted 5 us, so the level left
+  out light that the sample took in. The level is now read as S0 closes and sampling lasts 2 us.
+
+With the first photodiode (2.5 pF) and C_5 of 0.75 pF the codes row missed at every corner. V5
+follows the pixel level through charge sharing onto the junction's capacitance, which grows as the
+pixel falls, so the slope of V5 against the pixel level grows by some 5 % over the range and the
+fit leaves a bow. The fit of code against V5 on the same runs stayed within 0.7 LSB, so the bow is
+the sharing's and not the comparator's. The bow scales with C_5 / C_d, and these attempts were run
+outside CI, each on a scratch copy of the project (worst code error after the fit, LSB):
+
+.. list-table:: Attempts on the codes row
+   :header-rows: 1
+
+   * - Photodiode, C_5
+     - tt
+     - ss_1v62
+     - ss_1v98
+     - ff_1v62
+     - ff_1v98
+   * - 2.5 pF, 0.75 pF (first)
+     - 1.38
+     - 1.04
+     - 1.81
+     - -1.07
+     - 1.31
+   * - 2.5 pF, 0.5 pF
+     - 0.70
+     - 0.73
+     - not run
+     - not run
+     - 1.38
+   * - 5 pF, 0.75 pF
+     - 0.92
+     - -0.68
+     - 1.19
+     - 0.86
+     - -0.87
+   * - 5 pF, 0.5 pF
+     - -0.52
+     - -0.53
+     - -0.83
+     - -0.70
+     - -0.77
+
+The first row ran with the start step of 16 LSB (it also had the range end above wrong at
+ff_1v62), the second before the pixel level was read as S0 closes, and the last two with the ramp's
+LSB still set for a share of 5 / 5.75. The tile takes the last design (see Sizing), which meets the
+row with 0.14 LSB to spare at seed 1.
+
+At the crossings the bench ran outside CI with ``signoff sim doc/crossings/mcbs.toml conversion
+--corner NAME --schematic``:
+
+.. list-table:: Conversion bench at the crossings (LSB)
+   :header-rows: 1
+
+   * - Crossing
+     - Codes, 16 levels
+     - Beside thresholds
+     - Range ends wrong
+     - Weak reads
+     - Noise in the bench
+   * - ss_1v62_cold
+     - +0.73
+     - -0.35
+     - 0
+     - 103 of 256
+     - 0.138
+   * - ff_1v62_hot
+     - -8.68
+     - +4.34
+     - 2
+     - 0
+     - 0.157
+   * - ss_fastrc
+     - -0.55
+     - -0.32
+     - 0
+     - 0
+     - 0.154
+   * - ff_slowrc
+     - -0.72
+     - -0.72
+     - 0
+     - 0
+     - 0.141
+
+At the fast-hot crossing V5 droops 14.6 LSB over the conversion (Hold droop), so each plane
+compares a different V5 and the Gray bits disagree: the codes miss by up to 8.7 LSB and both dark
+pixels read 1. At the slow-cold crossing M1 writes too slowly for its 2 us: every stored one reads
+BL at 0.27 to 0.51 of VDD through the 100 kohm pull-up, and the codes are right only because the
+reference sits at VDD/2. Both cases stay on the pending list as crossing rows.
+
+Twenty conversions at ss_1v62 with noise seeds 1 to 20, outside CI, show how far the single run of
+CI can be trusted. They ran with ``python -m winplane.conversion --seeds 20 --jobs 8`` on the
+header and cells of the ss_1v62 run above (``SIGNOFF_HEADER``, ``SIGNOFF_NETLIST``, ``SIGNOFF_DIR``
+and ``SIGNOFF_VDD`` set to that folder's files, 1.62 V and a folder of its own), first pass only,
+in 11.5 minutes on eight cores. Three of the twenty miss the codes row (seeds 3, 10 and 17, at
+1.22 LSB, 1.00 LSB and 1.23 LSB), and the other seventeen read 0.54 LSB to 0.88 LSB. Over the
+twenty seeds the code minus fit of each level scatters by 0.06 LSB to 0.40 LSB, 0.29 LSB rms over
+the levels, against the 0.15 LSB that the design review asks. The noise in the bench is
+0.148 LSB here, and the drift below 1 kHz, which the bench leaves out, adds to it, so the codes row
+at 1.62 V misses about one run in seven. The levers are a lower pixel floor than 0.23 V, which
+widens the LSB at the cost of clamp current during integration, and a longer T_c, which narrows the
+decision noise (145 uV at 10 us, about 103 uV at 20 us). The row stays on the pending list with
+these figures.
+
+Latch retention
+---------------
+
+The latch holds a stored one for 3.25 ms at worst, at ff and 1.62 V at 85 C, against the stretch
+goal of 2.56 ms. A stored zero reads right for the whole 10 ms everywhere, because the read has
+about 0.9 V of margin on a zero and about 0.4 V on a one: through the 100 kohm pull-up, ST must stay
+above about 0.86 V (tt) for BL to fall below VDD/2. The one decays through M1's off current and
+ST's junction, which grow at the fast corner and at 85 C.
+
+.. list-table:: Retention bench on the schematic (hold_ms in ms, ST in V)
+   :header-rows: 1
+
+   * - Corner
+     - hold_ms
+     - Stored one, after the write / at 2.56 ms
+     - Stored zero, after the write / at 2.56 ms
+   * - tt, 85 C
+     - 6.75
+     - 1.383 / 1.182
+     - -0.044 / 0.026
+   * - ss_1v62, 85 C
+     - 6.25
+     - 1.206 / 1.092
+     - -0.041 / 0.021
+   * - ss_1v98, 85 C
+     - 10 (every read)
+     - 1.518 / 1.396
+     - -0.040 / 0.023
+   * - ff_1v62, 85 C
+     - 3.25
+     - 1.250 / 0.902
+     - -0.043 / 0.027
+   * - ff_1v98, 85 C
+     - 5.25
+     - 1.560 / 1.187
+     - -0.043 / 0.029
+   * - ss_1v62_cold (crossing)
+     - 10 (every read)
+     - 1.069 / 1.069
+     - -0.052 / -0.051
+   * - ff_1v62_hot (crossing)
+     - 3.25
+     - 1.250 / 0.902
+     - -0.043 / 0.027
+   * - ss_fastrc (crossing)
+     - 4.25
+     - 1.213 / 1.052
+     - -0.050 / 0.023
+   * - ff_slowrc (crossing)
+     - 10 (every read)
+     - 1.105 / 1.105
+     - -0.039 / -0.037
+
+The five corners ran with ``signoff sim signoff/mcbs.toml retention --corner NAME --schematic --at
+temp=85``, as the row's ``at = {temp = 85}`` asks, and the crossings with ``signoff sim
+doc/crossings/mcbs.toml retention --corner NAME --schematic`` at their own temperatures. The stored
+zero is a little negative because M1's channel charge is shared onto ST as WRITE falls. A stored
+one at the slow-cold crossing reads BL at 0.33 V of 1.62 V, the weakest read of the table.
+
 Open items
 ----------
 
-- The offset row misses at every corner, and the ``autozero_open`` fault catches nothing while it
-  does.
-- The hold droop misses at the fast-hot crossing.
-- C_5 is above 0.3 C_d at the ff corners.
+- The offset row misses at tt, ff_1v62 and ff_1v98, and the ``autozero_open`` fault catches
+  nothing while it does.
+- The codes row misses in 3 of 20 noise seeds at ss_1v62, where the noise with its drift is about
+  0.17 LSB against the budget's 0.15 LSB.
+- The hold droop misses at the fast-hot crossing, and with it the conversion there.
+- At the slow-cold crossing M1's 2 us of write leave weak stored ones.
+- A reset from a saturated pixel slews C_d + C_5 of 5.5 pF at about 7 mV/us, some 80 us, while the
+  benches autozero for 60 us from V_az.
 - Nothing is laid out, so there is no area, no extraction and no check of the abutment.
-- The conversion, retention and readout benches are not built.
+- The readout benches are not built.

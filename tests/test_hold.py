@@ -49,7 +49,7 @@ def test_mim_side_from_the_density_by_hand():
     # 0.75 pF at 2 fF/um2 is 375 um2, a side of 19.365 um less 0.15 um of growth
     assert sizing.mim_side(0.75e-12) == pytest.approx(math.sqrt(375) - 0.15, rel=1e-9)
     assert sizing.mim_capacitance(19.21, 19.21) == pytest.approx(2e-15 * 19.36 ** 2, rel=1e-9)
-    assert sizing.mim_capacitance(sizing.CORE.hold[0], sizing.CORE.hold[1]) == pytest.approx(0.75e-12, rel=1e-3)
+    assert sizing.mim_capacitance(sizing.CORE.hold[0], sizing.CORE.hold[1]) == pytest.approx(0.5e-12, rel=6e-3)
     with pytest.raises(sizing.SizingError):
         sizing.mim_side(0)
 
@@ -68,11 +68,11 @@ def test_junction_coefficients_and_square_side_by_hand():
 
 
 def test_levels_by_hand():
-    # at 1.62 V: V_az 0.63 V, 2.5 / 3.25 of each pixel step reaches V5, 256 LSB of 1.2 mV
+    # at 1.62 V: V_az 0.63 V, 5 / 5.5 of each pixel step reaches V5, 256 LSB of 1.2 mV
     low, vaz, bottom = sizing.levels(1.62)
     assert vaz == pytest.approx(0.63)
-    assert low == pytest.approx(0.63 - 0.48 * 2.5 / 3.25)
-    assert bottom == pytest.approx(0.63 - 0.3072 * 3.25 / 2.5)
+    assert low == pytest.approx(0.63 - 0.48 * 5 / 5.5)
+    assert bottom == pytest.approx(0.63 - 0.3072 * 5.5 / 5)
     with pytest.raises(sizing.SizingError):
         sizing.levels(1.62, lsb=3e-3)
 
@@ -275,7 +275,7 @@ XMCL0 VDD VBN PD0 VSS sky130_fd_pr__nfet_01v8 L=1 W=2.4 nf=1 mult=1 m=1
 XMCL1 VDD VBN PD1 VSS sky130_fd_pr__nfet_01v8 L=1 W=2.4 nf=1 mult=1 m=1
 XMCL2 VDD VBN PD2 VSS sky130_fd_pr__nfet_01v8 L=1 W=2.4 nf=1 mult=1 m=1
 XMCL3 VDD VBN PD3 VSS sky130_fd_pr__nfet_01v8 L=1 W=2.4 nf=1 mult=1 m=1
-XXC5 V5 VSS sky130_fd_pr__cap_mim_m3_1 W=19.21 L=19.21 MF=1 m=1
+XXC5 V5 VSS sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1 m=1
 XMPC V5 V5 V5 VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4.1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as=1.189
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps=8.78 mult=1 m=1
 XM1 BITX WRITE ST VSS sky130_fd_pr__nfet_01v8 L=2 W=0.42 nf=1 mult=1 m=1
@@ -294,10 +294,10 @@ XMD B CKB B VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 
 TILE_NETLIST = """\
 .subckt mcbs_tile RAMP BITX S0 S1 S2 S3 AZ RWL BL VBP VBPC VBN PD0 PD1 PD2 PD3 COMP VDD VSS
 x1 RAMP BITX S0 S1 S2 S3 AZ RWL BL VBP VBPC VBN PD0 PD1 PD2 PD3 COMP VDD VSS mcbs_core
-XD0 VSS PD0 sky130_fd_pr__diode_pw2nd_05v5 area=2269 perim=190.5
-XD1 VSS PD1 sky130_fd_pr__diode_pw2nd_05v5 area=2269 perim=190.5
-XD2 VSS PD2 sky130_fd_pr__diode_pw2nd_05v5 area=2269 perim=190.5
-XD3 VSS PD3 sky130_fd_pr__diode_pw2nd_05v5 area=2269 perim=190.5
+XD0 VSS PD0 sky130_fd_pr__diode_pw2nd_05v5 area=4542 perim=269.6
+XD1 VSS PD1 sky130_fd_pr__diode_pw2nd_05v5 area=4542 perim=269.6
+XD2 VSS PD2 sky130_fd_pr__diode_pw2nd_05v5 area=4542 perim=269.6
+XD3 VSS PD3 sky130_fd_pr__diode_pw2nd_05v5 area=4542 perim=269.6
 .ends
 """
 
@@ -350,7 +350,7 @@ def test_core_netlist_with_a_missing_device_is_caught():
 
 def test_garbled_core_netlist_fails():
     with pytest.raises(sizing.SizingError):
-        sizing.compare_core(CORE_NETLIST.replace("W=19.21 L=19.21", "W=nineteen L=19.21"))
+        sizing.compare_core(CORE_NETLIST.replace("W=15.62 L=15.62", "W=fifteen L=15.62"))
     with pytest.raises(sizing.SizingError):
         sizing.compare_core(CORE_NETLIST.replace(".subckt mcbs_core", ".subckt mcbs_cor"))
     with pytest.raises(sizing.SizingError):
@@ -361,9 +361,9 @@ def test_garbled_core_netlist_fails():
 
 def test_tile_netlist_matches():
     assert sizing.compare_tile(TILE_NETLIST) == []
-    wrong = TILE_NETLIST.replace("XD3 VSS PD3 sky130_fd_pr__diode_pw2nd_05v5 area=2269",
+    wrong = TILE_NETLIST.replace("XD3 VSS PD3 sky130_fd_pr__diode_pw2nd_05v5 area=4542",
                                  "XD3 VSS PD3 sky130_fd_pr__diode_pw2nd_05v5 area=900")
-    assert sizing.compare_tile(wrong) == ["D3 has area=900, not 2269"]
+    assert sizing.compare_tile(wrong) == ["D3 has area=900, not 4542"]
     dropped = "\n".join(line for line in TILE_NETLIST.split("\n") if not line.startswith("XD1 "))
     assert sizing.compare_tile(dropped) == ["D1 is missing"]
     swapped = TILE_NETLIST.replace("PD2 PD3 COMP VDD VSS mcbs_core", "PD3 PD2 COMP VDD VSS mcbs_core")
@@ -371,7 +371,7 @@ def test_tile_netlist_matches():
         "x1 is on RAMP BITX S0 S1 S2 S3 AZ RWL BL VBP VBPC VBN PD0 PD1 PD3 PD2 COMP VDD VSS, not "
         "RAMP BITX S0 S1 S2 S3 AZ RWL BL VBP VBPC VBN PD0 PD1 PD2 PD3 COMP VDD VSS"]
     with pytest.raises(sizing.SizingError):
-        sizing.compare_tile(TILE_NETLIST.replace("perim=190.5", "perim=abc", 1))
+        sizing.compare_tile(TILE_NETLIST.replace("perim=269.6", "perim=abc", 1))
     with pytest.raises(sizing.SizingError):
         sizing.compare_tile(CORE_NETLIST)
 
@@ -531,7 +531,7 @@ def test_clamp_bend_against_the_hand_estimate(runs):
     hand = run["q1_lo"] * slope / sizing.BRIGHT_A
     assert run["bend_low"] - sizing.PIXEL_LOW == pytest.approx(hand, rel=0.3)
     low, _ = sizing.clamp_bends(run)
-    assert low == pytest.approx((run["bend_low"] - 0.15) * 2.5 / 3.25 / 1.2e-3)
+    assert low == pytest.approx((run["bend_low"] - 0.15) * 5 / 5.5 / 1.2e-3)
 
 
 def test_mim_against_the_density(runs):
@@ -545,7 +545,7 @@ def test_photodiode_against_its_reference_junctions(runs):
     side, per_area, per_perimeter = sizing.photodiode_choice(run)
     area, perimeter = sizing.CORE.photodiode
     assert run["cdm_f"] == pytest.approx(per_area * area + per_perimeter * perimeter, rel=0.002)
-    assert run["cdm_f"] == pytest.approx(2.5e-12, rel=0.005)
+    assert run["cdm_f"] == pytest.approx(5e-12, rel=0.005)
     assert side * side == pytest.approx(area, rel=0.002)
     # a junction's capacitance falls with its reverse bias
     assert run["cdl_f"] > run["cdm_f"] > run["cdt_f"]

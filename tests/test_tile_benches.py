@@ -1,23 +1,18 @@
 import re
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
+
+from benchtools import figure, run_all
 
 from winplane.netlist import netlist
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# MIM capacitor of C5 in the kit model at tt (W = L = 19.21 um)
-C5_F = 0.7496e-12
+# MIM capacitor of C5 in the kit model at tt (W = L = 15.62 um, the hold sizing printout)
+C5_F = 0.4974e-12
 LSB_V = 1.2e-3
 CONVERSION_S = 255 * 10e-6
-
-
-def _figure(printed, name):
-    found = re.search(rf"(?m)^{name}\s*=\s*(\S+)", printed)
-    assert found, f"no {name} in: {printed[-1500:]}"
-    return float(found[1])
 
 
 def _bench(tmp_path, name):
@@ -30,18 +25,6 @@ def _plant(deck, cell, text):
     return deck.replace(body, body.replace("\n.ends", f"\n{text}\n.ends"))
 
 
-def _run_all(tmp_path, ngspice, decks):
-    def run(item):
-        name, text = item
-        folder = tmp_path / name
-        folder.mkdir()
-        (folder / "bench.spice").write_text(text)
-        return ngspice(folder, "bench.spice")
-
-    with ThreadPoolExecutor(len(decks)) as pool:
-        return dict(zip(decks, pool.map(run, decks.items())))
-
-
 # offset search
 
 def test_offset_search_reads_a_step_planted_after_autozero(tmp_path, ngspice):
@@ -51,8 +34,8 @@ def test_offset_search_reads_a_step_planted_after_autozero(tmp_path, ngspice):
     # From 63 us, after AZ and S0 open, the tile sees RAMP 3 mV above the bench's, so it trips with
     # the bench's RAMP 3 mV lower.
     planted = deck.replace("\nxdut RAMP ", "\nxdut RAMPX ") + "\nVplant RAMPX RAMP pwl(0 0 63u 0 63.01u 3m)\n"
-    printed = _run_all(tmp_path, ngspice, {"clean": deck, "planted": planted})
-    shift = _figure(printed["planted"], "residual_mv") - _figure(printed["clean"], "residual_mv")
+    printed = run_all(tmp_path, ngspice, {"clean": deck, "planted": planted})
+    shift = figure(printed["planted"], "residual_mv") - figure(printed["clean"], "residual_mv")
     assert shift == pytest.approx(-3.0, abs=0.15)
 
 
@@ -65,28 +48,28 @@ def test_static_supply_takes_the_worst_state_in_either_order(tmp_path, ngspice):
     def extra(start, stop):
         return deck + f"\nIplant VDUT 0 pwl(0 0 {start} 0 {start}.01u 10n {stop} 10n {stop}.01u 0)\n"
 
-    printed = _run_all(tmp_path, ngspice, {"clean": deck, "low": extra("100u", "125u"), "az": extra("5u", "31u")})
-    clean = {state: _figure(printed["clean"], f"supply_{state}_na") for state in ("az", "high", "low", "read")}
-    assert _figure(printed["clean"], "supply_na") == pytest.approx(max(clean.values()), abs=0.01)
+    printed = run_all(tmp_path, ngspice, {"clean": deck, "low": extra("100u", "125u"), "az": extra("5u", "31u")})
+    clean = {state: figure(printed["clean"], f"supply_{state}_na") for state in ("az", "high", "low", "read")}
+    assert figure(printed["clean"], "supply_na") == pytest.approx(max(clean.values()), abs=0.01)
 
     for state in ("low", "az"):
-        raised = _figure(printed[state], f"supply_{state}_na")
+        raised = figure(printed[state], f"supply_{state}_na")
         assert raised == pytest.approx(clean[state] + 10, abs=0.05)
         assert raised > max(clean.values())
-        assert _figure(printed[state], "supply_na") == pytest.approx(raised, abs=0.01)
+        assert figure(printed[state], "supply_na") == pytest.approx(raised, abs=0.01)
 
 
 # hold droop
 
-def test_hold_droop_of_a_planted_leak_against_its_hand_figure(tmp_path, ngspice):
+def test_hold_droop_of_a_planted_leak_against_its_handfigure(tmp_path, ngspice):
     deck = _bench(tmp_path, "hold")
     planted = _plant(deck, "mcbs_core", "Iplant V5 VSS 100f")
-    printed = _run_all(tmp_path, ngspice, {"clean": deck, "planted": planted})
+    printed = run_all(tmp_path, ngspice, {"clean": deck, "planted": planted})
 
     # 100 fA out of V5 for one conversion on C5, the gates and junctions on V5 left out
     hand = 100e-15 * CONVERSION_S / C5_F / LSB_V
     for key in ("droop_high_lsb", "droop_low_lsb"):
-        change = _figure(printed["planted"], key) - _figure(printed["clean"], key)
+        change = figure(printed["planted"], key) - figure(printed["clean"], key)
         assert change == pytest.approx(hand, rel=0.12), key
 
 
@@ -97,9 +80,9 @@ def test_hold_droop_takes_the_larger_in_either_order(tmp_path, ngspice):
     def leak(center):
         return _plant(deck, "mcbs_core", f"Bplant V5 VSS I = 5e-12 * (v(RAMP) - {center})")
 
-    printed = _run_all(tmp_path, ngspice, {"low": leak(0.73), "high": leak(0.71)})
+    printed = run_all(tmp_path, ngspice, {"low": leak(0.73), "high": leak(0.71)})
     for larger, smaller in (("low", "high"), ("high", "low")):
         run = printed[larger]
-        big, small = _figure(run, f"droop_{larger}_lsb"), _figure(run, f"droop_{smaller}_lsb")
+        big, small = figure(run, f"droop_{larger}_lsb"), figure(run, f"droop_{smaller}_lsb")
         assert abs(big) > 2 * abs(small)
-        assert _figure(run, "droop_lsb") == big
+        assert figure(run, "droop_lsb") == big

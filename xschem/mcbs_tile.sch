@@ -47,32 +47,32 @@ C {devices/lab_pin.sym} 400 -240 0 0 {name=l19 sig_type=std_logic lab=VSS}
 T {photodiodes} 660 -400 0 0 0.3 0.3 {}
 C {sky130_fd_pr/diode.sym} 700 -300 0 0 {name=D0
 model=diode_pw2nd_05v5
-area=2269
-perim=190.5
+area=4542
+perim=269.6
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 700 -330 0 0 {name=l20 sig_type=std_logic lab=PD0}
 C {devices/lab_pin.sym} 700 -270 0 0 {name=l21 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/diode.sym} 850 -300 0 0 {name=D1
 model=diode_pw2nd_05v5
-area=2269
-perim=190.5
+area=4542
+perim=269.6
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 850 -330 0 0 {name=l22 sig_type=std_logic lab=PD1}
 C {devices/lab_pin.sym} 850 -270 0 0 {name=l23 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/diode.sym} 1000 -300 0 0 {name=D2
 model=diode_pw2nd_05v5
-area=2269
-perim=190.5
+area=4542
+perim=269.6
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1000 -330 0 0 {name=l24 sig_type=std_logic lab=PD2}
 C {devices/lab_pin.sym} 1000 -270 0 0 {name=l25 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/diode.sym} 1150 -300 0 0 {name=D3
 model=diode_pw2nd_05v5
-area=2269
-perim=190.5
+area=4542
+perim=269.6
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1150 -330 0 0 {name=l26 sig_type=std_logic lab=PD3}

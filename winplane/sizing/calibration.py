@@ -155,12 +155,16 @@ def parse_printed(text):
     return values
 
 
-def run_ngspice(deck, folder, name, timeout=300):
+def run_ngspice(deck, folder, name, timeout=300, init=None):
+    """Runs one deck in its folder and returns the figures it printed; init, if given, is written to the
+    folder's .spiceinit first."""
     ngspice = shutil.which("ngspice")
     if not ngspice:
         raise SizingError("ngspice is not on PATH")
     if not os.environ.get("PDK_ROOT"):
         raise SizingError("PDK_ROOT is not set")
+    if init is not None:
+        Path(folder, ".spiceinit").write_text(init)
     path = Path(folder, f"{name}.sp")
     path.write_text(deck)
     try:

@@ -16,6 +16,11 @@ from winplane.sizing.noise import NOISE_LIMIT_LSB, autozero_noise, noise_terms, 
 from winplane.sizing.report import _table
 
 
+# The comparator was sized with C_d of 2.5 pF and C_5 of 0.75 pF. The tile doubles the photodiode and
+# takes C_5 down to 0.5 pF, because sharing the junction's charge onto C_5 bent the codes by up to
+# 1.8 LSB at 0.3 C_d; every noise term but the sampling one falls with the larger C_d.
+PIXEL = replace(DESIGN, cd_pf=5.0, c5_pf=0.5)
+
 DROOP_LIMIT_LSB = 0.25
 UPPER_C5_RATIO = 0.3
 # lowest pixel level used for conversion, and the brightest photocurrent
@@ -44,7 +49,7 @@ CANCEL_WIDTHS = (1.0, 8.0)
 # Droop of xschem/hold_tb.sch with MPC at W = 4.1 (LSB over one conversion with all four photocurrents
 # at 1 nA, COMP high and COMP low), quoted beside the width the leakage figures choose.
 HOLD_BENCH_WIDTH = 4.1
-HOLD_BENCH = {"ss_1v62": (0.024, -0.021), "ss_1v98": (0.029, -0.006)}
+HOLD_BENCH = {"ss_1v62": (0.043, -0.004), "ss_1v98": (0.051, 0.015)}
 
 # The combined library gives every process section the nominal capacitors, so the passives' corners
 # come from the kit's own capacitor parameter files. Slow passives are the high capacitance.
@@ -69,12 +74,12 @@ class Core:
     inverter: tuple = (0.42, 0.15)
     # MPC, a pfet with drain, gate and source on V5 and its well on VDD
     cancel: tuple = (4.1, 0.15)
-    hold: tuple = (19.21, 19.21)
+    hold: tuple = (15.62, 15.62)
     write: tuple = (0.42, 2.0)
     read: tuple = (0.42, 0.15)
     # XST, a MIM capacitor from the storage node to VSS
     storage: tuple = (2.6, 2.6)
-    photodiode: tuple = (2269.0, 190.5)
+    photodiode: tuple = (4542.0, 269.6)
     # layout of V5's diffusions
     paired_selects: bool = True
     switch_shares_dummy: bool = False
@@ -102,14 +107,14 @@ def p_plus(width):
 
 # hand figures
 
-def share(design=DESIGN):
+def share(design=PIXEL):
     """Fraction of a pixel's step that reaches V5 when the pixel is shared onto C_5."""
     if design.cd_pf <= 0 or design.c5_pf <= 0:
         raise SizingError("C_d and C_5 must be above zero")
     return design.cd_pf / (design.cd_pf + design.c5_pf)
 
 
-def levels(vdd, design=DESIGN, lsb=DECISION_LSB):
+def levels(vdd, design=PIXEL, lsb=DECISION_LSB):
     """V5 after sharing the lowest pixel level, the autozero level, and the pixel level of the last code."""
     vaz = design.vaz(vdd)
     fraction = share(design)
@@ -132,7 +137,7 @@ def droop_ok(value):
     return abs(value) <= DROOP_LIMIT_LSB
 
 
-def storage_needed(off_a, design=DESIGN):
+def storage_needed(off_a, design=PIXEL):
     """Least storage capacitance (F) that keeps a stored level within 0.2 V over half a plane."""
     if not off_a >= 0:
         raise SizingError(f"off current {off_a} is negative or not a number")
@@ -224,7 +229,7 @@ def c5_misses(c5_f, lowest_f, cd_f):
     return found
 
 
-def lowest_c5(calibration, cd_f, design=DESIGN):
+def lowest_c5(calibration, cd_f, design=PIXEL):
     """Smallest C_5 (F) for the noise limit at one calibrated condition, or None. The calibrated autozero
     sample is scaled as 1 / sqrt(C) from the calibration's hold capacitance."""
     if not calibration.autozero_v > 0:
@@ -333,7 +338,7 @@ def _mos(name, drain, gate, source, size):
     return _nfet(name, drain, gate, source, width, length, *_drain(width), *_drain(width))
 
 
-def hold_deck(corner, comp_v, core=CORE, design=DESIGN):
+def hold_deck(corner, comp_v, core=CORE, design=PIXEL):
     """ngspice deck of one condition: V5's leakage at both ends of its range, the clamps and the write
     device's off currents (dc), the capacitances (ac) and the clamps' bend of the lowest levels (tran)."""
     try:
@@ -454,14 +459,14 @@ def read_hold(corner, comp_v, values, core=CORE):
     return HoldRun(corner, comp_v, {key: values[key] for key in hold_keys(core)})
 
 
-def run_hold(corner, folder, core=CORE, design=DESIGN):
+def run_hold(corner, folder, core=CORE, design=PIXEL):
     """The comparator's calibration (COMP's resting level and the noise terms), then the hold deck."""
     calibration = calibrate(corner, folder, design)
     values = run_ngspice(hold_deck(corner, calibration.comp_rest, core, design), folder, f"hold_{corner.name}")
     return calibration, read_hold(corner, calibration.comp_rest, values, core)
 
 
-def run_holds(corners, folder, jobs=4, core=CORE, design=DESIGN):
+def run_holds(corners, folder, jobs=4, core=CORE, design=PIXEL):
     with ThreadPoolExecutor(max(1, jobs)) as pool:
         return list(pool.map(lambda corner: run_hold(corner, folder, core, design), corners))
 
@@ -515,7 +520,7 @@ class Droop:
         return self.lsb(worst_net(self.junction_a, [self.selects_a, self.switch_a]))
 
 
-def droops(run, core=CORE, design=DESIGN):
+def droops(run, core=CORE, design=PIXEL):
     """The chosen layout's droop with MPC as drawn, at both ends of V5's range."""
     v5_low, vaz, _ = levels(run.corner.vdd, design)
     found = []
@@ -578,7 +583,7 @@ def write_off(run, core=CORE):
     return abs(run[f"wo{index}_lo"]), abs(run[f"wz{index}_lo"])
 
 
-def clamp_bends(run, design=DESIGN):
+def clamp_bends(run, design=PIXEL):
     """Error (LSB on V5) that the clamp leaves on the lowest level and on the last code's level."""
     _, _, bottom = levels(run.corner.vdd, design)
     fraction = share(design)
@@ -586,7 +591,7 @@ def clamp_bends(run, design=DESIGN):
             (run["bend_bottom"] - bottom) * fraction / DECISION_LSB)
 
 
-def photodiode_choice(run, design=DESIGN):
+def photodiode_choice(run, design=PIXEL):
     """Side of the square photodiode with C_d at the middle of the pixel range, from the two
     reference junctions of a run."""
     references = [(area, perimeter, run[f"ref{index}_f"])
@@ -605,7 +610,7 @@ def _pa(current):
     return f"{current * 1e12:.3f}"
 
 
-def lever_report(runs, core=CORE, design=DESIGN):
+def lever_report(runs, core=CORE, design=PIXEL):
     """Worst droop (LSB) at each 85 C condition for each lever."""
     conversion_s = design.conversion_ms * 1e-3
     chosen = (core.paired_selects, core.switch_shares_dummy)
@@ -645,7 +650,7 @@ def lever_report(runs, core=CORE, design=DESIGN):
                   ("lever",) + tuple(run.corner.name for run in hot(runs)), rows)
 
 
-def hold_report(pairs, core=CORE, design=DESIGN):
+def hold_report(pairs, core=CORE, design=PIXEL):
     """Tables of the hold node, clamps, photodiodes and latch from (calibration, hold run) pairs."""
     runs = [run for _, run in pairs]
     by_name = {run.corner.name: run for run in runs}

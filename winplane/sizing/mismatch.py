@@ -10,13 +10,13 @@ from winplane.wilson import positive_number
 
 
 # stored_mv of the offset bench, mean and sigma in mV
-SIMULATED_RUN = "signoff run signoff/mcbs.toml, 40 samples"
+SIMULATED_RUN = "signoff sim signoff/mcbs.toml offset, 40 samples"
 SIMULATED_OFFSET_MV = {
-    "tt": (4.72, 10.14),
-    "ss_1v62": (1.57, 9.03),
-    "ss_1v98": (0.89, 9.00),
-    "ff_1v62": (7.17, 11.87),
-    "ff_1v98": (5.27, 11.65),
+    "tt": (4.64, 10.00),
+    "ss_1v62": (-0.99, 8.70),
+    "ss_1v98": (-1.64, 8.71),
+    "ff_1v62": (7.11, 11.75),
+    "ff_1v98": (5.23, 11.57),
 }
 
 # The restoring stage hangs off COMP through MS and MK, whose sources sit at COMP. At autozero COMP

@@ -29,7 +29,7 @@ Both commands first make the project's Python environment in `build/venv` from t
 
 `pyproject.toml` pins every package that goes into `build/venv` to one exact version, pytest's own requirements included, so that two machines build with the same ones. To raise a version, change its pin in `pyproject.toml` and commit it with whatever the new version changes. The next `make` or `make test` sees the changed file and makes the environment again.
 
-The comparator's sizing takes its roots and integrals from scipy. The requirements also name spicelib, which no code imports, so the environment does not install it. The sizing runs its ngspice decks in a thread pool of the standard library and reads the figures that the decks print, not a raw file, so spicelib is not taken in for that.
+The comparator's sizing takes its roots and integrals from scipy, and the conversion bench its fit (`scipy.stats.linregress`) and its interpolation of photocurrent against V5. The requirements also name spicelib, which no code imports, so the environment does not install it. The sizing and the conversion bench run their ngspice decks themselves and read the figures that the decks print (`meas` and `print`), not a raw file, so spicelib is not taken in for that.
 
 `signoff` is the project's sign-off. A configuration is signed off only when the last line of `signoff run` is SIGNOFF PASS. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints, and no release is cut while that list holds a row.
 
@@ -37,7 +37,7 @@ The comparator's sizing takes its roots and integrals from scipy. The requiremen
 
 | folder | contents |
 |---|---|
-| `winplane/` | the Magic driver (`magic`), layers and rules (`layers`), rows (`place`), wiring (`route`), tap rings (`ring`), the Release 1 generators (`primitives`), one entry per signed-off cell (`cells`), the layout check (`check`, `connectivity`), layout pictures (`picture`), the primitives' characterisation (`datasheet`, `pelgrom`, `sweep`) and the MCBS comparator's sizing (`sizing`, a package of one module per concern) |
+| `winplane/` | the Magic driver (`magic`), layers and rules (`layers`), rows (`place`), wiring (`route`), tap rings (`ring`), the Release 1 generators (`primitives`), one entry per signed-off cell (`cells`), the layout check (`check`, `connectivity`), layout pictures (`picture`), the primitives' characterisation (`datasheet`, `pelgrom`, `sweep`) the MCBS comparator's sizing (`sizing`, a package of one module per concern) and the MCBS conversion bench (`conversion`) |
 | `xschem/` | cell schematics and symbols, and testbenches (`NAME_tb.sch`) |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `tests/` | pytest, with inputs we write in `tests/cases/`, files taken from elsewhere in `tests/fixtures/` and planted fault patches in `tests/faults/` |
@@ -52,4 +52,4 @@ A cell is built with `python -m winplane.cells NAME`, which writes `build/gds/NA
 
 The MCBS comparator (`xschem/mcbs_comparator.sch`) is drawn in xschem and held on its schematic until it is laid out. `make sizing` runs `python -m winplane.sizing --sweep --search`, which calibrates the paper's gain and GBW equations on the kit models at every corner and crossing, moves each sizing lever alone, searches for the smallest footprint that keeps every rule and writes its tables to `doc/mcbs_comparator_sizing.txt` (outside CI; see the comparator's datasheet for the time). `doc/mcbs_comparator.rst` is the comparator's datasheet.
 
-The MCBS core and tile (`xschem/mcbs_core.sch`, `xschem/mcbs_tile.sch`) are drawn around the comparator in xschem and held on their schematics in the same way: the select switches, pixel clamps, MIM hold capacitor, autozero switch and 2T latch, and in the tile the four photodiodes. Their static, offset and hold testbenches run in `signoff run signoff/mcbs.toml`. `make hold-sizing` runs `python -m winplane.sizing --hold`, which sizes the hold node, clamps, photodiodes and latch on the kit models and writes its tables to `doc/mcbs_hold_sizing.txt` (under a minute on eight cores, outside CI). `doc/mcbs_tile.rst` is the tile's datasheet.
+The MCBS core and tile (`xschem/mcbs_core.sch`, `xschem/mcbs_tile.sch`) are drawn around the comparator in xschem and held on their schematics in the same way: the select switches, pixel clamps, MIM hold capacitor, autozero switch and 2T latch, and in the tile the four photodiodes. Their static, offset, hold, retention and conversion testbenches run in `signoff run signoff/mcbs.toml`. The conversion bench is a command, `python -m winplane.conversion`, because it places its levels from its own runs: it runs `build/bench/conversion.spice` (`xschem/conversion_tb.sch`, sixteen tiles) four times on the cells that `signoff` gives it and prints the codes row's figure. Run outside `signoff`, with `--seeds N`, it repeats one corner's run over N noise seeds and prints the scatter of the codes. `make hold-sizing` runs `python -m winplane.sizing --hold`, which sizes the hold node, clamps, photodiodes and latch on the kit models and writes its tables to `doc/mcbs_hold_sizing.txt` (under a minute on eight cores, outside CI). `doc/mcbs_tile.rst` is the tile's datasheet.
