@@ -698,8 +698,9 @@ The levels are placed in three passes, each a run of the sixteen tiles:
    V_az (dark), to -0.3 V and to 0 V before and during sampling, each once with ST starting at a
    stored one (as after a neighbour whose last bit was one) and once at zero.
 
-The codes row is met on the schematic at the five corners in the run that CI makes (noise seed 1),
-with the worst error 0.86 LSB at ss_1v98, but it misses in 3 of 20 seeds at ss_1v62 (below). Every level beside a threshold reads within 0.74 LSB of the fit on V5, and every range end
+The codes row is met on the schematic at the five corners in a single run at each, with the worst
+error 0.86 LSB at ss_1v98 in the run below and 0.92 LSB in CI's run of this landing, but it misses
+in 3 of 20 runs at ss_1v62 (below). Every level beside a threshold reads within 0.74 LSB of the fit on V5, and every range end
 reads its end code from both stored levels.
 
 .. list-table:: Conversion bench on the schematic: worst errors after the fit (LSB), range ends that miss, and the noise sources
@@ -756,6 +757,10 @@ reads its end code from both stored levels.
 
 These are from ``signoff sim signoff/mcbs.toml conversion --corner NAME --schematic`` on the
 schematics of this landing, with each run's table of levels in ``conversion.txt`` of its folder.
+``trrandom`` repeats with the seed, but ``trnoise`` does not repeat between runs in ngspice 45, so
+every run of the bench draws its own decision noise. CI's run of this landing (``.ci/run`` on eight
+cores) read codes errors of -0.52, +0.66, -0.92, -0.71 and -0.78 LSB in the order of the table, and
+levels beside thresholds within 0.66 LSB.
 The LSB is the one the fit on V5 measures, which matches the ramp's. The level 0.2 LSB above
 threshold 101 reads 101 at every corner, 0.7 LSB over the fit: the comparator does not decide 0.2 LSB
 within the 8 us before BITX changes, which the decision bench's deciding overdrive of up to 0.39 LSB
@@ -824,7 +829,7 @@ outside CI, each on a scratch copy of the project (worst code error after the fi
 The first row ran with the start step of 16 LSB (it also had the range end above wrong at
 ff_1v62), the second before the pixel level was read as S0 closes, and the last two with the ramp's
 LSB still set for a share of 5 / 5.75. The tile takes the last design (see Sizing), which meets the
-row with 0.14 LSB to spare at seed 1.
+row with 0.08 LSB to 0.14 LSB to spare in single runs.
 
 At the crossings the bench ran outside CI with ``signoff sim doc/crossings/mcbs.toml conversion
 --corner NAME --schematic``:
@@ -870,7 +875,8 @@ BL at 0.27 to 0.51 of VDD through the 100 kohm pull-up, and the codes are right 
 reference sits at VDD/2. Both cases stay on the pending list as crossing rows.
 
 Twenty conversions at ss_1v62 with noise seeds 1 to 20, outside CI, show how far the single run of
-CI can be trusted. They ran with ``python -m winplane.conversion --seeds 20 --jobs 8`` on the
+CI can be trusted. The seed sets the two ``trrandom`` steps of each pixel, and ``trnoise`` draws
+anew in every run. They ran with ``python -m winplane.conversion --seeds 20 --jobs 8`` on the
 header and cells of the ss_1v62 run above (``SIGNOFF_HEADER``, ``SIGNOFF_NETLIST``, ``SIGNOFF_DIR``
 and ``SIGNOFF_VDD`` set to that folder's files, 1.62 V and a folder of its own), first pass only,
 in 11.5 minutes on eight cores. Three of the twenty miss the codes row (seeds 3, 10 and 17, at
