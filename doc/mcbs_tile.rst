@@ -550,9 +550,9 @@ to the load current, and an autozero in two phases whose second phase balances t
 its trip without the pixel.
 
 The planted fault ``autozero_open`` ties the autozero switch's gate to VSS, so the comparator is
-never autozeroed. With the first photodiode its band reached -41.4 mV to 32.9 mV (ff_1v98) with no
-voided run, but ``signoff`` counts a fault caught only when it turns a passing item into a failing
-one, and the offset row fails without the fault too.
+never autozeroed. Under it the band reaches -44.8 mV to 32.6 mV (ff_1v98) with no voided run (CI's
+run of this landing), but ``signoff`` counts a fault caught only when it turns a passing item into a
+failing one, and the offset row, judged over its five corners, fails without the fault too.
 
 Hold droop
 ----------

@@ -52,4 +52,4 @@ A cell is built with `python -m winplane.cells NAME`, which writes `build/gds/NA
 
 The MCBS comparator (`xschem/mcbs_comparator.sch`) is drawn in xschem and held on its schematic until it is laid out. `make sizing` runs `python -m winplane.sizing --sweep --search`, which calibrates the paper's gain and GBW equations on the kit models at every corner and crossing, moves each sizing lever alone, searches for the smallest footprint that keeps every rule and writes its tables to `doc/mcbs_comparator_sizing.txt` (outside CI; see the comparator's datasheet for the time). `doc/mcbs_comparator.rst` is the comparator's datasheet.
 
-The MCBS core and tile (`xschem/mcbs_core.sch`, `xschem/mcbs_tile.sch`) are drawn around the comparator in xschem and held on their schematics in the same way: the select switches, pixel clamps, MIM hold capacitor, autozero switch and 2T latch, and in the tile the four photodiodes. Their static, offset, hold, retention and conversion testbenches run in `signoff run signoff/mcbs.toml`. The conversion bench is a command, `python -m winplane.conversion`, because it places its levels from its own runs: it runs `build/bench/conversion.spice` (`xschem/conversion_tb.sch`, sixteen tiles) four times on the cells that `signoff` gives it and prints the codes row's figure. Run outside `signoff`, with `--seeds N`, it repeats one corner's run over N noise seeds and prints the scatter of the codes. `make hold-sizing` runs `python -m winplane.sizing --hold`, which sizes the hold node, clamps, photodiodes and latch on the kit models and writes its tables to `doc/mcbs_hold_sizing.txt` (under a minute on eight cores, outside CI). `doc/mcbs_tile.rst` is the tile's datasheet.
+The MCBS core and tile (`xschem/mcbs_core.sch`, `xschem/mcbs_tile.sch`) are drawn around the comparator in xschem and held on their schematics in the same way: the select switches, pixel clamps, MIM hold capacitor, autozero switch and 2T latch, and in the tile the four photodiodes. Their static, offset, hold, retention and conversion testbenches run in `signoff run signoff/mcbs.toml`. The conversion bench is a command, `python -m winplane.conversion`, because it places its levels from its own runs: it runs `build/bench/conversion.spice` (`xschem/conversion_tb.sch`, sixteen tiles) four times on the cells that `signoff` gives it and prints the codes row's figure. Run outside `signoff`, with `--seeds N` and the `SIGNOFF_` variables pointing at the files of an earlier run's folder, it repeats the first pass of that corner over N noise seeds and prints the scatter of the codes. `make hold-sizing` runs `python -m winplane.sizing --hold`, which sizes the hold node, clamps, photodiodes and latch on the kit models and writes its tables to `doc/mcbs_hold_sizing.txt` (under a minute on eight cores, outside CI). `doc/mcbs_tile.rst` is the tile's datasheet.
