@@ -24,28 +24,28 @@ of each item beside the wall time measured for what exists so far. Each landing 
      - 3 min
      - 2 min
      - 35 s
-     - 44 s
+     - 33 s
    * - pytest
      -
      - 4
      - 2 min
      - 1 min
      - 203 s
-     - 223 s (with the sizing, hold, tile-bench, retention and conversion tests' ngspice runs)
+     - 194 s (with the sizing, hold, tile-bench, retention and conversion tests' ngspice runs)
    * - primitives: DRC, LVS, extraction, Wilson at 5 corners, injection, layout-check faults
      - 10
      - 6
      - 3 min
      - 2 min
      - 22 s
-     - 17 s (7 of 7 cells, 3 benches, 3 faults)
+     - 11 s (7 of 7 cells, 3 benches, 3 faults)
    * - mcbs: offset, ``autozero_open``, ac, static, decision, retention, conversion
      - 430
      - 81
      - 42 min
      - 13 min
      - 1358 s
-     - 636 s (on the schematics: ac, decision, static, retention and conversion at 5 corners,
+     - 449 s (on the schematics: ac, decision, static, retention and conversion at 5 corners,
        offset over 40 samples, hold at 2, and ``autozero_open`` over the same 200 offset runs)
    * - readout: pattern test and the 1.4 V bench
      - 65
@@ -60,11 +60,12 @@ of each item beside the wall time measured for what exists so far. Each landing 
      - about 59 min
      - about 21 min
      - 1621 s
-     - 922 s
+     - 688 s
 
 The measured figures come from ``.ci/run`` on fresh clones of the landing that added the conversion
-and retention benches, with an empty HOME: on all eight cores at commit 16e1cdc, and under
-``taskset -c 0,1`` at commit d73f7f7, which changed documents only. ``.ci/run`` calls ``make``
+and retention benches, with an empty HOME: on all eight cores at commit 60c04fc, and under
+``taskset -c 0,1`` at commit d73f7f7, whose code is the same. A first run on eight cores at commit
+16e1cdc took 922 s while other simulations shared the machine, so its figures are not entered. ``.ci/run`` calls ``make``
 (the environment, the build and the three sign-off runs) and then ``make test``. The install and
 build row is the wall time of ``make`` less its three sign-off runs. The previous landing's figures
 were 574 s on two cores and 371 s on eight for all of CI. Both runs of this landing passed, with
