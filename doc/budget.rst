@@ -65,7 +65,9 @@ of each item beside the wall time measured for what exists so far. Each landing 
 The measured figures come from ``.ci/run`` on fresh clones of the landing that added the conversion
 and retention benches, with an empty HOME: on all eight cores at commit 60c04fc, and under
 ``taskset -c 0,1`` at commit d73f7f7, whose code is the same. A first run on eight cores at commit
-16e1cdc took 922 s while other simulations shared the machine, so its figures are not entered. ``.ci/run`` calls ``make``
+16e1cdc took 922 s while other simulations shared the machine, so its figures are not entered, and
+a later one at commit 23e7208, which changed this page only, took 872 s (mcbs 568 s, pytest 249 s)
+with the machine to itself, so the eight-core figures vary by about a quarter from run to run. ``.ci/run`` calls ``make``
 (the environment, the build and the three sign-off runs) and then ``make test``. The install and
 build row is the wall time of ``make`` less its three sign-off runs. The previous landing's figures
 were 574 s on two cores and 371 s on eight for all of CI. Both runs of this landing passed, with
