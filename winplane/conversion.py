@@ -31,7 +31,7 @@ COLUMNS = 4
 # The ramp is ratiometric: its 256 LSB span the pixel from V_az down to 0.23 V, clear of the clamp, after
 # sharing onto C_5, which is 1.42 mV at 1.62 V, 1.74 mV at 1.8 V and 2.06 mV at 1.98 V.
 PIXEL_BOTTOM = 0.23
-T_C = 10e-6
+T_C = PIXEL.tc_us * 1e-6
 T_INT = 100e-6
 EDGE = 10e-9
 T_ROW = 2e-6
@@ -102,7 +102,7 @@ def thresholds(plane):
 
 
 def lsb_of(vdd):
-    vaz = vdd / 2 - 0.18
+    vaz = PIXEL.vaz(vdd)
     if vaz <= PIXEL_BOTTOM:
         raise ConversionError(f"at {vdd} V the autozero level is under the pixel's lowest level")
     return (vaz - PIXEL_BOTTOM) * SHARE / CODES
@@ -161,11 +161,11 @@ def _pwl(points):
 def stimulus(vdd, plan=None, tc=T_C):
     """Sources of RAMP, BITX, the clocks and the row lines for one run."""
     plan = plan or schedule(tc)
-    vaz = vdd / 2 - 0.18
+    vaz, lsb = PIXEL.vaz(vdd), lsb_of(vdd)
     ramp, bitx = [(0.0, vaz)], [(0.0, 0.0)]
     for plane in plan.planes:
         for time, code in plane.steps:
-            ramp.append((time, ramp_level(code, vaz, lsb_of(vdd))))
+            ramp.append((time, ramp_level(code, vaz, lsb)))
             bitx.append((time + BITX_DELAY, vdd * ((gray(code) >> plane.bit) & 1)))
     lines = [
         f"Vramp RAMP 0 {_pwl(ramp)}",
@@ -191,7 +191,7 @@ class Tile:
 
 
 def parameters(tiles, vdd, noise):
-    vaz = vdd / 2 - 0.18
+    vaz = PIXEL.vaz(vdd)
     lines = [f".param taz={AZ_OFF:g} tkt={S_SAMPLED:g} tc={T_C:g}",
              f".param sig_az={noise['sig_az']:.6g} sig_kt={noise['sig_kt']:.6g} nz_rms={noise['nz_rms']:.6g}"]
     ics = []
@@ -268,14 +268,14 @@ print white_nv"""
 
 
 def open_loop(vdd):
-    vaz = vdd / 2 - 0.18
+    vaz = PIXEL.vaz(vdd)
     return "\n".join([
         "xopen ramp_open v5_open comp_open write_open VBP VBPC VBN VDUT 0 mcbs_comparator",
         f"Vramp_open ramp_open 0 dc {vaz:.6g} ac 1",
         "Lopen comp_open v5_open 1G",
         "Copen v5_open 0 1",
         "xswitch_open comp_open v5_open 0 VDUT 0 wp_switch_n",
-        "Cwire_open comp_open 0 5.26f",
+        f"Cwire_open comp_open 0 {PIXEL.wire_ff:g}f",
     ])
 
 
@@ -400,13 +400,13 @@ def spread_tiles(trial, vdd):
     """First pass: the spread levels, placed on V5 by the calibration run (threshold k at V_az - (k + 1) LSB, so
     code n is centred at V_az - (n + 1.5) LSB)."""
     current = on_v5(trial["currents"], trial["v5"])
-    vaz, lsb = vdd / 2 - 0.18, lsb_of(vdd)
+    vaz, lsb = PIXEL.vaz(vdd), lsb_of(vdd)
     return [Tile(current=current(vaz - (code + 1.5) * lsb)) for code in spread_codes(trial, vdd)]
 
 
 def spread_codes(trial, vdd):
     """The spread levels, moved up past the dark pixel's own level where the dark current has taken it there."""
-    dark = (vdd / 2 - 0.18 - max(trial["v5"])) / lsb_of(vdd) - 1.5 + 2
+    dark = (PIXEL.vaz(vdd) - max(trial["v5"])) / lsb_of(vdd) - 1.5 + 2
     if dark <= SPREAD[0]:
         return SPREAD
     if dark >= SPREAD_TOP - TILES:
@@ -417,7 +417,7 @@ def spread_codes(trial, vdd):
 def placed_tiles(first, vdd):
     """Second pass: the levels beside thresholds, placed on the first pass's fit of code against sampled
     V5, and six range ends (dark and saturated at -0.3 V and 0 V, from a stored one and a stored zero)."""
-    vaz = vdd / 2 - 0.18
+    vaz = PIXEL.vaz(vdd)
     by_v5 = fit(first["v5"], first["codes"])
     current = on_v5(first["currents"], first["v5"])
     tiles = [Tile(current=current(by_v5.inverse(threshold - 0.5 - above))) for threshold, above in BESIDE]
@@ -464,7 +464,7 @@ class Run:
     def noise(self):
         quiet = {"sig_az": 0.0, "sig_kt": 0.0, "nz_rms": 0.0}
         text = deck("MCBS conversion, noise of the autozero state", "header.spice", str(self.cells.resolve()),
-                    self.body, f"Vramp RAMP 0 dc {self.vdd / 2 - 0.18:.6g} ac 1\nVbitx BITX 0 0\n"
+                    self.body, f"Vramp RAMP 0 dc {PIXEL.vaz(self.vdd):.6g} ac 1\nVbitx BITX 0 0\n"
                     f"Vaz AZ 0 {self.vdd:g}\nVs S 0 {self.vdd:g}\nVen EN 0 0\nVforce FORCE 0 0\n"
                     + "\n".join(f"Vrwl{row} RWL{row} 0 {self.vdd:g}" for row in range(ROWS)) + "\n"
                     + parameters([Tile() for _ in range(TILES)], self.vdd, quiet) + "\n" + open_loop(self.vdd),
