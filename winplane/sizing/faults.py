@@ -5,6 +5,7 @@ from dataclasses import replace
 
 from winplane.sizing.calibration import _instance, _library, _reference, calibration_deck, run_ngspice
 from winplane.sizing.design import CORNERS, DESIGN, PFET, SizingError
+from winplane.sizing.text import table
 
 
 def falloff(fraction):
@@ -111,9 +112,6 @@ def tail_fault_choice(results, minimum_hz=FAULT_GBW_HZ):
 
 def tail_fault_scan(folder, jobs=4, design=DESIGN):
     """GBW and the V5 device's current with the tail lengthened, at the binding corners."""
-    # The report module imports this one, so its table helper is imported here, at the call.
-    from winplane.sizing.report import _table
-
     lengths = fault_lengths(design)
     jobs_list = [(length, corner) for length in lengths for corner in CORNERS]
 
@@ -135,8 +133,8 @@ def tail_fault_scan(folder, jobs=4, design=DESIGN):
             value = results[(length, corner.name)]
             cells.append("failed" if value is None else f"{value[0] / 1e6:.2f} / {value[1] * 1e9:.1f}")
         rows.append((f"L={length}",) + tuple(cells))
-    text = _table("tail_shrunk by simulation: GBW (MHz) / V5 device current (nA) with the tail lengthened",
-                  ("tail",) + tuple(corner.name for corner in CORNERS), rows)
+    text = table("tail_shrunk by simulation: GBW (MHz) / V5 device current (nA) with the tail lengthened",
+                 ("tail",) + tuple(corner.name for corner in CORNERS), rows)
     choice = tail_fault_choice(results)
     if choice is None:
         return text + f"\nNo scanned length takes the GBW below {FAULT_GBW_HZ / 1e6:g} MHz with every corner balanced."

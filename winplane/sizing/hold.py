@@ -13,7 +13,7 @@ from winplane.sizing.decision import DECISION_LSB
 from winplane.sizing.design import DESIGN, NFET, PFET, PORTS, SizingError
 from winplane.sizing.headroom import headroom
 from winplane.sizing.noise import NOISE_LIMIT_LSB, autozero_noise, noise_terms, smallest_c5, total_noise
-from winplane.sizing.report import _table
+from winplane.sizing.text import table
 
 
 # The comparator was sized with C_d of 2.5 pF and C_5 of 0.75 pF. The tile doubles the photodiode and
@@ -644,10 +644,10 @@ def lever_report(runs, core=CORE, design=PIXEL):
         row(f"chosen layout and MPC at the chosen W = {width:.2f}", layout(*chosen, "chosen")),
         row("chosen layout and a replica hold node that the ramp follows", replica),
     ]
-    return _table(f"levers on the droop (LSB over {design.conversion_ms:.2f} ms at the worse end of V5's range, "
-                  f"limit {DROOP_LIMIT_LSB:g}); MPC and the replica leave the channels, which differ from pixel "
-                  "to pixel",
-                  ("lever",) + tuple(run.corner.name for run in hot(runs)), rows)
+    return table(f"levers on the droop (LSB over {design.conversion_ms:.2f} ms at the worse end of V5's range, "
+                 f"limit {DROOP_LIMIT_LSB:g}); MPC and the replica leave the channels, which differ from pixel "
+                 "to pixel",
+                 ("lever",) + tuple(run.corner.name for run in hot(runs)), rows)
 
 
 def hold_report(pairs, core=CORE, design=PIXEL):
@@ -694,7 +694,7 @@ def hold_report(pairs, core=CORE, design=PIXEL):
     ]
     out = [f"mcbs_core hold node, clamps and latch: T_c {design.tc_us:g} us, conversion {design.conversion_ms:.2f} ms, "
            f"C_d {design.cd_pf:g} pF, C_5 {design.c5_pf:g} pF, LSB {DECISION_LSB * 1e3:g} mV, gmin 1e-15 in every deck",
-           "", _table("chosen sizes (um, um2)", ("device", "model", "size", "set by"), rows)]
+           "", table("chosen sizes (um, um2)", ("device", "model", "size", "set by"), rows)]
 
     # C_5, C_d and the MIM
     rows = []
@@ -704,10 +704,10 @@ def hold_report(pairs, core=CORE, design=PIXEL):
                      f"{run['c5_f'] * 1e12:.3f}", f"{UPPER_C5_RATIO * run['cdm_f'] * 1e12:.3f}",
                      f"{run['cdl_f'] * 1e12:.2f}", f"{run['cdm_f'] * 1e12:.2f}", f"{run['cdt_f'] * 1e12:.2f}",
                      f"{run['c5_f'] / run['cdt_f']:.3f}" + _verdict(c5_misses(run["c5_f"], lowest, run["cdm_f"]))))
-    out += ["", _table(f"C_5 between its noise bound and 0.3 C_d, with C_d at the middle of the pixel range; C_d at "
-                       f"{PIXEL_LOW:g} V, the middle and the autozero level (pF)",
-                       ("condition", "passives", "C_5 lowest", "C_5 MIM", "0.3 C_d", "C_d low", "C_d mid", "C_d top",
-                        "C_5 / C_d top"), rows)]
+    out += ["", table(f"C_5 between its noise bound and 0.3 C_d, with C_d at the middle of the pixel range; C_d at "
+                      f"{PIXEL_LOW:g} V, the middle and the autozero level (pF)",
+                      ("condition", "passives", "C_5 lowest", "C_5 MIM", "0.3 C_d", "C_d low", "C_d mid", "C_d top",
+                       "C_5 / C_d top"), rows)]
     out.append(f"MIM of {core.hold[0]:g} x {core.hold[1]:g} um: {mim_capacitance(*core.hold) * 1e12:.4f} pF from "
                f"{MIM_DENSITY * 1e15:g} fF/um2 with {MIM_GROWTH:g} um of growth, {tt['c5_f'] * 1e12:.4f} pF simulated "
                "at tt")
@@ -724,10 +724,10 @@ def hold_report(pairs, core=CORE, design=PIXEL):
                          _pa(item.switch_a), _pa(item.p_a), _pa(item.net_a), f"{item.c5_f * 1e12:.3f}",
                          f"{item.droop:+.3f}" + ("" if droop_ok(item.droop) else " (miss)"),
                          f"{chosen.droop:+.3f}", f"{item.uncancelled:+.2f}"))
-    out += ["", _table(f"V5 droop over one conversion with the chosen layout and MPC at W = {core.cancel[0]:g} (pA "
-                       "out of V5, LSB; the net is the worst of bright or dark neighbours and of COMP high or low)",
-                       ("condition", "V5", "n+", "4 selects", "switch", "MPC", "net", "C_5 pF", "droop",
-                        f"at W = {width:.2f}", "without MPC"), rows)]
+    out += ["", table(f"V5 droop over one conversion with the chosen layout and MPC at W = {core.cancel[0]:g} (pA "
+                      "out of V5, LSB; the net is the worst of bright or dark neighbours and of COMP high or low)",
+                      ("condition", "V5", "n+", "4 selects", "switch", "MPC", "net", "C_5 pF", "droop",
+                       f"at W = {width:.2f}", "without MPC"), rows)]
 
     # MPC against the n+, the schematic and the hold bench
     run = slow_hot(runs)[0]
@@ -755,8 +755,8 @@ def hold_report(pairs, core=CORE, design=PIXEL):
     rows = [(f"{write_l:g}",) + tuple(f"{abs(run[f'wo{index}_lo']) * 1e12:.3f}/{abs(run[f'wz{index}_lo']) * 1e12:.3f}"
                                       for run in hot(runs))
             for index, write_l in enumerate(WRITE_LENGTHS)]
-    out += ["", _table(f"M1 off current with its storage-node junction, W = {core.write[0]:g} (pA, stored one/zero)",
-                       ("L",) + tuple(run.corner.name for run in hot(runs)), rows)]
+    out += ["", table(f"M1 off current with its storage-node junction, W = {core.write[0]:g} (pA, stored one/zero)",
+                      ("L",) + tuple(run.corner.name for run in hot(runs)), rows)]
     rows = []
     for run in runs:
         offs = write_off(run, core)
@@ -765,10 +765,10 @@ def hold_report(pairs, core=CORE, design=PIXEL):
         found = [level for level, need, got in zip(("one", "zero"), needed, have) if got < need]
         rows.append((run.corner.name, _pa(offs[0]), _pa(offs[1]), f"{needed[0] * 1e15:.2f}", f"{needed[1] * 1e15:.2f}",
                      f"{have[0] * 1e15:.2f}", f"{have[1] * 1e15:.2f}" + _verdict(found)))
-    out += ["", _table(f"storage node with M1 L={core.write[1]:g}: C_st at least I_off x {PLANE_PERIODS} T_c x 0.5 / "
-                       f"{RETENTION_DV:g} V, simulated with RWL and BL at VDD (pA, fF)",
-                       ("condition", "I_off one", "I_off zero", "needs one", "needs zero", "C_st one", "C_st zero"),
-                       rows)]
+    out += ["", table(f"storage node with M1 L={core.write[1]:g}: C_st at least I_off x {PLANE_PERIODS} T_c x 0.5 / "
+                      f"{RETENTION_DV:g} V, simulated with RWL and BL at VDD (pA, fF)",
+                      ("condition", "I_off one", "I_off zero", "needs one", "needs zero", "C_st one", "C_st zero"),
+                      rows)]
 
     # clamp
     rows = []
@@ -779,11 +779,11 @@ def hold_report(pairs, core=CORE, design=PIXEL):
                      f"{run['dark_v']:.3f}", f"{run['dark_a'] * 1e12:.1f}", f"{run['q1_lo'] * 1e12:.1f}",
                      f"{run['q2_lo'] * 1e12:.1f}", f"{low:+.2f}", f"{levels(run.corner.vdd, design)[2]:.3f}",
                      f"{last:+.2f}"))
-    out += ["", _table(f"pixel clamps (V, pA; bends in LSB on V5): the level with 1 nA and the dark current, the level "
-                       "a dark node settles at, the dark current at the middle of the range, the clamp's current, and "
-                       "its bend of the lowest level and of the last code's level",
-                       ("condition", "VBN", "1 nA + dark", "dark", "I dark", f"I at {PIXEL_LOW:g} V",
-                        f"I at {PIXEL_LOW + 0.05:g} V", f"bend {PIXEL_LOW:g} V", "last code", "bend there"), rows)]
+    out += ["", table(f"pixel clamps (V, pA; bends in LSB on V5): the level with 1 nA and the dark current, the level "
+                      "a dark node settles at, the dark current at the middle of the range, the clamp's current, and "
+                      "its bend of the lowest level and of the last code's level",
+                      ("condition", "VBN", "1 nA + dark", "dark", "I dark", f"I at {PIXEL_LOW:g} V",
+                       f"I at {PIXEL_LOW + 0.05:g} V", f"bend {PIXEL_LOW:g} V", "last code", "bend there"), rows)]
     return "\n".join(out)
 
 

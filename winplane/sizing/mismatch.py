@@ -5,7 +5,7 @@ from dataclasses import dataclass
 
 from winplane.pelgrom import difference_sigma, not_negative, vt_sigma
 from winplane.sizing.design import DESIGN, SizingError
-from winplane.sizing.report import _table
+from winplane.sizing.text import table
 from winplane.wilson import positive_number
 
 
@@ -126,8 +126,8 @@ def offset_table(calibrations, design=DESIGN, models=None):
         simulated = simulated_sigma_mv(item.corner.name)
         hand = offset_sigma(item, design, models) * 1e3
         rows.append((item.corner.name, f"{hand:.2f}", f"{simulated:.2f}", f"{hand / simulated:.2f}"))
-    return _table(f"raw input offset at autozero, sigma in mV (simulated: {SIMULATED_RUN})",
-                  ("corner", "hand", "simulated", "hand/simulated"), rows)
+    return table(f"raw input offset at autozero, sigma in mV (simulated: {SIMULATED_RUN})",
+                 ("corner", "hand", "simulated", "hand/simulated"), rows)
 
 
 def contribution_table(calibration, design=DESIGN, models=None):
@@ -136,6 +136,6 @@ def contribution_table(calibration, design=DESIGN, models=None):
     total = sum(item.input_v ** 2 for item in items)
     rows = [(item.device, f"{item.vt_sigma_v * 1e3:.2f}", f"{item.factor:.3f}", f"{item.input_v * 1e3:.2f}",
              f"{100 * item.input_v ** 2 / total:.1f}") for item in items]
-    return _table(f"threshold mismatch referred to the input at {calibration.corner.name} "
-                  f"(total {math.sqrt(total) * 1e3:.2f} mV)",
-                  ("device", "VT sigma (mV)", "factor", "at the input (mV)", "share of variance (%)"), rows)
+    return table(f"threshold mismatch referred to the input at {calibration.corner.name} "
+                 f"(total {math.sqrt(total) * 1e3:.2f} mV)",
+                 ("device", "VT sigma (mV)", "factor", "at the input (mV)", "share of variance (%)"), rows)

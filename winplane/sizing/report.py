@@ -16,6 +16,7 @@ from winplane.sizing.faults import tail_fault, tail_variants
 from winplane.sizing.headroom import AUTOZERO_MARGIN, headroom
 from winplane.sizing.noise import (NOISE_LIMIT_LSB, autozero_noise, injection_step, noise_ok, noise_terms, smallest_c5,
                                    split_density, total_noise)
+from winplane.sizing.text import table
 from winplane.sweep import spec_bound
 
 
@@ -30,14 +31,6 @@ def specification_max(row, limits=LIMITS):
         return spec_bound(limits, row, "max")
     except ValueError as error:
         raise SizingError(str(error)) from None
-
-
-def _table(title, header, rows):
-    widths = [max(len(str(row[index])) for row in [header, *rows]) for index in range(len(header))]
-    lines = [title]
-    for row in [header, *rows]:
-        lines.append("  ".join(str(cell).ljust(width) for cell, width in zip(row, widths)).rstrip())
-    return "\n".join(lines)
 
 
 def hand_sizing(calibrations, c_out, design=DESIGN):
@@ -99,10 +92,10 @@ def report(calibrations, design=DESIGN):
                      f"{model.gbw_eq7_hz / 1e6:.2f}", f"{model.gbw_hz / 1e6:.2f}", f"{item.gbw_hz / 1e6:.2f}",
                      f"{model.pole_x_hz / 1e6:.2f}", f"{model.pole_g_hz / 1e6:.2f}",
                      f"{model.unity_hz / 1e6:.2f}", f"{item.unity_hz / 1e6:.2f}", f"{model.tail_a * 1e9:.1f}"))
-    out.append(_table("gain and GBW (GBW is gain times the -3 dB frequency; unity is where the gain crosses one)",
-                      ("corner", "kappa p/n", "V_E p/n (V)", "eq6 dB", "model dB", "ac dB", "p_out kHz", "ac kHz",
-                       "eq7 MHz", "model MHz", "ac MHz", "p_X MHz", "p_G MHz", "unity model", "unity ac",
-                       "tail nA"), rows))
+    out.append(table("gain and GBW (GBW is gain times the -3 dB frequency; unity is where the gain crosses one)",
+                     ("corner", "kappa p/n", "V_E p/n (V)", "eq6 dB", "model dB", "ac dB", "p_out kHz", "ac kHz",
+                      "eq7 MHz", "model MHz", "ac MHz", "p_X MHz", "p_G MHz", "unity model", "unity ac",
+                      "tail nA"), rows))
 
     rows = []
     lsbs = {}
@@ -112,8 +105,8 @@ def report(calibrations, design=DESIGN):
         rows.append((item.corner.name, f"{room.vaz:.3f}", f"{room.floor:.3f}", f"{room.ceiling:.3f}",
                      f"{room.margin * 1e3:.0f}" + ("" if room.ok else " (miss)"),
                      f"{room.window_low:.3f}", f"{room.window:.3f}", f"{room.lsb * 1e3:.2f}"))
-    out += ["", _table("autozero headroom and input window (V; margin in mV, at least 50)",
-                       ("corner", "V_az", "floor", "ceiling", "margin", "window low", "window", "LSB mV"), rows)]
+    out += ["", table("autozero headroom and input window (V; margin in mV, at least 50)",
+                      ("corner", "V_az", "floor", "ceiling", "margin", "window low", "window", "LSB mV"), rows)]
 
     rows = []
     for item in calibrations:
@@ -122,10 +115,10 @@ def report(calibrations, design=DESIGN):
                      f"{result.t_one_us:.2f}", f"{result.overdrive_tc_lsb:.2f}",
                      *(f"{item.supply_a[state] * 1e9:.1f}" for state in ("autozero", "resting high", "decided low")),
                      "{:.1f} ({})".format(*supply_na(item))))
-    out += ["", _table(f"decision from the resting rail (T_c {design.tc_us:g} us, LSB {DECISION_LSB * 1e3:g} mV as in the "
-                       "decision bench) and static current (nA)",
-                       ("corner", "trip gap V", "restore us", "t 0.5 LSB us", "t 1 LSB us", "ov at T_c LSB",
-                        "autozero", "resting high", "decided low", "largest"), rows)]
+    out += ["", table(f"decision from the resting rail (T_c {design.tc_us:g} us, LSB {DECISION_LSB * 1e3:g} mV as in the "
+                      "decision bench) and static current (nA)",
+                      ("corner", "trip gap V", "restore us", "t 0.5 LSB us", "t 1 LSB us", "ov at T_c LSB",
+                       "autozero", "resting high", "decided low", "largest"), rows)]
 
     rows = []
     c5_rows = []
@@ -146,12 +139,12 @@ def report(calibrations, design=DESIGN):
                      f"{hand * 1e6:.0f}", *(f"{term * 1e6:.0f}" for term in terms), f"{total * 1e6:.0f}",
                      f"{total / lsb:.3f}" + ("" if noise_ok(total, lsb) else " (miss)"),
                      f"{injection_step(item.corner.name, design) * 1e6:.0f}"))
-    out += ["", _table("input noise (white nV/rtHz, flicker sqrt(K) uV, terms and total in uV rms)",
-                       ("corner", "white", "flicker", "autozero hand", "autozero", "sampling", "drift", "decision", "total",
-                        "total LSB", "injection step"), rows)]
+    out += ["", table("input noise (white nV/rtHz, flicker sqrt(K) uV, terms and total in uV rms)",
+                      ("corner", "white", "flicker", "autozero hand", "autozero", "sampling", "drift", "decision", "total",
+                       "total LSB", "injection step"), rows)]
     out.append("The injection step is the same at every autozero, so the fit removes it and it is not in the total.")
-    out += ["", _table(f"bounds on C_5 with C_d of {design.cd_pf:g} pF (pF; the lower bound keeps the total within "
-                       f"{NOISE_LIMIT_LSB} LSB)", ("corner", "lowest", "highest"), c5_rows)]
+    out += ["", table(f"bounds on C_5 with C_d of {design.cd_pf:g} pF (pF; the lower bound keeps the total within "
+                      f"{NOISE_LIMIT_LSB} LSB)", ("corner", "lowest", "highest"), c5_rows)]
 
     out += ["", area_report(design)]
 
@@ -164,12 +157,12 @@ def report(calibrations, design=DESIGN):
 
 
 def area_report(design=DESIGN, limits=LIMITS):
-    table, spacing = area_table(design)
+    rings, spacing = area_table(design)
     core = specification_max("area", limits)
-    text = _table("area by tap ring (um2; each group in rows of its own finger width, stacked in the ring)",
-                  ("ring", "groups", "gate", "footprint"),
-                  [(label, groups, f"{gate:.1f}", f"{footprint:.1f}") for label, groups, gate, footprint in table])
-    total = sum(row[3] for row in table) + spacing
+    text = table("area by tap ring (um2; each group in rows of its own finger width, stacked in the ring)",
+                 ("ring", "groups", "gate", "footprint"),
+                 [(label, groups, f"{gate:.1f}", f"{footprint:.1f}") for label, groups, gate, footprint in rings])
+    total = sum(row[3] for row in rings) + spacing
     return text + (f"\nspacing between the rings, about {spacing:.0f} um2; comparator about {total:.0f} um2 of the "
                    f"core's {core:g} um2, {COMPARATOR_BUDGET_UM2:g} um2 budgeted; {core - total:.0f} um2 remain "
                    f"for the rest of the core, {core - COMPARATOR_BUDGET_UM2:g} um2 budgeted")
@@ -189,8 +182,8 @@ def tail_report(scans, design=DESIGN):
     header = ("corner",) + tuple(f"W={width:g} L={length:g}" for width, length in variants)
     rows = [(item.corner.name,) + tuple(f"{fractions[variant]:.2f}" for variant in variants)
             for item, fractions in scans]
-    return _table(f"tail_shrunk: tail current of each variant over the drawn tail's (m={design.device('MT').m}, "
-                  "drain 0.35 V under VDD)", header, rows)
+    return table(f"tail_shrunk: tail current of each variant over the drawn tail's (m={design.device('MT').m}, "
+                 "drain 0.35 V under VDD)", header, rows)
 
 
 # Wilson output device and load lengths tried at the corner of the lowest gain, each alone
@@ -225,6 +218,6 @@ def sweep(folder, corner_name="ff_1v62", jobs=4):
         rows.append((label, f"{db(model.gain):.1f}", f"{db(item.gain_dc):.1f}", f"{c_out * 1e15:.1f}",
                      f"{item.gbw_hz / 1e6:.2f}", f"{model.unity_hz / 1e6:.2f}", f"{item.unity_hz / 1e6:.2f}",
                      f"{room.margin * 1e3:.0f}"))
-    return _table(f"Wilson output and load lengths at {corner_name} (C_out from each variant's own ac run)",
-                  ("variant", "model dB", "ac dB", "C_out fF", "ac GBW MHz", "unity model", "unity ac", "margin mV"),
-                  rows)
+    return table(f"Wilson output and load lengths at {corner_name} (C_out from each variant's own ac run)",
+                 ("variant", "model dB", "ac dB", "C_out fF", "ac GBW MHz", "unity model", "unity ac", "margin mV"),
+                 rows)

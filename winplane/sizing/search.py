@@ -13,7 +13,7 @@ from winplane.sizing.design import CORNERS, CROSSINGS, DESIGN, SizingError, _dev
 from winplane.sizing.equations import GAIN_TARGET_DB, GBW_TARGET_HZ, db
 from winplane.sizing.headroom import AUTOZERO_MARGIN, headroom
 from winplane.sizing.noise import NOISE_LIMIT_LSB, noise_terms, total_noise
-from winplane.sizing.report import _table
+from winplane.sizing.text import table
 from winplane.sweep import spec_bound
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -328,15 +328,15 @@ TRIAL_HEADER = ("choice", "area um2", "noise LSB", "gain dB", "GBW MHz", "margin
 
 
 def lever_report(results):
-    return _table("levers, each moved alone from the sizes drawn before this search (worst over the corners and "
-                  "temperature crossings, tile load on COMP)", ("lever", "setting") + TRIAL_HEADER[1:],
-                  [(lever, setting, *trial_row("", trial)[1:]) for lever, setting, trial in results])
+    return table("levers, each moved alone from the sizes drawn before this search (worst over the corners and "
+                 "temperature crossings, tile load on COMP)", ("lever", "setting") + TRIAL_HEADER[1:],
+                 [(lever, setting, *trial_row("", trial)[1:]) for lever, setting, trial in results])
 
 
 def trade_report(search):
     ordered = sorted(search.trials.values(), key=lambda trial: trial.area_um2)
-    return _table("every choice tried, by area", TRIAL_HEADER, [trial_row(trial.choice.label(), trial)
-                                                               for trial in ordered])
+    return table("every choice tried, by area", TRIAL_HEADER, [trial_row(trial.choice.label(), trial)
+                                                              for trial in ordered])
 
 
 # The sizes drawn before this search, and the search's start: the same with C_5 at 0.3 C_d.
