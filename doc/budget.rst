@@ -85,5 +85,7 @@ runs are the sizing calibrations, the hold decks, the tile benches' planted case
 bench's planted leaks and one noise run of the conversion bench. The install downloads scipy into
 a fresh environment on every run, because the empty HOME leaves pip no cache. ``make sizing``,
 ``make hold-sizing`` and ``make datasheet`` are outside CI. ``make sizing`` took 27 min on eight
-cores, most of it the area search. ``make hold-sizing`` took 53 s on eight cores. The datasheet's
-characterisation runs took 4 min 9 s on eight cores.
+cores, most of it the area search. ``make hold-sizing`` took 53 s on eight cores. The
+``make datasheet`` run that wrote the committed figures, with the compliance sweeps at four
+currents, took 11 min 17 s on eight cores. The signed-off areas took 23 s of it and the pair and
+array mismatch samples 9 min.

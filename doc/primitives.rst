@@ -607,7 +607,7 @@ The specification holds only the Wilson mirror's ratio, at five corners and with
 designer picks a mirror, a source or a pair by more than that, so every matched group has a
 characterisation bench of its own. ``make datasheet`` runs them outside CI on the extracted cells,
 at the corners and crossings of ``doc/datasheet/primitives.toml`` and over 40 and 300 mismatch
-samples at tt (about four minutes on eight cores). These are datasheet figures and not rows of the
+samples at tt (11 min 17 s on eight cores). These are datasheet figures and not rows of the
 specification, so nothing here gates CI.
 
 .. list-table::
@@ -652,6 +652,13 @@ sweep's post script. The sweeps run at the corners only, because the post script
 compliance against the hand ratio and under mismatch a sample's ratio can miss it by more than 2 %
 at every voltage.
 
+Compliance moves with the current, because V_GS and the saturation voltage do, so the three
+sweeps also run at 5, 25, 40 and 100 nA (``signoff sim --at iin=5n,25n,40n,100n``, ``iref`` for the
+cascode). That spans what the blocks use: 25 nA is the benches' own current and 40 nA is what each
+side of the comparator's Wilson mirror carries from its 80 nA tail. The step that reads n U_T is
+10 % of the current either way at every current. The mismatch benches stay at the currents in the
+table.
+
 Offset
 ~~~~~~
 
@@ -688,7 +695,7 @@ The compliance is the range of output voltage over which the ratio error stays w
 specification's 2 %, read by ``winplane.sweep`` from the sweep. It is the run of sweep points inside
 the limit that holds the least error, with each edge interpolated at the limit. A device in weak
 inversion loses 2 % of its current at a drain voltage of U_T ln 50 (3.9 U_T, 0.10 V at 27 C), and the
-hand figure of each cell is built from that.
+hand figure of each cell is built from that. At the benches' 25 nA:
 
 - The Wilson mirror holds its ratio down to 2.1 mV to 3.2 mV above M2's V_GS. The hand range runs from
   V_GS (below it M3 would have to conduct backwards) to V_GS plus 3.9 U_T (M3 still saturated).
@@ -705,9 +712,27 @@ hand figure of each cell is built from that.
   devices saturated (VDD - 7.8 U_T) to MB alone (VDD - 3.9 U_T). The bench biases MB at a V_SD of
   0.36 V, which the output does not need once MC is allowed into triode.
 
+Against the input current, at tt from 5 nA to 100 nA:
+
+- The Wilson mirror's compliance follows M2's V_GS, which rises by n U_T ln 20 (0.115 V) from
+  0.372 V to 0.487 V. It stays 0.9 mV to 3.8 mV above V_GS at every corner and current. The tightest figure of the nine corners and four currents is 0.548 V, at the
+  slow cold crossing and 100 nA. At 40 nA it is 0.515 V at the same corner.
+- The 1:2 mirror's window moves up with V_GS, from 0.291 V to 0.456 V at 5 nA to 0.391 V to
+  0.584 V at 100 nA. Its output resistance falls as 1/I, so its Early voltage stays near 6 V and the
+  window keeps its width of 0.16 V to 0.19 V.
+- The cascode source holds its current up to 1.674 V at 5 nA and 1.662 V at 100 nA. Its pfets drift
+  toward moderate inversion (n U_T from 52 mV to 58 mV), so MB needs a little more V_SD and the edge
+  falls by 12 mV. The hand bracket does not depend on the current, and every figure stays inside it.
+
+The hand bracket is worked at each current from that run's own V_GS and output resistance, and the
+datasheet gives it beside every figure. Every measured figure of the three cells lies inside its
+bracket at every corner and current. The output resistance of both mirrors falls as 1/I, from 50 GOhm
+at 5 nA to 2.9 GOhm at 100 nA for the Wilson.
+
 The output resistance is read twice, from the ac current at 1 Hz with the output at half the supply
-and from the slope of the sweep over 0.1 V around the same point. The two agree within 2 % at every
-corner, and a test holds them within 5 %.
+and from the slope of the sweep over 0.1 V around the same point. At every corner and current the two
+agree within 2 % for both mirrors and within 4.7 % for the cascode source, whose 130 GOhm to 460 GOhm
+moves the output current by only picoamperes over the 0.1 V. A test holds them within 5 %.
 
 Sizing a group for a target sigma
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

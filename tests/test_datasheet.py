@@ -6,9 +6,10 @@ from pathlib import Path
 import pytest
 
 from winplane import datasheet, pelgrom
-from winplane.datasheet import (DatasheetError, Figures, Hand, bench_rows, cascode_compliance, device_sigma,
-                                limit_pct, log_figures, mirror_window, read_figures, run_figures,
-                                saturation_voltage, wilson_compliance, worst, write_figures)
+from winplane.datasheet import (DatasheetError, Figures, Hand, bench_current_na, bench_rows, cascode_compliance,
+                                device_sigma, limit_pct, log_figures, mirror_window, read_figures, run_figures,
+                                saturation_voltage, spice_number, wilson_compliance, worst, worst_compliance,
+                                write_figures)
 from winplane.netlist import netlist
 from winplane.sizing import thermal_voltage
 
@@ -53,23 +54,101 @@ def test_runs_of_a_bench(tmp_path):
     write_run(tmp_path, "pair_n", "tt_sample_1", "offset_mv = 1.0\n")
     write_run(tmp_path, "pair_n", "tt_sample_2", "offset_mv = -3.0\n")
     runs = run_figures(tmp_path, "pair_n")
-    assert runs == {"tt": {"offset_mv": 0.01}, ("tt", 1): {"offset_mv": 1.0}, ("tt", 2): {"offset_mv": -3.0}}
+    assert runs == {("tt", 0, None): {"offset_mv": 0.01}, ("tt", 1, None): {"offset_mv": 1.0},
+                    ("tt", 2, None): {"offset_mv": -3.0}}
 
     with pytest.raises(DatasheetError, match="ss_1v62"):
-        bench_rows("pair_n", tmp_path, 2, ["tt", "ss_1v62"])
-    rows = bench_rows("pair_n", tmp_path, 2, ["tt"])
-    assert ("pair_n", "offset_mv", "tt", 0, "value", 0.01) in rows
-    statistics = {row[4]: row[5] for row in rows if row[3] == 2}
+        bench_rows("pair_n", tmp_path, 2, ["tt", "ss_1v62"], 50)
+    rows = bench_rows("pair_n", tmp_path, 2, ["tt"], 50)
+    assert ("pair_n", "offset_mv", "tt", 50, 0, "value", 0.01) in rows
+    statistics = {row[5]: row[6] for row in rows if row[4] == 2}
     assert statistics["mean"] == pytest.approx(-1.0)
     assert statistics["sigma"] == pytest.approx(math.sqrt(8))
     assert (statistics["min"], statistics["max"]) == (-3.0, 1.0)
 
 
+def cascode_log(**figures):
+    figures = dict(ratio_error_pct=0.01, vsg_v=0.87, vsd_v=0.36, slope_mv=57.5, rout_gohm=332) | figures
+    return "".join(f"{key} = {value}\n" for key, value in figures.items())
+
+
 def test_post_figures_join_the_run(tmp_path):
-    figures = dict(ratio_error_pct=0.01, vsd_v=0.36, slope_mv=57.5, rout_gohm=332)
-    write_run(tmp_path, "cascode_sweep", "tt", "".join(f"{key} = {value}\n" for key, value in figures.items()),
-              post="window_high_v = 1.67\nrout_dc_gohm = 337\n")
-    assert run_figures(tmp_path, "cascode_sweep")["tt"]["window_high_v"] == 1.67
+    write_run(tmp_path, "cascode_sweep", "tt", cascode_log(), post="window_high_v = 1.67\nrout_dc_gohm = 337\n")
+    assert run_figures(tmp_path, "cascode_sweep")[("tt", 0, None)]["window_high_v"] == 1.67
+
+
+# Runs at swept currents
+
+def sweep_runs(folder, names):
+    for name in names:
+        write_run(folder, "cascode_sweep", name, cascode_log(), post="window_high_v = 1.67\nrout_dc_gohm = 337\n")
+
+
+def test_runs_at_currents(tmp_path):
+    sweep_runs(tmp_path, ["tt_iref_5n", "tt_iref_100n", "ss_1v62_iref_5n", "ss_1v62_iref_100n"])
+    assert set(run_figures(tmp_path, "cascode_sweep")) == {("tt", 0, 5.0), ("tt", 0, 100.0), ("ss_1v62", 0, 5.0),
+                                                          ("ss_1v62", 0, 100.0)}
+    rows = bench_rows("cascode_sweep", tmp_path, 0, ["tt", "ss_1v62"], None, (5, 100))
+    assert ("cascode_sweep", "window_high_v", "ss_1v62", 100.0, 0, "value", 1.67) in rows
+    assert len(rows) == 4 * len(datasheet.EXPECTED["cascode_sweep"])
+
+
+@pytest.mark.parametrize("names", [
+    ["tt_iref_5n"],
+    ["tt_iref_5n", "tt_iref_100n", "tt_iref_40n"],
+    ["tt_iref_5n", "tt_iref_100n", "tt"],
+], ids=["a current missing", "a current too many", "a run at the deck's current"])
+def test_runs_at_wrong_currents_fail(tmp_path, names):
+    sweep_runs(tmp_path, names)
+    with pytest.raises(DatasheetError):
+        bench_rows("cascode_sweep", tmp_path, 0, ["tt"], None, (5, 100))
+
+
+def test_run_at_a_garbled_current_fails(tmp_path):
+    sweep_runs(tmp_path, ["tt_iref_5n", "tt_iref_ten"])
+    with pytest.raises(DatasheetError, match="ten"):
+        run_figures(tmp_path, "cascode_sweep")
+
+
+def test_swept_run_among_corner_runs_fails(tmp_path):
+    write_run(tmp_path, "mirror", "tt", "ratio_error_pct = 9\nvgs_v = 0.43\nslope_mv = 38\nrout_gohm = 0.1\n")
+    write_run(tmp_path, "mirror", "tt_iin_5n", "ratio_error_pct = 9\nvgs_v = 0.37\nslope_mv = 36\nrout_gohm = 0.5\n")
+    with pytest.raises(DatasheetError, match="swept"):
+        bench_rows("mirror", tmp_path, 0, ["tt"], 25)
+
+
+@pytest.mark.parametrize("text, value", [("25n", 25e-9), ("1.5meg", 1.5e6), ("3e-9", 3e-9), ("40N", 40e-9), (".5u", 0.5e-6)])
+def test_spice_numbers(text, value):
+    assert spice_number(text) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("text", ["", "n", "25x", "25 n", "{iin}", "nan"])
+def test_garbled_spice_number_fails(text):
+    with pytest.raises(DatasheetError):
+        spice_number(text)
+
+
+def test_current_of_a_deck(tmp_path):
+    (tmp_path / "cfg.toml").write_text('[[bench]]\nname = "mirror"\ndeck = "mirror.spice"\n')
+    deck = tmp_path / "mirror.spice"
+    deck.write_text("* mirror\n.param iin=25n\n.param iin=40n\n.end\n")
+    assert bench_current_na("mirror", tmp_path / "cfg.toml", tmp_path) == pytest.approx(40)
+    deck.write_text("* mirror\n.param hand_ratio=2\n.end\n")
+    with pytest.raises(DatasheetError, match="iin"):
+        bench_current_na("mirror", tmp_path / "cfg.toml", tmp_path)
+    deck.unlink()
+    with pytest.raises(DatasheetError):
+        bench_current_na("mirror", tmp_path / "cfg.toml", tmp_path)
+    with pytest.raises(DatasheetError):
+        bench_current_na("cascode", tmp_path / "cfg.toml", tmp_path)
+
+
+def test_deck_currents_of_the_benches():
+    # the decks are netlisted by make, which make test does not run, so the schematics are read
+    for bench, name in datasheet.CURRENT_PARAMS.items():
+        stem = {"wilson_sweep": "wilson_sweep", "mirror_sweep": "mirror", "cascode_sweep": "cascode"}.get(bench, bench)
+        text = (ROOT / f"xschem/{stem}_tb.sch").read_text()
+        assert re.search(rf"(?m)^\.param {name}=(25|50)n$", text), bench
 
 
 def test_voided_run_fails(tmp_path):
@@ -85,7 +164,7 @@ def test_missing_runs_fail(tmp_path):
         run_figures(tmp_path, "pair_n")
     write_run(tmp_path, "pair_n", "tt_sample_1", "offset_mv = 1.0\n")
     with pytest.raises(DatasheetError, match="1 mismatch runs"):
-        bench_rows("pair_n", tmp_path, 2, [])
+        bench_rows("pair_n", tmp_path, 2, [], 50)
 
 
 def test_one_sample_has_no_sigma():
@@ -97,17 +176,29 @@ def test_one_sample_has_no_sigma():
 
 def test_figures_file_round_trip(tmp_path):
     path = tmp_path / "figures.csv"
-    write_figures([("pair_n", "offset_mv", "tt", 40, "sigma", 2.2912345)], path)
-    assert read_figures(path) == {("pair_n", "offset_mv", "tt", 40, "sigma"): pytest.approx(2.29123)}
+    write_figures([("pair_n", "offset_mv", "tt", 50.0, 40, "sigma", 2.2912345),
+                   ("signoff", "wp_pair_n.area_um2", "", None, 0, "value", 108.25)], path)
+    assert read_figures(path) == {("pair_n", "offset_mv", "tt", 50.0, 40, "sigma"): pytest.approx(2.29123),
+                                  ("signoff", "wp_pair_n.area_um2", "", None, 0, "value"): 108.25}
+
+
+HEAD = "# Generated\nbench,figure,corner,current_na,samples,statistic,value\n"
 
 
 @pytest.mark.parametrize("text", [
-    "bench,figure,corner,samples,statistic,value\npair_n,offset_mv,tt,40,sigma,2.2\n",
+    "bench,figure,corner,current_na,samples,statistic,value\npair_n,offset_mv,tt,50,40,sigma,2.2\n",
     "# Generated\nbench,figure,corner,value\n",
-    "# Generated\nbench,figure,corner,samples,statistic,value\npair_n,offset_mv,tt,40,sigma\n",
-    "# Generated\nbench,figure,corner,samples,statistic,value\npair_n,offset_mv,tt,forty,sigma,2.2\n",
-    "# Generated\nbench,figure,corner,samples,statistic,value\npair_n,offset_mv,tt,40,sigma,nan\n",
-])
+    "# Generated\nbench,figure,corner,samples,statistic,value\npair_n,offset_mv,tt,40,sigma,2.2\n",
+    HEAD + "pair_n,offset_mv,tt,50,40,sigma\n",
+    HEAD + "pair_n,offset_mv,tt,50,forty,sigma,2.2\n",
+    HEAD + "pair_n,offset_mv,tt,50,40,sigma,nan\n",
+    HEAD + "pair_n,offset_mv,tt,,40,sigma,2.2\n",
+    HEAD + "pair_n,offset_mv,tt,fifty,40,sigma,2.2\n",
+    HEAD + "pair_n,offset_mv,tt,nan,40,sigma,2.2\n",
+    HEAD + "pair_n,offset_mv,tt,-50,40,sigma,2.2\n",
+    HEAD + "pair_n,offset_mv,tt,50,40,sigma,2.2\npair_n,offset_mv,tt,50,40,sigma,2.3\n",
+], ids=["no notice", "short header", "no current column", "short row", "garbled samples", "nan value",
+        "blank current", "garbled current", "nan current", "negative current", "a figure twice"])
 def test_garbled_figures_file_fails(tmp_path, text):
     path = tmp_path / "figures.csv"
     path.write_text(text)
@@ -118,6 +209,22 @@ def test_garbled_figures_file_fails(tmp_path, text):
 def test_missing_figure_fails():
     with pytest.raises(DatasheetError, match="offset_mv"):
         Figures({}).get("pair_n", "offset_mv")
+
+
+def test_figure_at_a_current():
+    figures = Figures({("mirror_sweep", "vgs_v", "tt", 5.0, 0, "value"): 0.37,
+                       ("mirror_sweep", "vgs_v", "tt", 100.0, 0, "value"): 0.48,
+                       ("mirror", "vgs_v", "tt", 25.0, 0, "value"): 0.43})
+    assert figures.get("mirror_sweep", "vgs_v", current=100) == 0.48
+    assert figures.get("mirror_sweep", "vgs_v", current=5) == 0.37
+    assert figures.get("mirror", "vgs_v") == 0.43
+    assert figures.current("mirror", "vgs_v") == 25
+    with pytest.raises(DatasheetError, match="2 currents"):
+        figures.get("mirror_sweep", "vgs_v")
+    with pytest.raises(DatasheetError, match="40 nA"):
+        figures.get("mirror_sweep", "vgs_v", current=40)
+    with pytest.raises(DatasheetError):
+        figures.current("mirror_sweep", "vgs_v")
 
 
 @pytest.mark.parametrize("report", ['{"verdict": "FAIL", "figures": {}}', '{"verdict": "PASS", "figures": {}}', "{"])
@@ -144,6 +251,28 @@ def test_worst_corner(values, expected):
 def test_worst_of_nothing_fails():
     with pytest.raises(DatasheetError):
         worst({})
+
+
+# Picking the tightest compliance, here between two currents at one corner
+
+@pytest.mark.parametrize("edge, windows, expected", [
+    ("low", {("tt", 5): (0.37, None), ("tt", 100): (0.49, None)}, ("tt", 100)),
+    ("low", {("tt", 100): (0.49, None), ("tt", 5): (0.37, None)}, ("tt", 100)),
+    ("high", {("tt", 5): (None, 1.674), ("tt", 100): (None, 1.662)}, ("tt", 100)),
+    ("high", {("tt", 100): (None, 1.662), ("tt", 5): (None, 1.674)}, ("tt", 100)),
+    ("both", {("tt", 5): (0.29, 0.46), ("tt", 100): (0.39, 0.58)}, ("tt", 5)),
+    ("both", {("tt", 100): (0.39, 0.58), ("tt", 5): (0.29, 0.46)}, ("tt", 5)),
+    ("low", {("tt", 5): (0.4, None), ("tt", 100): (0.4, None)}, ("tt", 5)),
+], ids=["low", "low reversed", "high", "high reversed", "both", "both reversed", "tie"])
+def test_tightest_compliance(edge, windows, expected):
+    assert worst_compliance(windows, edge) == (expected, windows[expected])
+
+
+def test_tightest_compliance_of_nothing_fails():
+    with pytest.raises(DatasheetError):
+        worst_compliance({}, "low")
+    with pytest.raises(DatasheetError):
+        worst_compliance({("tt", 5): (0.4, None)}, "middle")
 
 
 # Hand compliance
@@ -247,28 +376,41 @@ def test_offset_sigma_against_pelgrom(figures, hand, cell, samples):
         assert 1 / 1.5 < simulated / expected < 1.5, name
 
 
-def test_compliance_against_hand_at_tt(figures):
+@pytest.mark.parametrize("current", [25, 100, 5])
+def test_compliance_against_hand_at_tt(figures, current):
     limit = limit_pct()
-    low = figures.get("wilson_sweep", "window_low_v")
-    assert wilson_compliance(figures.get("wilson_sweep", "vgs_v"), 27, limit)[0] <= low
-    assert low <= wilson_compliance(figures.get("wilson_sweep", "vgs_v"), 27, limit)[1]
 
-    high = figures.get("cascode_sweep", "window_high_v")
+    def get(bench, name):
+        return figures.get(bench, name, current=current)
+
+    low = get("wilson_sweep", "window_low_v")
+    assert wilson_compliance(get("wilson_sweep", "vgs_v"), 27, limit)[0] <= low
+    assert low <= wilson_compliance(get("wilson_sweep", "vgs_v"), 27, limit)[1]
+
+    high = get("cascode_sweep", "window_high_v")
     floor, ceiling = cascode_compliance(1.8, 27, limit)
     assert floor <= high <= ceiling
 
-    vgs = figures.get("mirror_sweep", "vgs_v")
-    early = figures.get("mirror_sweep", "rout_gohm") * figures.get("mirror_sweep", "iout_na")
+    vgs = get("mirror_sweep", "vgs_v")
+    early = get("mirror_sweep", "rout_gohm") * get("mirror_sweep", "iout_na")
     estimate = mirror_window(vgs, early, 27, limit)
-    for edge, hand_edge in zip((figures.get("mirror_sweep", "window_low_v"), figures.get("mirror_sweep", "window_high_v")),
-                               estimate):
+    for edge, hand_edge in zip((get("mirror_sweep", "window_low_v"), get("mirror_sweep", "window_high_v")), estimate):
         assert 0.6 < abs(edge - vgs) / abs(hand_edge - vgs) < 1.5
 
 
+def test_wilson_compliance_moves_with_current(figures):
+    # V_GS rises by n U_T ln 20 from 5 nA to 100 nA, and the compliance with it
+    slope = figures.get("wilson_sweep", "slope_mv", current=25) / 1000
+    rise = figures.get("wilson_sweep", "window_low_v", current=100) - figures.get("wilson_sweep", "window_low_v", current=5)
+    assert rise == pytest.approx(slope * math.log(20), rel=0.25)
+
+
 @pytest.mark.parametrize("bench", datasheet.SWEEP_BENCHES)
-def test_output_resistance_ac_against_dc(figures, bench):
+@pytest.mark.parametrize("current", datasheet.CURRENTS_NA)
+def test_output_resistance_ac_against_dc(figures, bench, current):
     for corner in datasheet.corners():
-        ac, dc = figures.get(bench, "rout_gohm", corner), figures.get(bench, "rout_dc_gohm", corner)
+        ac = figures.get(bench, "rout_gohm", corner, current=current)
+        dc = figures.get(bench, "rout_dc_gohm", corner, current=current)
         assert dc == pytest.approx(ac, rel=0.05), corner
 
 

@@ -44,9 +44,10 @@ def run_folder(tmp_path, monkeypatch):
 
 # Limits
 
+@pytest.mark.parametrize("in_a", [25e-9, 5e-9, 100e-9])
 @pytest.mark.parametrize("sign", [1, -1])
-def test_just_past_limit(sign):
-    in_a, out_a = currents([0.0, sign * 1.999, sign * 2.001])
+def test_just_past_limit(sign, in_a):
+    in_a, out_a = currents([0.0, sign * 1.999, sign * 2.001], in_a)
     low_v, high_v = window([0.0, 0.1, 0.2], ratio_error(in_a, out_a, 2.0), -2, 2)
     # 1.999 % is inside and 2.001 % outside, so the edge falls halfway between them
     assert (low_v, high_v) == pytest.approx((0.0, 0.15))

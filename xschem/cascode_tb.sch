@@ -70,6 +70,9 @@ value=".param vdd=1.8
 .param vshift=0.45
 .csparam hand_ratio=\{hand_ratio\}
 .csparam supply=\{vdd\}
+.csparam step_low=\{0.9*iref\}
+.csparam step_high=\{1.1*iref\}
+.csparam step=\{0.1*iref\}
 .control
 set num_threads=1
 op
@@ -85,7 +88,7 @@ print vsg_v
 print vsd_v
 
 * subthreshold slope n U_T of the source device, from a 10 % step of the reference either way
-dc iref 22.5n 27.5n 2.5n
+dc iref $&step_low $&step_high $&step
 let source_gate = v(vdd) - v(vb)
 let slope_mv = 1000 * (source_gate[2] - source_gate[0]) / ln(i(vref)[2] / i(vref)[0])
 print slope_mv

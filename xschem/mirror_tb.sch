@@ -29,6 +29,9 @@ value=".param vdd=1.8
 .param iin=25n
 .csparam hand_ratio=\{hand_ratio\}
 .csparam supply=\{vdd\}
+.csparam step_low=\{0.9*iin\}
+.csparam step_high=\{1.1*iin\}
+.csparam step=\{0.1*iin\}
 .control
 set num_threads=1
 op
@@ -42,8 +45,8 @@ print ratio_error_pct
 print vgs_v
 
 * subthreshold slope n U_T of the input device, from a 10 % step of its current either way
-dc iin 22.5n 27.5n 2.5n
-let slope_mv = 1000 * (v(iin)[2] - v(iin)[0]) / ln(27.5 / 22.5)
+dc iin $&step_low $&step_high $&step
+let slope_mv = 1000 * (v(iin)[2] - v(iin)[0]) / ln(1.1 / 0.9)
 print slope_mv
 
 * output resistance at half the supply

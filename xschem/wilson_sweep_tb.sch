@@ -65,6 +65,9 @@ value=".param vdd=1.8
 .param iin=25n
 .csparam hand_ratio=\{hand_ratio\}
 .csparam supply=\{vdd\}
+.csparam step_low=\{0.9*iin\}
+.csparam step_high=\{1.1*iin\}
+.csparam step=\{0.1*iin\}
 .control
 set num_threads=1
 op
@@ -80,7 +83,7 @@ print vgs_v
 print vin_v
 
 * subthreshold slope n U_T of the mirror devices, from a 10 % step of the feed either way
-dc iref 22.5n 27.5n 2.5n
+dc iref $&step_low $&step_high $&step
 let slope_mv = 1000 * (v(x1.gate)[2] - v(x1.gate)[0]) / ln(i(vout)[2] / i(vout)[0])
 print slope_mv
 

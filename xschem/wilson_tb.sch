@@ -13,7 +13,7 @@ C {devices/gnd.sym} 420 -140 0 0 {name=l3 lab=0}
 C {devices/vsource.sym} 80 -200 0 0 {name=Vdd value=\{vdd\}}
 C {devices/lab_pin.sym} 80 -230 0 0 {name=l4 sig_type=std_logic lab=VDD}
 C {devices/gnd.sym} 80 -170 0 0 {name=l5 lab=0}
-C {devices/isource.sym} 200 -300 0 0 {name=Iin value=25n}
+C {devices/isource.sym} 200 -300 0 0 {name=Iin value=\{iin\}}
 C {devices/lab_pin.sym} 200 -330 0 0 {name=l6 sig_type=std_logic lab=VDD}
 C {devices/vsource.sym} 200 -200 0 0 {name=Vin value=0}
 C {devices/lab_pin.sym} 200 -250 0 1 {name=l10 sig_type=std_logic lab=SENSE}
@@ -26,6 +26,7 @@ value="tcleval(.lib $::PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt)"
 C {devices/code_shown.sym} 760 -540 0 0 {name=control only_toplevel=true
 value=".param vdd=1.8
 .param hand_ratio=2
+.param iin=25n
 .csparam hand_ratio=\{hand_ratio\}
 .control
 set num_threads=1

@@ -48,7 +48,7 @@ A cell is built with `python -m winplane.cells NAME`, which writes `build/gds/NA
 
 `make check-layout` runs our own layout check (`python -m winplane.check build/gds/NAME.gds`) over every cell. It fails a matched group whose rows do not end in dummies of the group's size level with the row, that no closed rectangular tap ring of the right implant encloses with contacts along every side, whose gates are not in the well that the ring taps, whose floating well has no p+ ring of its own, whose dummies are not on the ring's net, or whose members have a gate on the ring's net. A member's source or drain shorted to the ring's net is left to LVS, because some cells put a source there by design. The table in `doc/primitives.rst` gives each rule and its tolerance. `signoff` plants three faults in a copy of the project to show that the check catches them (`tests/faults/`).
 
-`make datasheet` characterises the primitives for their datasheet outside CI (about four minutes on eight cores). It signs off the primitives for their areas, then runs `signoff sim` on the benches of `doc/datasheet/primitives.toml` at every corner and crossing and over 40 and 300 mismatch samples at tt, and writes the figures to `doc/datasheet/figures.csv`. `python -m winplane.datasheet render` makes the tables of `doc/primitives_datasheet.rst` from that file, the kit's mismatch constants and the schematics, and a test fails when the committed tables differ from what it makes.
+`make datasheet` characterises the primitives for their datasheet outside CI (about eleven minutes on eight cores). It signs off the primitives for their areas, then runs `signoff sim` on the benches of `doc/datasheet/primitives.toml` at every corner and crossing, the three compliance sweeps at 5, 25, 40 and 100 nA, and over 40 and 300 mismatch samples at tt, and writes the figures to `doc/datasheet/figures.csv`. `python -m winplane.datasheet render` makes the tables of `doc/primitives_datasheet.rst` from that file, the kit's mismatch constants and the schematics, and a test fails when the committed tables differ from what it makes.
 
 The MCBS comparator (`xschem/mcbs_comparator.sch`) is drawn in xschem and held on its schematic until it is laid out. `make sizing` runs `python -m winplane.sizing --sweep --search`, which calibrates the paper's gain and GBW equations on the kit models at every corner and crossing, moves each sizing lever alone, searches for the smallest footprint that keeps every rule and writes its tables to `doc/mcbs_comparator_sizing.txt` (outside CI; see the comparator's datasheet for the time). `doc/mcbs_comparator.rst` is the comparator's datasheet.
 
