@@ -95,13 +95,16 @@ def nanoamperes(text):
     return round(spice_number(text) * 1e9, 9)
 
 
-def bench_current_na(bench, config=ROOT / CONFIG, root=ROOT):
-    """The bias current in nA that a bench's deck sets by default."""
+def configuration(config=ROOT / CONFIG):
     try:
-        data = tomllib.loads(Path(config).read_text())
+        return tomllib.loads(Path(config).read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise DatasheetError(f"{config} can't be read: {error}") from None
-    decks = [entry["deck"] for entry in data.get("bench", []) if entry.get("name") == bench]
+
+
+def bench_current_na(bench, config=ROOT / CONFIG, root=ROOT):
+    """The bias current in nA that a bench's deck sets by default."""
+    decks = [entry["deck"] for entry in configuration(config).get("bench", []) if entry.get("name") == bench]
     if len(decks) != 1:
         raise DatasheetError(f"{config} has {len(decks)} benches named {bench}")
     deck = Path(root) / decks[0]
@@ -268,8 +271,10 @@ def read_figures(path):
             current = None if current == "" and bench == "signoff" else float(current)
         except ValueError:
             raise DatasheetError(f"{path}:{number}: the current, samples or value is not a number") from None
-        if not math.isfinite(value) or not (current is None or math.isfinite(current) and current > 0):
-            raise DatasheetError(f"{path}:{number}: the current or the value is not a finite number above zero")
+        if not math.isfinite(value):
+            raise DatasheetError(f"{path}:{number}: the value is not finite")
+        if current is not None and not (math.isfinite(current) and current > 0):
+            raise DatasheetError(f"{path}:{number}: the current is not a finite number above zero")
         key = (bench, figure, corner, current, samples, statistic)
         if key in figures:
             raise DatasheetError(f"{path}:{number}: {figure} of {bench} at {corner} is given twice")
@@ -423,11 +428,7 @@ def limit_pct(limits=ROOT / LIMITS, row="wilson_ratio"):
 
 
 def corners(config=ROOT / CONFIG):
-    try:
-        data = tomllib.loads(Path(config).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise DatasheetError(f"{config} can't be read: {error}") from None
-    return {corner["name"]: corner for corner in data["corner"]}
+    return {corner["name"]: corner for corner in configuration(config)["corner"]}
 
 
 class Hand:
