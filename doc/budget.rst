@@ -23,29 +23,29 @@ of each item beside the wall time measured for what exists so far. Each landing 
      - 4
      - 3 min
      - 2 min
-     - 35 s
-     - 33 s
+     - 40 s
+     - 47 s
    * - pytest
      -
      - 4
      - 2 min
      - 1 min
-     - 203 s
-     - 194 s (with the sizing, hold, tile-bench, retention and conversion tests' ngspice runs)
+     - 261 s
+     - 226 s (with the sizing, hold, tile-bench, retention and conversion tests' ngspice runs)
    * - primitives: DRC, LVS, extraction, Wilson at 5 corners, injection, layout-check faults
      - 10
      - 6
      - 3 min
      - 2 min
-     - 22 s
-     - 11 s (7 of 7 cells, 3 benches, 3 faults)
+     - 24 s
+     - 18 s (7 of 7 cells, 3 benches, 3 faults)
    * - mcbs: offset, ``autozero_open``, ac, static, decision, retention, conversion
      - 430
      - 81
      - 42 min
      - 13 min
-     - 1358 s
-     - 449 s (on the schematics: ac, decision, static, retention and conversion at 5 corners,
+     - 1590 s
+     - 572 s (on the schematics: ac, decision, static, retention and conversion at 5 corners,
        offset over 40 samples, hold at 2, and ``autozero_open`` over the same 200 offset runs)
    * - readout: pattern test and the 1.4 V bench
      - 65
@@ -59,19 +59,18 @@ of each item beside the wall time measured for what exists so far. Each landing 
      - about 113
      - about 59 min
      - about 21 min
-     - 1621 s
-     - 688 s
+     - 1917 s
+     - 864 s
 
-The measured figures come from ``.ci/run`` on fresh clones of the landing that added the conversion
-and retention benches, with an empty HOME: on all eight cores at commit 60c04fc, and under
-``taskset -c 0,1`` at commit d73f7f7, whose code is the same. A first run on eight cores at commit
-16e1cdc took 922 s while other simulations shared the machine, so its figures are not entered, and
-a later one at commit 23e7208, which changed this page only, took 872 s (mcbs 568 s, pytest 249 s)
-with the machine to itself, so the eight-core figures vary by about a quarter from run to run. ``.ci/run`` calls ``make``
+The measured figures come from ``.ci/run`` on fresh clones of commit 222ae77, the landing that
+gave the mirrors' compliance against input current, with an empty HOME: once on all eight cores and
+once under ``taskset -c 0,1``, each with the machine to itself. The landing before it, which added
+the conversion and retention benches, measured 1621 s on two cores and 688 s to 946 s on eight, so
+the eight-core figures vary by about a quarter from run to run, and this landing's two-core run
+took 18 % longer in the mcbs row, whose benches it did not change. ``.ci/run`` calls ``make``
 (the environment, the build and the three sign-off runs) and then ``make test``. The install and
-build row is the wall time of ``make`` less its three sign-off runs. The previous landing's figures
-were 574 s on two cores and 371 s on eight for all of CI. Both runs of this landing passed, with
-SIGNOFF PASS for the primitives and SIGNOFF OPEN for mcbs and readout.
+build row is the wall time of ``make`` less its three sign-off runs. Both runs of this landing
+passed, with SIGNOFF PASS for the primitives and SIGNOFF OPEN for mcbs and readout.
 
 The mcbs row now carries every bench of the plan: the offset row's 40 samples at five corners (its
 lower end is read from the same runs), the 200 runs of ``autozero_open``, ac, decision, static,
@@ -79,7 +78,7 @@ retention at 85 C and hold, and the conversion. The conversion is a command that
 runs at each corner (the noise of the autozero state, a calibration of 164 us and two passes of
 2.86 ms on sixteen tiles), about 7 minutes of one core per corner and 35 CPU-minutes for the five,
 against the plan's 18. It is the longest run of CI, and on eight cores the mcbs row ends with it. On two cores the mcbs
-row took 23 minutes, and all of CI 27 minutes, within the 60.
+row took 27 minutes, and all of CI 32 minutes, within the 60.
 The pytest row gains least from more cores, because pytest runs one test at a time; its ngspice
 runs are the sizing calibrations, the hold decks, the tile benches' planted cases, the retention
 bench's planted leaks and one noise run of the conversion bench. The install downloads scipy into

@@ -699,8 +699,9 @@ The levels are placed in three passes, each a run of the sixteen tiles:
    stored one (as after a neighbour whose last bit was one) and once at zero.
 
 The codes row is met on the schematic at the five corners in the run below, with the worst error
-0.86 LSB at ss_1v98, but not in every run: it misses in 3 of 20 runs at ss_1v62 (below), and two
-of the four CI runs of this landing read 1.08 LSB at ff_1v62. Every level beside a threshold reads within 0.74 LSB of the fit on V5, and every range end
+0.86 LSB at ss_1v98, but not in every run: it misses in 3 of 20 runs at ss_1v62 (below), two
+of the four CI runs of this landing read 1.08 LSB at ff_1v62, and one of two later CI runs read
+1.21 LSB at ff_1v98. Every level beside a threshold reads within 0.74 LSB of the fit on V5, and every range end
 reads its end code from both stored levels.
 
 .. list-table:: Conversion bench on the schematic: worst errors after the fit (LSB), range ends that miss, and the noise sources
@@ -761,7 +762,10 @@ schematics of this landing, with each run's table of levels in ``conversion.txt`
 every run of the bench draws its own decision noise. The four CI runs of this landing (``.ci/run``
 at commits 16e1cdc, 23e7208 and a5264de on eight cores and d73f7f7 on two) read codes errors of
 -0.66 to +0.68 LSB at tt, -0.46 to +0.66 at ss_1v62, -0.92 to +0.86 at ss_1v98, -0.71 and +1.08 at
-ff_1v62 and -0.73 to -0.78 at ff_1v98, and levels beside thresholds within 0.70 LSB.
+ff_1v62 and -0.73 to -0.78 at ff_1v98, and levels beside thresholds within 0.70 LSB. The two CI
+runs at commit 222ae77, which changed no part of the tile, read -0.52 at tt, +0.50 and +0.59 at
+ss_1v62, +0.81 at ss_1v98, -0.71 at ff_1v62, and -0.78 (eight cores) and +1.21 (two cores) at
+ff_1v98.
 The LSB is the one the fit on V5 measures, which matches the ramp's. The level 0.2 LSB above
 threshold 101 reads 101 at every corner, 0.7 LSB over the fit: the comparator does not decide 0.2 LSB
 within the 8 us before BITX changes, which the decision bench's deciding overdrive of up to 0.39 LSB
