@@ -715,8 +715,9 @@ hand figure of each cell is built from that. At the benches' 25 nA:
 Against the input current, at tt from 5 nA to 100 nA:
 
 - The Wilson mirror's compliance follows M2's V_GS, which rises by n U_T ln 20 (0.115 V) from
-  0.372 V to 0.487 V. It stays 0.9 mV to 3.8 mV above V_GS at every corner and current. The tightest figure of the nine corners and four currents is 0.548 V, at the
-  slow cold crossing and 100 nA. At 40 nA it is 0.515 V at the same corner.
+  0.372 V to 0.487 V. It stays 0.9 mV to 3.8 mV above V_GS at every corner and current. The
+  tightest figure of the nine corners and four currents is 0.548 V, at the slow cold crossing and
+  100 nA. At 40 nA it is 0.515 V at the same corner.
 - The 1:2 mirror's window moves up with V_GS, from 0.291 V to 0.456 V at 5 nA to 0.391 V to
   0.584 V at 100 nA. Its output resistance falls as 1/I, so its Early voltage stays near 6 V and the
   window keeps its width of 0.16 V to 0.19 V.
@@ -724,8 +725,9 @@ Against the input current, at tt from 5 nA to 100 nA:
   toward moderate inversion (n U_T from 52 mV to 58 mV), so MB needs a little more V_SD and the edge
   falls by 12 mV. The hand bracket does not depend on the current, and every figure stays inside it.
 
-The hand bracket is worked at each current from that run's own V_GS and output resistance, and the
-datasheet gives it beside every figure. Every measured figure of the three cells lies inside its
+The hand bracket of each mirror is worked at each current from that run's own V_GS and output
+resistance (the cascode's from the supply and temperature alone), and the datasheet gives it beside
+every figure. Every measured figure of the three cells lies inside its
 bracket at every corner and current. The output resistance of both mirrors falls as 1/I, from 50 GOhm
 at 5 nA to 2.9 GOhm at 100 nA for the Wilson.
 
