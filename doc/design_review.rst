@@ -64,10 +64,10 @@ Findings
        prints the densities and the autozero sample that size ``trnoise`` and ``trrandom``. The
        conversion bench takes its ``trnoise`` and ``trrandom`` from ``.noise`` of the tile at each
        corner, and a test holds them to the hand figures at tt. ``trnoise`` draws anew in every
-       run, so CI's codes figure moves between runs (two of four CI runs of this landing read
-       1.08 LSB at ff_1v62, and a later one 1.21 LSB at ff_1v98). Of 20 conversion runs at ss_1v62 with noise
-       seeds 1 to 20 (outside CI, the tile's datasheet), three miss the codes row
-       (1.00 LSB to 1.23 LSB), and the code minus fit scatters by 0.29 LSB rms against 0.15 LSB:
+       run, so CI's codes figure moves between runs (two of the four CI runs of the conversion's
+       landing read 1.08 LSB at ff_1v62, and a later one 1.21 LSB at ff_1v98). Of 20 conversion
+       runs at ss_1v62 with noise seeds 1 to 20 (outside CI, the tile's datasheet), three miss the
+       codes row (1.00 LSB to 1.23 LSB), and the code minus fit scatters by 0.29 LSB rms against 0.15 LSB:
        at 1.62 V the pixel's range allows an LSB of 1.42 mV, not the 1.66 mV to 1.75 mV of the
        budget, so the noise with its drift is about 0.17 LSB. Not met; ``mcbs:spec:codes*``.
    * - 3

@@ -144,10 +144,10 @@ def test_current_of_a_deck(tmp_path):
 
 
 def test_deck_currents_of_the_benches():
-    # the decks are netlisted by make, which make test does not run, so the schematics are read
+    # the decks are netlisted by make, which make test does not run, so their schematics are read
+    decks = {entry["name"]: Path(entry["deck"]).stem for entry in datasheet.configuration()["bench"]}
     for bench, name in datasheet.CURRENT_PARAMS.items():
-        stem = {"wilson_sweep": "wilson_sweep", "mirror_sweep": "mirror", "cascode_sweep": "cascode"}.get(bench, bench)
-        text = (ROOT / f"xschem/{stem}_tb.sch").read_text()
+        text = (ROOT / f"xschem/{decks[bench]}_tb.sch").read_text()
         assert re.search(rf"(?m)^\.param {name}=(25|50)n$", text), bench
 
 

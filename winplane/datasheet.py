@@ -14,7 +14,7 @@ from pathlib import Path
 
 from winplane import pelgrom, sweep
 from winplane.sizing import SizingError, thermal_voltage
-from winplane.wilson import device_sizes
+from winplane.wilson import deck_param_text, device_sizes
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "doc/datasheet/primitives.toml"
@@ -109,14 +109,11 @@ def bench_current_na(bench, config=ROOT / CONFIG, root=ROOT):
         raise DatasheetError(f"{config} has {len(decks)} benches named {bench}")
     deck = Path(root) / decks[0]
     try:
-        text = deck.read_text()
+        return nanoamperes(deck_param_text(deck, CURRENT_PARAMS[bench]))
     except OSError as error:
         raise DatasheetError(f"{deck} can't be read: {error.strerror}") from None
-    name = CURRENT_PARAMS[bench]
-    found = re.findall(rf"(?im)^\.param\s+{re.escape(name)}\s*=\s*(\S+)\s*$", text)
-    if not found:
-        raise DatasheetError(f"{deck} has no .param {name}")
-    return nanoamperes(found[-1])
+    except ValueError as error:
+        raise DatasheetError(f"{deck}: {error}") from None
 
 def log_figures(path):
     """The figures that one run printed as 'name = value' lines; the last one of a name wins."""

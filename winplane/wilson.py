@@ -78,10 +78,15 @@ def netlist_ratio(netlist, cell="wp_wilson_n"):
     return hand_ratio(m1["w"] * m1["m"], m1["l"], m2["w"] * m2["m"], m2["l"])
 
 
-def deck_param(deck, name):
-    """The value of a plain .param in a deck (text or path). The last one wins, as in ngspice."""
+def deck_param_text(deck, name):
+    """The value of a plain .param in a deck (text or path) as written. The last one wins, as in ngspice."""
     text = Path(deck).read_text() if isinstance(deck, Path) else deck
     found = re.findall(rf"(?im)^\.param\s.*?\b{re.escape(name)}\s*=\s*([^\s{{}}']+)", text)
     if not found:
         raise ValueError(f"the deck has no .param {name}")
-    return _number(".param", name, found[-1])
+    return found[-1]
+
+
+def deck_param(deck, name):
+    """The value of a plain .param in a deck (text or path), a plain number."""
+    return _number(".param", name, deck_param_text(deck, name))
