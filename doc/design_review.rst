@@ -497,3 +497,49 @@ cases below. The tile's datasheet gives the tables.
        of the noise table added by hand about 0.17 LSB.
      - Left to the 20-run scatter at ss_1v62 (the tile's datasheet), which the budget's 0.15 LSB
        was set to keep free of misses.
+
+Review of the core and tile schematics
+--------------------------------------
+
+A review of the landed core and tile schematics, with decks of its own built from the landed
+netlists and benches, raised the findings below. Each run named in the last column is the project's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 24 7 24 24 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Run
+   * - E1
+     - The offset row's band reaches 7.5 mV to 8.4 mV at tt, ff_1v62 and ff_1v98. At the trip the
+       restoring stage takes current from COMP that it does not take at the autozero balance, so
+       the comparator decides 5 mV to 6 mV above the balance. At 85 C the selected pixel's dark
+       current flows through the autozero loop and moves the balance the other way by about as
+       much, so a fixed correction cannot centre every corner.
+     - blocker
+     - Not fixed. The means spread by about 5 mV between -20 C and 85 C for a G_m of about
+       0.4 uS, which leaves no room for three sigma of 3.6 mV. A sink switched onto COMP during
+       autozero and a full mirror of MV's current into the load were tried on scratch copies; the
+       mirror meets the band on the schematic only with a static current, trip gap or noise that
+       misses (the tile's datasheet, Residual offset). The row stays pending.
+     - Offset bench, 40 samples at the five corners, and ``autozero_open``.
+     - ``signoff sim signoff/mcbs.toml offset --corner NAME --schematic`` at the five corners and
+       ``signoff sim doc/crossings/mcbs.toml offset`` at the crossings on this landing: 8.74 mV at
+       worst (tt).
+   * - E2
+     - Every bench started the pixel and V5 at the autozero level. From a saturated pixel the 60 us
+       autozero left V5 some 220 mV short, because the comparator slews 5.5 pF at about 7 mV/us.
+     - blocker
+     - The autozero lasts 300 us, and the offset bench starts every sample from the saturated
+       pixel's clamp level, 0.05 V. The bench repeats the autozero from V_az and prints the
+       difference as ``settle_lsb``, which the project's ``autozero_settling`` row holds within
+       0.1 LSB in every sample. A reset device that precharges the pixel would settle sooner, but
+       it needs a reset line through every tile.
+     - Offset bench from the saturated start at the five corners and four crossings; the
+       conversion bench from the saturated start.
+     - The same offset runs: -0.014 LSB at worst (ss_1v98). Released at 60 us instead, the bench
+       reads -231 LSB at tt against -198 LSB by hand (``tests/test_tile_benches.py``).

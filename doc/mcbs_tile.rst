@@ -103,8 +103,10 @@ because every latch that RAMP never passed is still transparent to BITX (second 
      - last value held
      - low for the row read
 
-V_az is the comparator's autozero level, VDD/2 - 0.18 V. AZ opens before S_k, so that the autozero
-switch's charge lands on the pixel and V5 together and S_k's own charge on V5 alone.
+V_az is the comparator's autozero level, VDD/2 - 0.18 V. AZ is held high for 300 us, because the
+reset must settle from a saturated pixel (Autozero from a saturated pixel, below), and AZ opens
+2 us before S_k, so that the autozero switch's charge lands on the pixel and V5 together and S_k's
+own charge on V5 alone.
 
 Circuit
 -------
@@ -252,8 +254,10 @@ Testbenches
 
 Every bench is an xschem testbench (``xschem/NAME_tb.sch``) around one ``mcbs_tile``, with its bias
 from bench-side reference devices fed by ideal currents and the tile on a supply of its own, so the
-references are never counted. Each deck starts V5 and PD0 at V_az with ``.ic``, because with gmin at
-1e-15 the operating point of a floating node is not defined, and each sets ``.option gmin=1e-15``.
+references are never counted. Each deck starts V5 and PD0 with ``.ic``, because with gmin at 1e-15
+the operating point of a floating node is not defined, and each sets ``.option gmin=1e-15``. The
+offset and conversion benches start them at a saturated pixel's clamp level, the worst state that a
+frame leaves for the next reset, and the others at V_az.
 
 .. list-table::
    :header-rows: 1
@@ -269,12 +273,15 @@ references are never counted. Each deck starts V5 and PD0 at V_az with ``.ic``, 
      - ``supply_na``, the worst state; ``supply_az_na``, ``supply_high_na``, ``supply_low_na``,
        ``supply_read_na``; ``read_ua``, the read current from BL; ``stored_v``, the stored one
    * - ``offset``
-     - Autozeroes through pixel 0 for 60 us, opens AZ and then S0, steps RAMP 40 mV up and sweeps it
-       down at 1 mV/us. The RAMP level at which WRITE falls is found, then the sweep is repeated in
-       the same run (``alterparam``) from 8 mV above to 2 mV below it at 20 uV/us.
+     - Starts pixel 0 and V5 at a saturated pixel's clamp level, 0.05 V, autozeroes through pixel 0
+       for 300 us, opens AZ and then S0, steps RAMP 40 mV up and sweeps it down at 1 mV/us. The RAMP
+       level at which WRITE falls is found, then the sweep is repeated in the same run
+       (``alterparam``) from 8 mV above to 2 mV below it at 20 uV/us. A third run repeats the
+       autozero from V_az.
      - ``residual_mv``, the RAMP level of the fine sweep's decision less V_az; ``stored_mv``, V5
        less RAMP at the end of autozero (the raw offset); ``injection_mv``, V5's step when AZ and S0
-       open; ``coarse_mv``
+       open; ``coarse_mv``; ``settle_lsb``, V5 at the end of autozero from the saturated start less
+       V5 there from V_az, in LSB of 1.2 mV
    * - ``hold``
      - Autozeroes pixel 0 as above, then holds V5 for one conversion (255 T_c = 2.55 ms) with 1 nA
        flowing out of each pixel node, so the other three pixels sit at their clamps. It runs once
@@ -295,7 +302,8 @@ references are never counted. Each deck starts V5 and PD0 at V_az with ``.ic``, 
        sources
 
 Tests in ``tests/test_tile_benches.py`` hold each bench to a planted case: a 3 mV step in series
-with RAMP after autozero moves ``residual_mv`` by -3 mV, 10 nA added in one state's window moves
+with RAMP after autozero moves ``residual_mv`` by -3 mV, an autozero released at 60 us leaves
+``settle_lsb`` within 25 % of its hand figure (below), 10 nA added in one state's window moves
 that state's figure by 10 nA and makes it the worst, in two orders, a 100 fA leak planted on V5
 moves the droop by its hand figure I T / C_5, and a leak that follows RAMP makes each of the two
 droops the larger one in turn. ``tests/test_retention.py`` plants a leak on each storage node in
@@ -409,8 +417,11 @@ Residual offset
 
 The offset row is met at ss_1v62 and ss_1v98 and missed at tt, ff_1v62 and ff_1v98. The autozero
 itself works: it takes a raw offset with a sigma of 9 mV to 12 mV down to a residual with a sigma
-of 1.1 mV to 1.2 mV. But the residual has a mean of 4.1 mV to 4.9 mV at those three corners, and
-the row holds the whole band, mean plus and minus three sigma, to 4 mV.
+of 1.2 mV to 1.3 mV. But the residual has a mean of 4.1 mV to 5.0 mV at those three corners, and
+the row holds the whole band, mean plus and minus three sigma, to 4 mV. Every sample starts from a
+saturated pixel and autozeroes for 300 us (Autozero from a saturated pixel, below). The figures
+moved by less than 0.1 mV in the means and 0.08 mV in the sigmas against the 60 us autozero from
+V_az of the previous landing.
 
 .. list-table:: Offset bench, 40 mismatch samples at each corner, on the schematic (mV)
    :header-rows: 1
@@ -421,63 +432,65 @@ the row holds the whole band, mean plus and minus three sigma, to 4 mV.
      - Residual, mean / sigma
      - Band, mean -3 sigma to +3 sigma
    * - tt
-     - 4.64 / 10.00
+     - 4.71 / 10.15
      - -0.58
-     - 4.87 / 1.18
-     - 1.34 to 8.40
+     - 4.95 / 1.26
+     - 1.15 to 8.74
    * - ss_1v62
-     - -0.99 / 8.70
+     - -0.98 / 8.95
      - -1.14
-     - -0.01 / 1.11
-     - -3.35 to 3.33
+     - 0.00 / 1.19
+     - -3.56 to 3.56
    * - ss_1v98
-     - -1.64 / 8.71
+     - -1.65 / 8.91
      - -1.29
-     - 0.02 / 1.16
-     - -3.46 to 3.50
+     - 0.02 / 1.22
+     - -3.65 to 3.68
    * - ff_1v62
-     - 7.11 / 11.75
-     - -0.58
-     - 4.33 / 1.15
-     - 0.89 to 7.77
+     - 7.18 / 11.87
+     - -0.59
+     - 4.39 / 1.23
+     - 0.72 to 8.07
    * - ff_1v98
-     - 5.23 / 11.57
+     - 5.27 / 11.66
      - -0.76
-     - 4.06 / 1.14
-     - 0.65 to 7.48
+     - 4.10 / 1.19
+     - 0.52 to 7.68
    * - ss_1v62_cold (crossing)
-     - 8.31 / 11.59
-     - -0.38
-     - 5.21 / 1.21
-     - 1.57 to 8.85
+     - 8.61 / 12.06
+     - -0.39
+     - 5.49 / 1.45
+     - 1.14 to 9.83
    * - ff_1v62_hot (crossing), 31 of 40 samples
-     - -1.31 / 8.87
+     - -1.30 / 8.94
      - -1.55
-     - -3.37 / 1.57
-     - -8.08 to 1.35
+     - -3.36 / 1.58
+     - -8.11 to 1.38
    * - ss_fastrc (crossing)
-     - -0.99 / 8.71
+     - -0.98 / 8.95
      - -1.26
-     - -0.13 / 1.12
-     - -3.49 to 3.23
+     - -0.12 / 1.19
+     - -3.69 to 3.45
    * - ff_slowrc (crossing)
-     - 7.10 / 11.73
-     - -0.47
-     - 4.42 / 1.13
-     - 1.02 to 7.82
+     - 7.18 / 11.87
+     - -0.48
+     - 4.49 / 1.22
+     - 0.82 to 8.15
 
 The binding corners ran with ``signoff sim signoff/mcbs.toml offset --corner NAME --schematic``,
 the crossings with ``signoff sim doc/crossings/mcbs.toml offset --corner NAME --schematic``, both
 on the schematics of this landing, and the mean and sigma are read from each sample's log. At the
 fast-hot crossing 9 of the 40 runs found no trip in the fine sweep: V5 droops there by about 6 mV/ms
 (Hold droop below), so the trip moves out of the 10 mV window while the sweep runs. The raw offset
-is V5 less RAMP at the end of autozero.
+is V5 less RAMP at the end of autozero, and the injection is V5's change from 1 us before AZ opens
+to 2 us after S0 opens, so at 85 C it holds some 0.7 mV of droop from the pixel's dark current in
+the 2 us between AZ and S0.
 
 At 85 C the mean falls by about 4.5 mV against the cold corners. During autozero the comparator
 sources the selected pixel's dark current through the autozero switch, about 2 nA at 85 C with
 the 5 pF photodiode, which moves the autozero balance the other way from the restoring stage's
 offset described below and nearly cancels it at ss. With the first photodiode of 2.5 pF the means
-were 2.8 mV at ss and 4.2 mV to 5.0 mV elsewhere (the previous landing's table).
+were 2.8 mV at ss and 4.2 mV to 5.0 mV elsewhere (an earlier landing's table).
 
 The raw offset's sigma agrees with its Pelgrom figure from the kit's mismatch constants
 (``winplane.sizing.mismatch``, printed at the end of ``doc/mcbs_hold_sizing.txt``): each device's
@@ -549,10 +562,144 @@ stays on the pending list with these figures. The levers left are the ratio of t
 to the load current, and an autozero in two phases whose second phase balances the comparator at
 its trip without the pixel.
 
+Seven more attempts were made outside CI, on scratch copies of the netlists with the 5 pF photodiode,
+each with 40 samples at the five corners and the 60 us autozero from V_az. The band of each is
+split by temperature, tt at 27 C, the two ss corners at 85 C and the two ff corners at -20 C (mV,
+the lowest and highest end of the bands at those corners).
+
+.. list-table:: Levers tried on the offset, scratch copies outside CI (mV)
+   :header-rows: 1
+
+   * - Attempt
+     - 27 C
+     - 85 C
+     - -20 C
+     - Worst
+     - Other rows
+   * - A. The landed comparator with a sink switched onto COMP by AZ (0.42/0.15 switch, 0.42/4 on
+       VBN, about 1.2 nA)
+     - -0.81 to 5.14
+     - -5.96 to 0.41
+     - -1.45 to 4.41
+     - 5.96
+     - unchanged
+   * - B. MV's current mirrored into the load (an n-mirror of four units to one and a p-mirror of
+       one to four, units W=1 L=2 and W=0.5 L=2, ML on the mirror in place of VBP), tail 80 nA
+     - 0.34 to 3.84
+     - -2.46 to 1.08
+     - -0.04 to 3.59
+     - 3.84
+     - static 184.6 nA at tt
+   * - C. B with a 0.6 nA sink switched onto COMP by AZ (0.42/8 on VBN)
+     - -0.29 to 2.81
+     - -3.15 to 0.23
+     - -0.68 to 2.42
+     - 3.15
+     - static as B
+   * - D. C with the tail cut to about 64 nA (MT L = 2.7)
+     - -0.15 to 3.82
+     - -3.66 to 0.67
+     - -0.59 to 3.35
+     - 3.82
+     - static 145.9 nA at ss_1v98 with three pixels at their clamps
+   * - E. D with the mirror branch at one eighth, n and p units of W=1 L=2, and MK at 4.5/0.5
+     - -0.30 to 3.35
+     - -3.85 to -0.19
+     - -0.71 to 3.54
+     - 3.85
+     - static 139.8 nA; trip gap 0.148 V to 0.153 V; autozero noise 182 uV against 160 uV
+   * - F. E with MK at 5.5/0.5 and the sink at 0.42/12
+     - -0.11 to 3.67
+     - -3.62 to 0.09
+     - -0.53 to 4.01
+     - 4.01
+     - trip gap 0.147 V to 0.149 V
+   * - G. B with MK's drain on the p-mirror's diode node, so that the clamp throttles the load
+     - 0.62 to 12.68
+     - -1.82 to 11.05
+     - -0.02 to 12.32
+     - 12.68
+     - static 141.3 nA, in the autozero state
+
+The band is the sum of four terms, which a DC sweep of the comparator alone with the tile's switch
+on COMP separates (V5 held at V_az, RAMP swept). The trip term: at the trip the Wilson mirror
+carries 2.2 nA to 2.5 nA less than at the balance, which takes 5.0 mV to 6.6 mV of input, so the
+comparator's G_m is about 0.4 uS. The dark term: the selected pixel's 2 nA at 85 C through the
+autozero loop, about -5 mV, and 9 pA at 27 C. The injection, -0.6 mV to -1.3 mV. And three sigma,
+3.6 mV to 3.8 mV, most of it the mismatch of the restoring stage's current at the trip. A sink
+during autozero shifts every corner alike, so it can only centre the means, which the dark term
+spreads by about 5 mV between -20 C and 85 C (attempt A). Both the dark term and the sigma fall
+with G_m. Mirroring MV's current into the load doubles G_m and halves the sigma (attempts B and C),
+but the load then follows MV, and when RAMP is far above V5 (the start of every plane) MV carries
+the whole tail, so the tile draws the tail twice over and the static row misses. A tail cut to
+64 nA fits the static row and leaves G_m 1.6 times the landed one, which puts the band at the edge
+of the row (D to F) with the trip gap at its 0.15 V goal and more noise. Throttling the load with
+the clamp (G) fits the static row at 80 nA but passes the clamp's mismatch through the mirror.
+
+So the offset row stays pending. Attempts B to F show that a comparator with the full mirror can
+meet it on the schematic, but only at the edge of the static, trip gap and noise rules. The levers
+left are a limit on the load's current when RAMP is far above V5, which would let the tail stay at
+80 nA (attempt C's band), and a re-sizing of the comparator around the mirror by the sizing code,
+with the static, trip gap and noise rules in the search.
+
 The planted fault ``autozero_open`` ties the autozero switch's gate to VSS, so the comparator is
 never autozeroed. Under it the band reaches -44.8 mV to 32.6 mV (ff_1v98) with no voided run (CI's
 run of this landing), but ``signoff`` counts a fault caught only when it turns a passing item into a
 failing one, and the offset row, judged over its five corners, fails without the fault too.
+
+Autozero from a saturated pixel
+-------------------------------
+
+A reset starts from whatever the previous frame left. A saturated pixel sits at its clamp, near 0.05
+V, some 0.6 V under V_az, and V5 holds the level it sampled from it. When AZ and S_k close, the
+comparator raises the pixel and V5 at its load current, about 40 nA into C_d + C_5 (5.5 pF at 0.435
+V and more below it), some 7 mV/us, and then settles with the loop's time constant C / G_m, 14 us to
+18 us. With the 60 us autozero of the first benches V5 was left about 280 mV short at tt (the check
+below). We lengthened the autozero to 300 us. A reset device that precharges the pixel from RAMP
+would settle sooner, but it needs a reset line through every tile and every bench, and more current
+during reset spends the static row. The 240 us added to each pixel's reset is about 9 % of a
+conversion.
+
+The offset bench starts every sample from the saturated start and repeats the autozero from V_az in
+the same run. ``settle_lsb`` is the difference of V5 at the end of the two autozeroes, in LSB of
+1.2 mV, and the project's ``autozero_settling`` row holds it within 0.1 LSB in every sample. A
+difference left by a short autozero is negative, because the saturated start approaches from below.
+
+.. list-table:: Autozero settling from a saturated pixel, offset bench, 40 samples on the schematic
+   :header-rows: 1
+
+   * - Corner
+     - Worst ``settle_lsb`` (LSB)
+   * - tt
+     - -0.0004
+   * - ss_1v62
+     - -0.0043
+   * - ss_1v98
+     - -0.0140
+   * - ff_1v62
+     - 0.0000
+   * - ff_1v98
+     - 0.0000
+   * - ss_1v62_cold (crossing)
+     - -0.0062
+   * - ff_1v62_hot (crossing)
+     - 0.0001
+   * - ss_fastrc (crossing)
+     - -0.0031
+   * - ff_slowrc (crossing)
+     - 0.0000
+
+The runs are those of the offset table above. The table gives four places, so 0.0000 means under
+0.00005 LSB. The length was chosen from scratch decks outside CI with the offset bench's
+tile and bias, the autozero from both starts and nothing after it: at ss_1v98 the worst of 40
+samples was 0.21 LSB short at 250 us, 0.013 LSB at 300 us and 0.0045 LSB at 320 us, and the
+nominal tile at every corner and crossing was within 0.014 LSB at 250 us.
+
+The figure is checked once against a hand figure. With AZ released at 60 us at tt, the saturated
+start has only slewed, by 40 nA x 60 us / 5.5 pF = 0.436 V from 0.05 V, while the start at V_az has
+settled at 0.7245 V, so V5 is left 0.238 V or -198 LSB short by hand. The bench reads -231 LSB. The
+hand figure takes C_d at 0.435 V, and the junction is larger below it, so the bench reads 17 %
+more, inside the test's 25 %.
 
 Hold droop
 ----------
@@ -957,12 +1104,11 @@ Open items
 ----------
 
 - The offset row misses at tt, ff_1v62 and ff_1v98, and the ``autozero_open`` fault catches
-  nothing while it does.
+  nothing while it does. A comparator with MV's current mirrored into the load meets it on the
+  schematic only at the edge of the static, trip gap and noise rules (Residual offset).
 - The codes row misses in 3 of 20 noise seeds at ss_1v62, where the noise with its drift is about
   0.17 LSB against the budget's 0.15 LSB.
 - The hold droop misses at the fast-hot crossing, and with it the conversion there.
 - At the slow-cold crossing M1's 2 us of write leave weak stored ones.
-- A reset from a saturated pixel slews C_d + C_5 of 5.5 pF at about 7 mV/us, some 80 us, while the
-  benches autozero for 60 us from V_az.
 - Nothing is laid out, so there is no area, no extraction and no check of the abutment.
 - The readout benches are not built.

@@ -31,12 +31,43 @@ def test_offset_search_reads_a_step_planted_after_autozero(tmp_path, ngspice):
     deck = _bench(tmp_path, "offset")
     assert "\nxdut RAMP " in deck
 
-    # From 63 us, after AZ and S0 open, the tile sees RAMP 3 mV above the bench's, so it trips with
+    # From 303 us, after AZ and S0 open, the tile sees RAMP 3 mV above the bench's, so it trips with
     # the bench's RAMP 3 mV lower.
-    planted = deck.replace("\nxdut RAMP ", "\nxdut RAMPX ") + "\nVplant RAMPX RAMP pwl(0 0 63u 0 63.01u 3m)\n"
+    planted = deck.replace("\nxdut RAMP ", "\nxdut RAMPX ") + "\nVplant RAMPX RAMP pwl(0 0 303u 0 303.01u 3m)\n"
     printed = run_all(tmp_path, ngspice, {"clean": deck, "planted": planted})
     shift = figure(printed["planted"], "residual_mv") - figure(printed["clean"], "residual_mv")
     assert shift == pytest.approx(-3.0, abs=0.15)
+
+
+# autozero from a saturated pixel
+
+# the bench's saturated start, the comparator's load current (half its 80 nA tail) and the pixel and
+# hold capacitance it slews (the 5 pF photodiode at 0.435 V and C5)
+SATURATED_V = 0.05
+LOAD_A = 40e-9
+PIXEL_F = 5.0e-12 + C5_F
+
+
+def _release_az(deck, time):
+    old = "pwl(0 {vdd} 300u {vdd} 300.01u 0)"
+    assert deck.count(old) == 1
+    return deck.replace(old, f"pwl(0 {{vdd}} {time} {{vdd}} {time}.01u 0)")
+
+
+def test_autozero_settling_of_a_short_autozero_against_its_hand_figure(tmp_path, ngspice):
+    deck = _bench(tmp_path, "offset")
+    assert "\n.param vsat=0.05\n" in deck and ".ic v(xdut.x1.v5)={vstart} v(pd0)={vstart}" in deck
+
+    # AZ released at 60 us: the saturated start has slewed the pixel and V5 up at the load current
+    # only, while the start at the autozero level has settled, so V5 is left short by the rest
+    printed = run_all(tmp_path, ngspice, {"clean": deck, "short": _release_az(deck, "60u")})
+    clean = figure(printed["clean"], "settle_lsb")
+    assert abs(clean) < 0.1
+    reference = figure(printed["short"], "v5_ref")
+    hand = -(reference - SATURATED_V - LOAD_A * 60e-6 / PIXEL_F) / LSB_V
+    short = figure(printed["short"], "settle_lsb")
+    assert short < -100
+    assert short == pytest.approx(hand, rel=0.25)
 
 
 # worst static state

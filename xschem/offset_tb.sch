@@ -159,7 +159,7 @@ C {devices/lab_pin.sym} -900 -650 0 0 {name=l31 sig_type=std_logic lab=VDD}
 C {devices/gnd.sym} -900 -550 0 0 {name=l32 lab=0}
 C {devices/code_shown.sym} 900 -900 0 0 {name=models only_toplevel=true
 value="tcleval(.lib $::PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt)"}
-T {autozero through pixel 0, AZ and S0 released, then RAMP swept down through the trip} 120 -560 0 0 0.3 0.3 {}
+T {autozero through pixel 0 from a saturated pixel, AZ and S0 released, then RAMP swept down through the trip} 120 -560 0 0 0.3 0.3 {}
 C {mcbs_tile.sym} 300 -300 0 0 {name=xdut}
 C {devices/lab_pin.sym} 180 -420 0 0 {name=t1 sig_type=std_logic lab=RAMP}
 C {devices/lab_pin.sym} 180 -400 0 0 {name=t2 sig_type=std_logic lab=OFF}
@@ -183,13 +183,13 @@ C {devices/gnd.sym} 300 -140 0 0 {name=t19 lab=0}
 C {devices/vsource.sym} 600 -600 0 0 {name=Vdut value=\{vdd\}}
 C {devices/lab_pin.sym} 600 -630 0 0 {name=l40 sig_type=std_logic lab=VDUT}
 C {devices/gnd.sym} 600 -570 0 0 {name=l41 lab=0}
-C {devices/vsource.sym} 600 -480 0 0 {name=Vramp value="pwl(0 \{vaz\} 65u \{vaz\} 65.01u \{vaz+top\} 85u \{vaz+top\} \{85u+sweep\} \{vaz+bottom\})"}
+C {devices/vsource.sym} 600 -480 0 0 {name=Vramp value="pwl(0 \{vaz\} 305u \{vaz\} 305.01u \{vaz+top\} 325u \{vaz+top\} \{325u+sweep\} \{vaz+bottom\})"}
 C {devices/lab_pin.sym} 600 -510 0 0 {name=l42 sig_type=std_logic lab=RAMP}
 C {devices/gnd.sym} 600 -450 0 0 {name=l43 lab=0}
-C {devices/vsource.sym} 750 -480 0 0 {name=Vaz value="pwl(0 \{vdd\} 60u \{vdd\} 60.01u 0)"}
+C {devices/vsource.sym} 750 -480 0 0 {name=Vaz value="pwl(0 \{vdd\} 300u \{vdd\} 300.01u 0)"}
 C {devices/lab_pin.sym} 750 -510 0 0 {name=l44 sig_type=std_logic lab=AZ}
 C {devices/gnd.sym} 750 -450 0 0 {name=l45 lab=0}
-C {devices/vsource.sym} 900 -480 0 0 {name=Vs0 value="pwl(0 \{vdd\} 62u \{vdd\} 62.01u 0)"}
+C {devices/vsource.sym} 900 -480 0 0 {name=Vs0 value="pwl(0 \{vdd\} 302u \{vdd\} 302.01u 0)"}
 C {devices/lab_pin.sym} 900 -510 0 0 {name=l46 sig_type=std_logic lab=S0}
 C {devices/gnd.sym} 900 -450 0 0 {name=l47 lab=0}
 C {devices/vsource.sym} 1050 -480 0 0 {name=Vhigh value=\{vdd\}}
@@ -204,20 +204,25 @@ value=".param vdd=1.8
 .param top=40m
 .param bottom=-160m
 .param sweep=200u
+* saturated pixel's clamp level, and the LSB that the settling is counted in
+.param vsat=0.05
+.param vstart=\{vsat\}
+.param lsb=1.2m
 .csparam vaz=\{vaz\}
 .csparam half=\{vdd/2\}
-* The hold node and the pixel start at the autozero level, as after the previous reset, because
-* with gmin at 1e-15 their operating point is otherwise undefined.
-.ic v(xdut.x1.v5)=\{vaz\} v(pd0)=\{vaz\}
+.csparam lsb=\{lsb\}
+* The hold node and the pixel start where a saturated pixel's frame leaves them, at its clamp. The
+* .ic also defines their operating point, which with gmin at 1e-15 is otherwise undefined.
+.ic v(xdut.x1.v5)=\{vstart\} v(pd0)=\{vstart\}
 .option gmin=1e-15
 .control
 set num_threads=1
 
 * coarse sweep, 1 mV/us
-tran 0.2u 285u
-meas tran coarse find v(ramp) when v(xdut.x1.write)=$&half fall=1 td=86u
-meas tran v5_az find v(xdut.x1.v5) at=59u
-meas tran v5_held find v(xdut.x1.v5) at=64u
+tran 0.2u 525u
+meas tran coarse find v(ramp) when v(xdut.x1.write)=$&half fall=1 td=326u
+meas tran v5_az find v(xdut.x1.v5) at=299u
+meas tran v5_held find v(xdut.x1.v5) at=304u
 let coarse_mv = (coarse - vaz) * 1e3
 let stored_mv = (v5_az - vaz) * 1e3
 let injection_mv = (v5_held - v5_az) * 1e3
@@ -233,8 +238,16 @@ alterparam top = $&fine_top
 alterparam bottom = $&fine_bottom
 alterparam sweep = 500u
 reset
-tran 0.2u 585u
-meas tran trip find v(ramp) when v(xdut.x1.write)=$&half fall=1 td=86u
+tran 0.2u 825u
+meas tran trip find v(ramp) when v(xdut.x1.write)=$&half fall=1 td=326u
 let residual_mv = (trip - $&const.vaz) * 1e3
 print residual_mv
+
+* the same autozero from the autozero level, against which the saturated start's settling is read
+alterparam vstart = $&const.vaz
+reset
+tran 0.2u 300u
+meas tran v5_ref find v(xdut.x1.v5) at=299u
+let settle_lsb = (tran1.v5_az - v5_ref) / $&const.lsb
+print settle_lsb
 .endc"}

@@ -9,14 +9,14 @@ from winplane.sizing.text import table
 from winplane.wilson import positive_number
 
 
-# stored_mv of the offset bench, mean and sigma in mV
+# stored_mv of the offset bench (300 us of autozero from a saturated pixel), mean and sigma in mV
 SIMULATED_RUN = "signoff sim signoff/mcbs.toml offset, 40 samples"
 SIMULATED_OFFSET_MV = {
-    "tt": (4.64, 10.00),
-    "ss_1v62": (-0.99, 8.70),
-    "ss_1v98": (-1.64, 8.71),
-    "ff_1v62": (7.11, 11.75),
-    "ff_1v98": (5.23, 11.57),
+    "tt": (4.71, 10.15),
+    "ss_1v62": (-0.98, 8.95),
+    "ss_1v98": (-1.65, 8.91),
+    "ff_1v62": (7.18, 11.87),
+    "ff_1v98": (5.27, 11.66),
 }
 
 # The restoring stage hangs off COMP through MS and MK, whose sources sit at COMP. At autozero COMP
