@@ -541,5 +541,5 @@ netlists and benches, raised the findings below. Each run named in the last colu
        it needs a reset line through every tile.
      - Offset bench from the saturated start at the five corners and four crossings; the
        conversion bench from the saturated start.
-     - The same offset runs: -0.014 LSB at worst (ss_1v98). Released at 60 us instead, the bench
-       reads -231 LSB at tt against -198 LSB by hand (``tests/test_tile_benches.py``).
+     - The same offset runs: -0.014 LSB at worst (ss_1v98). Released at 30 us instead, the bench
+       reads -275 LSB at tt against -245 LSB by hand (``tests/test_tile_benches.py``).

@@ -65,29 +65,34 @@ Circuit
      - Role
    * - MT
      - p
-     - 1 / 2, m=2
+     - 1 / 2.35, m=2
      - S VBP VDD VDD
-     - tail, 80 nA
-   * - MR, MV
+     - tail, about 67 nA
+   * - MR
+     - p
+     - 5 / 0.5
+     - X RAMP S S
+     - input device on RAMP, about a third of the tail, in an n-well floated on the tail node S
+   * - MV
      - p
      - 10 / 0.5
-     - X RAMP S S, VSS V5 S S
-     - input pair in an n-well floated on the tail node S
+     - VSS V5 S S
+     - input device on V5, the rest of the tail, in the same well
    * - MW1, MW2
      - n
-     - 12 / 1
+     - 4 / 1, 12 / 1
      - MID G VSS VSS, G G VSS VSS
-     - mirror of the four-transistor Wilson
-   * - MW3, MW4
+     - mirror of the four-transistor Wilson, 1:3
+   * - MW4, MW3
      - n
-     - 10 / 1
-     - COMP X G VSS, X X MID VSS
-     - output and input devices of the Wilson, input X, output COMP
+     - 3.33 / 1, 10 / 1
+     - X X MID VSS, COMP X G VSS
+     - input and output devices of the Wilson, input X, output COMP
    * - ML, MC
      - p
-     - 1 / 2
+     - 1 / 2.35, m=2; 1 / 2
      - Y VBP VDD VDD, COMP VBPC Y VDD
-     - cascode load at half the tail
+     - cascode load, as large as the tail
    * - MS
      - p
      - 1 / 0.5
@@ -95,7 +100,7 @@ Circuit
      - common-gate sense device of the restoring stage
    * - MK
      - p
-     - 3 / 0.5
+     - 7 / 0.5
      - VSS VBPC COMP VDD
      - clamp of COMP's high level
    * - MN
@@ -119,15 +124,25 @@ Circuit
      - WRITE WRITEB
      - output inverter
 
-RAMP drives MR, whose current the Wilson mirror turns around onto COMP against the load's half of
-the tail. MV takes the other half straight to VSS. So COMP rises when RAMP goes above V5, and
-closing COMP onto V5 in the tile is negative feedback (autozero). The mirror pair MW1 and MW2 is
-wider than MW3 and MW4 above it, because it carries most of the flicker noise. MW1 and MW2 are
-equal, and so are MW3 and MW4, so the Wilson stays 1:1.
+RAMP drives MR, whose current the Wilson mirror multiplies by three and turns around onto COMP
+against the load. MV takes the rest of the tail straight to VSS. So COMP rises when RAMP goes above
+V5, and closing COMP onto V5 in the tile is negative feedback (autozero).
+
+The pair is unequal and the Wilson has gain so that the comparator's transconductance is large for
+its supply current. With MR carrying a fraction a of the tail I and a Wilson of ratio k, G_m is
+k gm_R gm_V / (gm_R + gm_V), which in weak inversion is k a (1 - a) κ I / U_T, and the load must
+carry k a I. We take a of about a third and k = 3, so the load equals the tail and G_m is
+(2/3) κ I / U_T. The first sizes, an equal pair with a 1:1 Wilson and a load of half the tail,
+gave (1/4) κ I / U_T. For the same static current (tail plus load, 1.5 I then and 2 I now) that is
+twice the G_m, and with the tail at 67 nA in place of 80 nA about 2.2 times. The tile's offset row
+needs it, because every current that COMP sees
+at the trip but not at autozero (the restoring stage's, the pixel's dark current) divides by G_m
+(the tile's datasheet, Residual offset). MW1 and MW2 are 1:3 and MW4 and MW3 1:3, so that MID and
+G sit at the same level.
 
 The restoring stage differs from the plan's p-channel input stage, because that stage trips a whole
 V_SG below the supply while COMP rests near it (second review, case 2). Here MS and MK both have
-their gate on VBPC and their source on COMP. MK clamps COMP where it carries the load's 40 nA, and
+their gate on VBPC and their source on COMP. MK clamps COMP where it carries the load's 67 nA, and
 MS passes COMP's level to SENSE once it carries more than the sink's 1.2 nA. Both are referred to
 the same gate, so the gap between the resting level and the trip is set by the ratio of their
 currents and widths alone. It is 0.131 V to 0.141 V at every corner and crossing. SENSE rests at

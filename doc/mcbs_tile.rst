@@ -134,6 +134,11 @@ Circuit
      - 0.42 / 0.15
      - AZB from AZ
      - complement clock of the dummy
+   * - MBS, MBN
+     - n, n
+     - 0.42 / 0.15, 0.42 / 12
+     - COMP to VSS, gates AZ and VBN
+     - sink switched onto COMP during autozero, about the restoring stage's current at the trip
    * - MS0 to MS3
      - n
      - 0.42 / 0.15
@@ -302,7 +307,7 @@ frame leaves for the next reset, and the others at V_az.
        sources
 
 Tests in ``tests/test_tile_benches.py`` hold each bench to a planted case: a 3 mV step in series
-with RAMP after autozero moves ``residual_mv`` by -3 mV, an autozero released at 60 us leaves
+with RAMP after autozero moves ``residual_mv`` by -3 mV, an autozero released at 30 us leaves
 ``settle_lsb`` within 25 % of its hand figure (below), 10 nA added in one state's window moves
 that state's figure by 10 nA and makes it the worst, in two orders, a 100 fA leak planted on V5
 moves the droop by its hand figure I T / C_5, and a leak that follows RAMP makes each of the two
@@ -695,11 +700,11 @@ tile and bias, the autozero from both starts and nothing after it: at ss_1v98 th
 samples was 0.21 LSB short at 250 us, 0.013 LSB at 300 us and 0.0045 LSB at 320 us, and the
 nominal tile at every corner and crossing was within 0.014 LSB at 250 us.
 
-The figure is checked once against a hand figure. With AZ released at 60 us at tt, the saturated
-start has only slewed, by 40 nA x 60 us / 5.5 pF = 0.436 V from 0.05 V, while the start at V_az has
-settled at 0.7245 V, so V5 is left 0.238 V or -198 LSB short by hand. The bench reads -231 LSB. The
-hand figure takes C_d at 0.435 V, and the junction is larger below it, so the bench reads 17 %
-more, inside the test's 25 %.
+The figure is checked once against a hand figure. With AZ released at 30 us at tt, the saturated
+start has only slewed, by 67 nA x 30 us / 5.5 pF = 0.366 V from 0.05 V, while the start at V_az has
+settled at 0.7101 V, so V5 is left 0.294 V or -245 LSB short by hand. The bench reads -275 LSB. The
+hand figure takes C_d at 0.435 V, and the junction is larger below it, so the bench reads 12 % more,
+inside the test's 25 %.
 
 Hold droop
 ----------
@@ -773,25 +778,25 @@ command at each corner, writes the sources, the levels and the noise figures for
      - Time
      - What happens
    * - Reset and autozero
-     - 0 to 60 us
-     - AZ and S0 high, RAMP at V_az
+     - 0 to 300 us
+     - AZ and S0 high, RAMP at V_az, from V5 and the pixel at a saturated pixel's clamp level
    * - Integration
-     - 62 us to 162 us
+     - 302 us to 402 us
      - S0 low, the photocurrent discharges the pixel for T_int = 100 us
    * - Sampling
-     - 162 us to 164 us
-     - S0 high, the pixel shares its charge onto V5; the range ends are forced from 100 us to
-       165 us
+     - 402 us to 404 us
+     - S0 high, the pixel shares its charge onto V5; the range ends are forced from 340 us to
+       405 us
    * - Bit planes
-     - from 167 us
-     - MSB plane first. Each plane starts with one T_c at V_az + 16 LSB, so every latch is written
+     - from 407 us
+     - MSB plane first. Each plane starts with one T_c at V_az + 64 LSB, so every latch is written
        with the first interval's bit, then steps down through its thresholds, one T_c = 10 us each.
        BITX takes each interval's bit 8 us after RAMP's step.
    * - Reads
      - after each plane
      - RWL0 to RWL3 low in turn for 2 us each, BL read 1.5 us in, RAMP and BITX held
    * - End
-     - 2.86 ms
+     - 3.10 ms
      - 263 comparisons (255 thresholds and 8 start steps) and 8 reads of 8 us make 2.69 ms of
        planes
 
@@ -828,7 +833,7 @@ the sampling noise to within 20 % of kT C_d / (C_5 (C_d + C_5)), and the white d
 
 The levels are placed in three passes, each a run of the sixteen tiles:
 
-#. A calibration of 164 us (autozero, integration and sampling only) with photocurrents from dark
+#. A calibration of 404 us (autozero, integration and sampling only) with photocurrents from dark
    to 1.3 times full scale gives sampled V5 against photocurrent.
 #. The sixteen spread levels are placed on it at codes 8.3 to 240.05 in steps of 15.45 LSB, so
    that their fractions walk through the quantizer. At 85 C the dark current alone takes a pixel
@@ -923,8 +928,9 @@ because the comparator's budget took the window's LSB (1.66 mV to 1.75 mV at 1.6
 pixel's range allows 1.42 mV.
 
 T_c is the comparator datasheet's 10 us. A conversion takes 2.69 ms of planes, and the bench's run
-2.86 ms with autozero, integration and sampling. Each corner's run takes about 7 minutes of one
-core: a noise run of a few seconds, a calibration of about 20 s and two passes of about 3 minutes.
+3.10 ms with the 300 us autozero, integration and sampling. Each corner's run takes about 9 minutes
+of one core: a noise run of a few seconds, a calibration of about 15 s and two passes of about
+4 minutes.
 
 The first runs found three faults of the bench's timing, each mended in the stimulus and not in the
 tile:

@@ -261,10 +261,37 @@ def test_empty_cells_fail():
 
 def test_parameters_set_the_range_ends():
     tiles = [Tile() for _ in range(TILES - 1)] + [Tile(forced=-0.3, stored=1.12)]
-    text = conversion.parameters(tiles, VDD, {"sig_az": 1e-4, "sig_kt": 6e-5, "nz_rms": 1e-4})
+    text = conversion.parameters(tiles, {"sig_az": 1e-4, "sig_kt": 6e-5, "nz_rms": 1e-4})
     assert ".param i15=0 f15=1 v15=-0.3" in text
     assert "v(xs15.xdut.x1.st)=1.12" in text
     assert "v(xs3.xdut.x1.st)" not in text
+
+
+def test_the_deck_autozeroes_from_the_clamp_for_300_us(tmp_path, monkeypatch):
+    for name, content in (("header", ".param vdd=1.62\n"), ("cells", _cells()), ("bench", _bench())):
+        Path(tmp_path, f"{name}.spice").write_text(content)
+    run = conversion.Run(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path / "bench.spice",
+                         tmp_path / "run", VDD)
+    run.prepare()
+    decks = []
+
+    def ngspice(text, folder, name, timeout):
+        decks.append(text)
+        return {f"v5_{index}": VAZ - 0.02 * index for index in range(TILES)}
+
+    monkeypatch.setattr(conversion, "run_ngspice", ngspice)
+    run.calibrate({"sig_az": 1e-4, "sig_kt": 6e-5, "nz_rms": 1e-4})
+    text = decks[0]
+
+    # AZ falls at 300 us, S 2 us later, and FORCE rises 38 us after S
+    for name, edge, before, after in (("Vaz", 300e-6, VDD, 0), ("Vs", 302e-6, VDD, 0), ("Vforce", 340e-6, 0, 1)):
+        times, values = _pwl(text, name)
+        assert np.interp(edge - 0.01e-6, times, values) == pytest.approx(before)
+        assert np.interp(edge + 0.02e-6, times, values) == pytest.approx(after)
+    starts = re.findall(r"(?m)^\.ic v\(xs(\d+)\.xdut\.x1\.v5\)=(\S+) v\(xs\1\.pd0\)=(\S+)$", text)
+    assert [int(index) for index, _, _ in starts] == list(range(TILES))
+    assert all(float(v5) == 0.05 and float(pd0) == 0.05 for _, v5, pd0 in starts)
+    assert ".param taz=0.0003 " in text
 
 
 # placing levels on V5

@@ -41,10 +41,10 @@ def test_offset_search_reads_a_step_planted_after_autozero(tmp_path, ngspice):
 
 # autozero from a saturated pixel
 
-# the bench's saturated start, the comparator's load current (half its 80 nA tail) and the pixel and
+# the bench's saturated start, the comparator's load current (about its 67 nA tail) and the pixel and
 # hold capacitance it slews (the 5 pF photodiode at 0.435 V and C5)
 SATURATED_V = 0.05
-LOAD_A = 40e-9
+LOAD_A = 67e-9
 PIXEL_F = 5.0e-12 + C5_F
 
 
@@ -58,13 +58,13 @@ def test_autozero_settling_of_a_short_autozero_against_its_hand_figure(tmp_path,
     deck = _bench(tmp_path, "offset")
     assert "\n.param vsat=0.05\n" in deck and ".ic v(xdut.x1.v5)={vstart} v(pd0)={vstart}" in deck
 
-    # AZ released at 60 us: the saturated start has slewed the pixel and V5 up at the load current
+    # AZ released at 30 us: the saturated start has slewed the pixel and V5 up at the load current
     # only, while the start at the autozero level has settled, so V5 is left short by the rest
-    printed = run_all(tmp_path, ngspice, {"clean": deck, "short": _release_az(deck, "60u")})
+    printed = run_all(tmp_path, ngspice, {"clean": deck, "short": _release_az(deck, "30u")})
     clean = figure(printed["clean"], "settle_lsb")
     assert abs(clean) < 0.1
     reference = figure(printed["short"], "v5_ref")
-    hand = -(reference - SATURATED_V - LOAD_A * 60e-6 / PIXEL_F) / LSB_V
+    hand = -(reference - SATURATED_V - LOAD_A * 30e-6 / PIXEL_F) / LSB_V
     short = figure(printed["short"], "settle_lsb")
     assert short < -100
     assert short == pytest.approx(hand, rel=0.25)

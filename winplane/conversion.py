@@ -36,14 +36,19 @@ T_INT = 100e-6
 EDGE = 10e-9
 T_ROW = 2e-6
 
-# Timing of one conversion before the planes (s)
-AZ_OFF = 60e-6
-S_OFF = 62e-6
+# Timing of one conversion before the planes (s). The comparator slews the 5.5 pF of pixel and hold
+# node up from the clamp level at its load current less the pixel's photocurrent, so the autozero
+# lasts 300 us.
+AZ_OFF = 300e-6
+S_OFF = AZ_OFF + 2e-6
 S_ON = S_OFF + T_INT
 S_SAMPLED = S_ON + 2e-6
-FORCE_ON = 100e-6
+FORCE_ON = S_OFF + 38e-6
 FORCE_OFF = S_SAMPLED + 1e-6
 PLANES_START = S_SAMPLED + 3e-6
+
+# A conversion starts from what the previous frame left, and a saturated pixel at its clamp is the worst start.
+CLAMP_LEVEL = 0.05
 
 # RAMP starts each plane this far above the autozero level, and threshold k sits at V_az - (k + 1) LSB.
 # The start step must bring every comparator back from the low rail within the 8 us before BITX takes
@@ -190,15 +195,14 @@ class Tile:
     stored: float = None   # storage node at power-on (V)
 
 
-def parameters(tiles, vdd, noise):
-    vaz = PIXEL.vaz(vdd)
+def parameters(tiles, noise):
     lines = [f".param taz={AZ_OFF:g} tkt={S_SAMPLED:g} tc={T_C:g}",
              f".param sig_az={noise['sig_az']:.6g} sig_kt={noise['sig_kt']:.6g} nz_rms={noise['nz_rms']:.6g}"]
     ics = []
     for index, tile in enumerate(tiles):
         forced = 0.0 if tile.forced is None else tile.forced
         lines.append(f".param i{index}={tile.current:.6g} f{index}={int(tile.forced is not None)} v{index}={forced:.6g}")
-        ics.append(f"v(xs{index}.xdut.x1.v5)={vaz:.6g} v(xs{index}.pd0)={vaz:.6g}")
+        ics.append(f"v(xs{index}.xdut.x1.v5)={CLAMP_LEVEL:g} v(xs{index}.pd0)={CLAMP_LEVEL:g}")
         if tile.stored is not None:
             ics.append(f"v(xs{index}.xdut.x1.st)={tile.stored:.6g}")
     lines += [f".ic {item}" for item in ics]
@@ -458,7 +462,7 @@ class Run:
     def simulate(self, name, tiles, noise, control_text, title):
         plan = schedule()
         text = deck(title, "header.spice", str(self.cells.resolve()), self.body,
-                    stimulus(self.vdd, plan) + "\n" + parameters(tiles, self.vdd, noise), control_text)
+                    stimulus(self.vdd, plan) + "\n" + parameters(tiles, noise), control_text)
         return run_ngspice(text, self.folder, name, self.timeout)
 
     def noise(self):
@@ -467,7 +471,7 @@ class Run:
                     self.body, f"Vramp RAMP 0 dc {PIXEL.vaz(self.vdd):.6g} ac 1\nVbitx BITX 0 0\n"
                     f"Vaz AZ 0 {self.vdd:g}\nVs S 0 {self.vdd:g}\nVen EN 0 0\nVforce FORCE 0 0\n"
                     + "\n".join(f"Vrwl{row} RWL{row} 0 {self.vdd:g}" for row in range(ROWS)) + "\n"
-                    + parameters([Tile() for _ in range(TILES)], self.vdd, quiet) + "\n" + open_loop(self.vdd),
+                    + parameters([Tile() for _ in range(TILES)], quiet) + "\n" + open_loop(self.vdd),
                     NOISE_CONTROL)
         return noise_sources(run_ngspice(text, self.folder, "noise", 600))
 

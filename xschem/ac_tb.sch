@@ -213,7 +213,7 @@ C {devices/vsource.sym} 120 0 0 0 {name=Vrep value=\{vdd\}}
 C {devices/lab_pin.sym} 120 -50 0 0 {name=l50 sig_type=std_logic lab=VREP}
 C {devices/gnd.sym} 120 50 0 0 {name=l51 lab=0}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -60 0 0 {name=MTR
-L=2
+L=2.35
 W=1
 nf=1
 mult=2

@@ -86,7 +86,7 @@ T {Wilson mirror and cascode load} 500 -760 0 0 0.3 0.3 {}
 T {restoring stage} 1000 -760 0 0 0.3 0.3 {}
 T {WRITEB pull-down and pull-up, output inverter} 1380 -760 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 160 -640 0 0 {name=MT
-L=2
+L=2.35
 W=1
 nf=1
 mult=2
@@ -105,7 +105,7 @@ C {devices/lab_pin.sym} 210 -670 0 1 {name=l3 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 200 -640 0 1 {name=l4 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 80 -480 0 0 {name=MR
 L=0.5
-W=10
+W=5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -141,7 +141,7 @@ C {devices/lab_pin.sym} 310 -510 0 1 {name=l11 sig_type=std_logic lab=S}
 C {devices/lab_pin.sym} 300 -480 0 1 {name=l12 sig_type=std_logic lab=S}
 C {sky130_fd_pr/nfet_01v8.sym} 560 -320 0 0 {name=MW4
 L=1
-W=10
+W=3.33
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -159,7 +159,7 @@ C {devices/lab_pin.sym} 610 -290 0 1 {name=l15 sig_type=std_logic lab=MID}
 C {devices/lab_pin.sym} 600 -320 0 1 {name=l16 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 560 -180 0 0 {name=MW1
 L=1
-W=12
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -212,10 +212,10 @@ C {devices/lab_pin.sym} 720 -180 0 0 {name=l26 sig_type=std_logic lab=G}
 C {devices/lab_pin.sym} 810 -150 0 1 {name=l27 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 800 -180 0 1 {name=l28 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 760 -640 0 0 {name=ML
-L=2
+L=2.35
 W=1
 nf=1
-mult=1
+mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -267,7 +267,7 @@ C {devices/lab_pin.sym} 1110 -670 0 1 {name=l39 sig_type=std_logic lab=COMP}
 C {devices/lab_pin.sym} 1100 -640 0 1 {name=l40 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1060 -480 0 0 {name=MK
 L=0.5
-W=3
+W=7
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

@@ -285,3 +285,40 @@ C {devices/lab_pin.sym} 1320 -60 0 1 {name=l66 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 -60 0 0 {name=XST model=cap_mim_m3_1 W=2.6 L=2.6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 -90 0 0 {name=l69 sig_type=std_logic lab=ST}
 C {devices/lab_pin.sym} 1500 -30 0 0 {name=l70 sig_type=std_logic lab=VSS}
+T {sink on COMP during autozero, for the restoring stage's current at the trip} 860 -460 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 -400 0 0 {name=MBS
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 920 -430 0 1 {name=l901 sig_type=std_logic lab=COMP}
+C {devices/lab_pin.sym} 880 -400 0 0 {name=l902 sig_type=std_logic lab=AZ}
+C {devices/lab_pin.sym} 920 -370 0 1 {name=l903 sig_type=std_logic lab=BAL}
+C {devices/lab_pin.sym} 920 -400 0 1 {name=l904 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 900 -320 0 0 {name=MBN
+L=12
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 920 -350 0 1 {name=l905 sig_type=std_logic lab=BAL}
+C {devices/lab_pin.sym} 880 -320 0 0 {name=l906 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 920 -290 0 1 {name=l907 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 920 -320 0 1 {name=l908 sig_type=std_logic lab=VSS}

@@ -159,7 +159,7 @@ C {devices/lab_pin.sym} -900 -650 0 0 {name=l31 sig_type=std_logic lab=VDD}
 C {devices/gnd.sym} -900 -550 0 0 {name=l32 lab=0}
 C {devices/code_shown.sym} 900 -900 0 0 {name=models only_toplevel=true
 value="tcleval(.lib $::PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt)"}
-T {autozero through pixel 0 from a saturated pixel, AZ and S0 released, then RAMP swept down through the trip} 120 -560 0 0 0.3 0.3 {}
+T {autozero through pixel 0, AZ and S0 released, then RAMP swept down through the trip; then the autozero from a saturated pixel} 120 -560 0 0 0.3 0.3 {}
 C {mcbs_tile.sym} 300 -300 0 0 {name=xdut}
 C {devices/lab_pin.sym} 180 -420 0 0 {name=t1 sig_type=std_logic lab=RAMP}
 C {devices/lab_pin.sym} 180 -400 0 0 {name=t2 sig_type=std_logic lab=OFF}
@@ -206,13 +206,15 @@ value=".param vdd=1.8
 .param sweep=200u
 * saturated pixel's clamp level, and the LSB that the settling is counted in
 .param vsat=0.05
-.param vstart=\{vsat\}
+.param vstart=\{vaz\}
 .param lsb=1.2m
 .csparam vaz=\{vaz\}
 .csparam half=\{vdd/2\}
 .csparam lsb=\{lsb\}
-* The hold node and the pixel start where a saturated pixel's frame leaves them, at its clamp. The
-* .ic also defines their operating point, which with gmin at 1e-15 is otherwise undefined.
+.csparam vsat=\{vsat\}
+* The hold node and the pixel start at the autozero level for the sweeps, and at a saturated pixel's
+* clamp for the last run. The .ic also defines their operating point, which with gmin at 1e-15 is
+* otherwise undefined.
 .ic v(xdut.x1.v5)=\{vstart\} v(pd0)=\{vstart\}
 .option gmin=1e-15
 .control
@@ -243,11 +245,13 @@ meas tran trip find v(ramp) when v(xdut.x1.write)=$&half fall=1 td=326u
 let residual_mv = (trip - $&const.vaz) * 1e3
 print residual_mv
 
-* the same autozero from the autozero level, against which the saturated start's settling is read
-alterparam vstart = $&const.vaz
+* The same autozero from a saturated pixel must end where the sweeps' autozero ended, so that the
+* residual holds from that start as well. Without the autozero switch the pixel is never reset from
+* there, and the sweeps from the autozero level still give a figure.
+alterparam vstart = $&const.vsat
 reset
 tran 0.2u 300u
-meas tran v5_ref find v(xdut.x1.v5) at=299u
-let settle_lsb = (tran1.v5_az - v5_ref) / $&const.lsb
+meas tran v5_saturated find v(xdut.x1.v5) at=299u
+let settle_lsb = (v5_saturated - tran1.v5_az) / $&const.lsb
 print settle_lsb
 .endc"}
