@@ -521,25 +521,28 @@ netlists and benches, raised the findings below. Each run named in the last colu
        current flows through the autozero loop and moves the balance the other way by about as
        much, so a fixed correction cannot centre every corner.
      - blocker
-     - Not fixed. The means spread by about 5 mV between -20 C and 85 C for a G_m of about
-       0.4 uS, which leaves no room for three sigma of 3.6 mV. A sink switched onto COMP during
-       autozero and a full mirror of MV's current into the load were tried on scratch copies; the
-       mirror meets the band on the schematic only with a static current, trip gap or noise that
-       misses (the tile's datasheet, Residual offset). The row stays pending.
+     - The comparator is re-sized for G_m: MR carries a third of the tail, the Wilson mirror is
+       1:3 and the load is as large as the tail, so G_m is about 2.2 times the first sizes' for
+       15 nA more supply. Both currents that the trip and the autozero see apart now shift the
+       input 2.2 times less, and a 0.5 nA sink switched onto COMP by AZ centres the band between
+       the hot and the cold corners. Ten other attempts are recorded in the tile's datasheet
+       (Residual offset).
      - Offset bench, 40 samples at the five corners, and ``autozero_open``.
-     - ``signoff sim signoff/mcbs.toml offset --corner NAME --schematic`` at the five corners and
-       ``signoff sim doc/crossings/mcbs.toml offset`` at the crossings on this landing: 8.74 mV at
-       worst (tt).
+     - ``signoff sim signoff/mcbs.toml offset --corner NAME --schematic`` at the five corners on
+       this landing: -2.90 mV to 2.79 mV. At the crossings ``signoff sim doc/crossings/mcbs.toml
+       offset`` gives 3.35 mV at worst, but the fast-hot crossing misses (-6.96 mV), where V5
+       droops 14 LSB over a conversion (E4).
    * - E2
      - Every bench started the pixel and V5 at the autozero level. From a saturated pixel the 60 us
        autozero left V5 some 220 mV short, because the comparator slews 5.5 pF at about 7 mV/us.
      - blocker
-     - The autozero lasts 300 us, and the offset bench starts every sample from the saturated
-       pixel's clamp level, 0.05 V. The bench repeats the autozero from V_az and prints the
-       difference as ``settle_lsb``, which the project's ``autozero_settling`` row holds within
-       0.1 LSB in every sample. A reset device that precharges the pixel would settle sooner, but
-       it needs a reset line through every tile.
+     - The autozero lasts 300 us. The offset bench repeats each sample's autozero from the
+       saturated pixel's clamp level, 0.05 V, and prints the difference from its autozero from V_az
+       as ``settle_lsb``, which the project's ``autozero_settling`` row holds within 0.1 LSB in every
+       sample. The conversion bench starts every pixel from the clamp level. A reset device that
+       precharges the pixel would settle sooner, but it needs a reset line through every tile.
      - Offset bench from the saturated start at the five corners and four crossings; the
        conversion bench from the saturated start.
-     - The same offset runs: -0.014 LSB at worst (ss_1v98). Released at 30 us instead, the bench
-       reads -275 LSB at tt against -245 LSB by hand (``tests/test_tile_benches.py``).
+     - The same offset runs: 0.0001 LSB at worst at the five corners and four crossings. Released
+       at 30 us instead, the bench reads -275 LSB at tt against -245 LSB by hand
+       (``tests/test_tile_benches.py``).

@@ -205,9 +205,13 @@ the fit. The bend scales with C_5 / C_d, so the tile now has twice the photodiod
 C_5 = 0.5 pF, about 0.1 C_d (see Conversion for the attempts). The larger C_d lowers the autozero
 sample and the drift in LSB, and only the sampling noise grows, from about 65 uV to about 80 uV.
 The photodiode is outside the area row. The junction gives 1.099 fF/um2 and 0.036 fF/um at 0.435 V
-and tt, so the square is 67.39 um on a side. C_5 lies between its lower bound from the noise
-budget (the sampled autozero noise and the kT/C that S_k freezes on V5, at most 0.279 pF, at
-ss_1v62) and 0.3 C_d, 0.08 C_d to 0.15 C_d over the corners and crossings.
+and tt, so the square is 67.39 um on a side. C_5 must lie between a lower bound from the noise
+budget (the sampled autozero noise and the kT/C that S_k freezes on V5) and 0.3 C_d. With the
+comparator's first sizes the bound was at most 0.279 pF. The re-sized comparator's autozero loop is
+wider and lets more flicker noise into the sample, so the bound rose to 0.637 pF at ss_1v62 and
+ss_fastrc, above the 0.561 pF that the MIM square gives with slow passives, and the hold printout
+marks those two conditions missed. The conversion bench's own noise at ss_1v62 is 0.148 LSB
+(Conversion), as it was on the first sizes, because its decision noise fell as much.
 
 Droop of V5. Every n+ diffusion on V5 leaks into the substrate, about 0.285 pA for a minimum drain at
 85 C, and the droop over one conversion must stay within 0.25 LSB (second review, S7). The
@@ -320,11 +324,13 @@ and left a stored zero near -0.26 V where steps of 10 ns give -0.05 V.
 Static current
 --------------
 
-The static current row is met at every corner and crossing. The worst state is holding with COMP
-high, when the restoring stage's pull-down works against its pull-up, except at the fast-hot
-crossing, where it is the autozero state. The four photodiodes' dark current (about 2 nA each at
-85 C) flows from VDD through the pixel clamps of the three pixels that are not selected, so the hot
-corners carry about 2 nA more than with the first photodiode.
+The static current row is met on the schematic at every corner and crossing, at 143.7 nA at worst
+(ss_1v98). The worst state is holding with COMP high, when the restoring stage's pull-down works
+against its pull-up, except at the fast-hot crossing, where it is the autozero state. The
+comparator takes 132 nA to 141 nA of it (its datasheet, Static current). The bench holds the three
+unselected pixels at their clamps, so their dark current (about 2 nA each at 85 C) flows from VDD
+through the clamps. The fourth pixel's dark current would add about 2 nA at 85 C by hand, which the
+bench does not simulate. With it the worst state at ss_1v98 would come to about 146 nA.
 
 .. list-table:: Tile supply current (nA), static bench on the schematic, limit 150 nA
    :header-rows: 1
@@ -338,95 +344,96 @@ corners carry about 2 nA more than with the first photodiode.
      - Read current (uA)
      - Stored one (V)
    * - tt
-     - 118.4
-     - 123.4
-     - 118.4
-     - 118.4
-     - 123.4
+     - 134.2
+     - 139.2
+     - 134.2
+     - 134.2
+     - 139.2
      - 81
      - 1.31
    * - ss_1v62
-     - 123.8
-     - 127.0
-     - 123.8
-     - 123.8
-     - 127.0
+     - 139.7
+     - 143.0
+     - 139.7
+     - 139.7
+     - 143.0
      - 42
-     - 1.20
+     - 1.21
    * - ss_1v98
-     - 124.2
-     - 127.4
-     - 124.2
-     - 124.2
-     - 127.4
+     - 140.1
+     - 143.7
+     - 140.0
+     - 140.0
+     - 143.7
      - 87
      - 1.52
    * - ff_1v62
-     - 116.9
-     - 121.6
-     - 116.9
-     - 116.9
-     - 121.6
+     - 132.1
+     - 137.4
+     - 132.2
+     - 132.2
+     - 137.4
      - 67
      - 1.11
    * - ff_1v98
-     - 118.1
-     - 123.6
-     - 118.1
-     - 118.1
-     - 123.6
+     - 133.1
+     - 138.6
+     - 133.1
+     - 133.1
+     - 138.6
      - 143
      - 1.42
    * - ss_1v62_cold (crossing)
-     - 115.9
-     - 122.4
-     - 116.1
-     - 116.1
-     - 122.4
+     - 132.8
+     - 141.2
+     - 132.9
+     - 132.9
+     - 141.2
      - 23
      - 1.07
    * - ff_1v62_hot (crossing)
-     - 128.8
-     - 127.3
-     - 126.1
-     - 126.1
-     - 128.8
+     - 143.3
+     - 141.8
+     - 140.7
+     - 140.7
+     - 143.3
      - 91
      - 1.25
    * - ss_fastrc (crossing)
-     - 123.8
-     - 127.0
-     - 123.8
-     - 123.8
-     - 127.0
+     - 139.7
+     - 143.0
+     - 139.7
+     - 139.7
+     - 143.0
      - 42
      - 1.21
    * - ff_slowrc (crossing)
-     - 116.9
-     - 121.6
-     - 116.9
-     - 116.9
-     - 121.6
+     - 132.1
+     - 137.4
+     - 132.2
+     - 132.2
+     - 137.4
      - 68
      - 1.11
 
-The binding corners come from ``signoff run signoff/mcbs.toml`` and ``signoff sim signoff/mcbs.toml
-static --corner NAME --schematic``, the crossings from ``signoff sim doc/crossings/mcbs.toml static
---corner NAME --schematic``, all on the schematics of this landing. The stored one is ST at 115 us,
-after WRITE has fallen, and the read current is M2's with that gate voltage and RWL at 0 V. The
-bench integrates with Gear's method, because with the trapezoidal rule ST overshot by tenths of a
-volt while M1 charged it (1.67 V at tt, where M1 alone charges a 15 fF node to 1.32 V in 40 us).
+The corners come from ``signoff run signoff/mcbs.toml``, the crossings from ``signoff sim
+doc/crossings/mcbs.toml static --corner NAME --schematic``, both on the schematics of this landing.
+The stored one is ST at 115 us, after WRITE has fallen, and the read current is M2's with that gate
+voltage and RWL at 0 V. The bench integrates with Gear's method, because with the trapezoidal rule
+ST overshot by tenths of a volt while M1 charged it (1.67 V at tt, where M1 alone charges a 15 fF
+node to 1.32 V in 40 us).
 
 Residual offset
 ---------------
 
-The offset row is met at ss_1v62 and ss_1v98 and missed at tt, ff_1v62 and ff_1v98. The autozero
-itself works: it takes a raw offset with a sigma of 9 mV to 12 mV down to a residual with a sigma
-of 1.2 mV to 1.3 mV. But the residual has a mean of 4.1 mV to 5.0 mV at those three corners, and
-the row holds the whole band, mean plus and minus three sigma, to 4 mV. Every sample starts from a
-saturated pixel and autozeroes for 300 us (Autozero from a saturated pixel, below). The figures
-moved by less than 0.1 mV in the means and 0.08 mV in the sigmas against the 60 us autozero from
-V_az of the previous landing.
+The offset row is met on the schematic at every corner, with the band, mean plus and minus three
+sigma, between -2.90 mV and 2.79 mV against the row's 4 mV. It was missed at tt, ff_1v62 and
+ff_1v98 (7.7 mV to 8.7 mV) until the comparator was re-sized for a larger G_m (its datasheet,
+Circuit) and a sink was switched onto COMP during autozero (MBS and MBN). The autozero takes a raw
+offset with a sigma of 7 mV to 9 mV down to a residual with a sigma of 0.45 mV to 0.54 mV. The
+sweeps start from V_az and autozero for 300 us, and in every sample the same autozero from a
+saturated pixel ends within 0.0001 LSB of theirs (Autozero from a saturated pixel, below), so the
+residual holds from that start as well.
 
 .. list-table:: Offset bench, 40 mismatch samples at each corner, on the schematic (mV)
    :header-rows: 1
@@ -437,65 +444,70 @@ V_az of the previous landing.
      - Residual, mean / sigma
      - Band, mean -3 sigma to +3 sigma
    * - tt
-     - 4.71 / 10.15
-     - -0.58
-     - 4.95 / 1.26
-     - 1.15 to 8.74
+     - -9.27 / 7.54
+     - -0.63
+     - 1.18 / 0.48
+     - -0.26 to 2.62
    * - ss_1v62
-     - -0.98 / 8.95
-     - -1.14
-     - 0.00 / 1.19
-     - -3.56 to 3.56
+     - -16.77 / 6.88
+     - -1.16
+     - -1.37 / 0.45
+     - -2.74 to -0.01
    * - ss_1v98
-     - -1.65 / 8.91
-     - -1.29
-     - 0.02 / 1.22
-     - -3.65 to 3.68
+     - -17.46 / 6.87
+     - -1.33
+     - -1.52 / 0.46
+     - -2.90 to -0.15
    * - ff_1v62
-     - 7.18 / 11.87
-     - -0.59
-     - 4.39 / 1.23
-     - 0.72 to 8.07
+     - -2.13 / 8.53
+     - -0.63
+     - 1.18 / 0.54
+     - -0.43 to 2.79
    * - ff_1v98
-     - 5.27 / 11.66
-     - -0.76
-     - 4.10 / 1.19
-     - 0.52 to 7.68
+     - -3.71 / 8.44
+     - -0.83
+     - 0.93 / 0.52
+     - -0.64 to 2.50
    * - ss_1v62_cold (crossing)
-     - 8.61 / 12.06
-     - -0.39
-     - 5.49 / 1.45
-     - 1.14 to 9.83
-   * - ff_1v62_hot (crossing), 31 of 40 samples
-     - -1.30 / 8.94
-     - -1.55
-     - -3.36 / 1.58
-     - -8.11 to 1.38
+     - -5.78 / 8.42
+     - -0.41
+     - 1.56 / 0.60
+     - -0.23 to 3.35
+   * - ff_1v62_hot (crossing), 29 of 40 samples
+     - -13.76 / 6.96
+     - -1.60
+     - -3.69 / 1.09
+     - -6.96 to -0.42
    * - ss_fastrc (crossing)
-     - -0.98 / 8.95
-     - -1.26
-     - -0.12 / 1.19
-     - -3.69 to 3.45
+     - -16.77 / 6.88
+     - -1.28
+     - -1.49 / 0.46
+     - -2.86 to -0.13
    * - ff_slowrc (crossing)
-     - 7.18 / 11.87
-     - -0.48
-     - 4.49 / 1.22
-     - 0.82 to 8.15
+     - -2.13 / 8.53
+     - -0.52
+     - 1.28 / 0.53
+     - -0.32 to 2.89
 
 The binding corners ran with ``signoff sim signoff/mcbs.toml offset --corner NAME --schematic``,
 the crossings with ``signoff sim doc/crossings/mcbs.toml offset --corner NAME --schematic``, both
 on the schematics of this landing, and the mean and sigma are read from each sample's log. At the
-fast-hot crossing 9 of the 40 runs found no trip in the fine sweep: V5 droops there by about 6 mV/ms
+fast-hot crossing 11 of the 40 runs found no trip in the fine sweep: V5 droops there by about 6 mV/ms
 (Hold droop below), so the trip moves out of the 10 mV window while the sweep runs. The raw offset
 is V5 less RAMP at the end of autozero, and the injection is V5's change from 1 us before AZ opens
 to 2 us after S0 opens, so at 85 C it holds some 0.7 mV of droop from the pixel's dark current in
 the 2 us between AZ and S0.
 
-At 85 C the mean falls by about 4.5 mV against the cold corners. During autozero the comparator
-sources the selected pixel's dark current through the autozero switch, about 2 nA at 85 C with
-the 5 pF photodiode, which moves the autozero balance the other way from the restoring stage's
-offset described below and nearly cancels it at ss. With the first photodiode of 2.5 pF the means
-were 2.8 mV at ss and 4.2 mV to 5.0 mV elsewhere (an earlier landing's table).
+The residual is the sum of four terms, which a DC sweep of the comparator alone, with the tile's
+switch on COMP, V5 held at V_az and RAMP swept, separates. At the trip the clamp MK and the sense
+device MS take 2.0 nA to 2.3 nA from COMP that they do not take at the autozero balance, so the
+comparator decides 2.4 mV to 2.7 mV above its balance (G_m about 0.85 uS). During autozero the
+comparator also sources the selected pixel's dark current through the autozero switch, about 2 nA
+at 85 C with the 5 pF photodiode and 9 pA at 27 C, which the trip does not see, so the 85 C
+corners sit about 2.6 mV under the others. MBN draws about 0.5 nA from COMP while AZ is high, the
+same at every temperature, which centres the band between the hot and the cold corners. The
+injection of the autozero switch adds -0.6 mV to -1.3 mV. The sigma is mostly the mismatch of
+the current that MS, MK and MN take at the trip.
 
 The raw offset's sigma agrees with its Pelgrom figure from the kit's mismatch constants
 (``winplane.sizing.mismatch``, printed at the end of ``doc/mcbs_hold_sizing.txt``): each device's
@@ -536,14 +548,14 @@ nothing, because at autozero COMP is far below the trip.
 A 40-sample sigma is uncertain by about 11 %, so the agreement is closer than the samples can
 show.
 
-The mean comes from the restoring stage. During autozero COMP equals V5, about 0.7 V, where the
-Wilson mirror sinks the whole load current. A decision happens when COMP has risen into the clamp's
-region and the sense device passes the restoring sink's 1.2 nA, so the clamp then carries 3.6 nA
-and the Wilson mirror about 12 % less than at autozero. In weak inversion the pair needs some 5 mV
-of input for that, as a DC sweep of the comparator alone at tt with V5 at 0.725 V shows: COMP
-equals V5 at RAMP = 0.7199 V, and WRITE trips at 0.7255 V. The mismatch of the sense device, the
-clamp and the sink moves that current, which is most of the residual's sigma. The autozero switch's
-charge adds -0.3 mV to -1.3 mV and varies by only 0.02 mV.
+With the comparator's first sizes the mean came from the restoring stage alone. During autozero COMP
+equals V5, about 0.7 V, where the Wilson mirror sinks the whole load current. A decision happens
+when COMP has risen into the clamp's region and the sense device passes the restoring sink's 1.2 nA,
+so the clamp then carries 3.6 nA and the Wilson mirror about 12 % less than at autozero. In weak
+inversion the pair needs some 5 mV of input for that, as a DC sweep of the comparator alone at tt
+with V5 at 0.725 V shows: COMP equals V5 at RAMP = 0.7199 V, and WRITE trips at 0.7255 V. The
+mismatch of the sense device, the clamp and the sink moves that current, which is most of the
+residual's sigma. The autozero switch's charge adds -0.3 mV to -1.3 mV and varies by only 0.02 mV.
 
 Three attempts were made outside CI on a scratch copy of the project, with the first photodiode of
 2.5 pF and C_5 of 0.75 pF, each with 40 samples at the five corners (mean plus and minus three
@@ -561,14 +573,11 @@ sigma, mV):
    at ff_1v98, but -11.6 mV and -12.2 mV of mean at ss_1v62 and ss_1v98, where the pixel's dark
    current (about 1 nA at 85 C) must flow through the sense device against the 1.2 nA sink.
 
-The best band was that of attempt 2, 4.35 mV at its worst. Each attempt changes the comparator,
-whose re-sizing is outside this step, so the tile keeps the comparator as it stands and the row
-stays on the pending list with these figures. The levers left are the ratio of the restoring sink
-to the load current, and an autozero in two phases whose second phase balances the comparator at
-its trip without the pixel.
+The best band of those was attempt 2's, 4.35 mV at its worst, and the row stayed pending with it.
 
-Seven more attempts were made outside CI, on scratch copies of the netlists with the 5 pF photodiode,
-each with 40 samples at the five corners and the 60 us autozero from V_az. The band of each is
+Eight more attempts were made outside CI, on scratch copies of the netlists with the 5 pF
+photodiode, each with 40 samples at the five corners and the 60 us autozero from V_az. The last,
+H, is the design that landed. The band of each is
 split by temperature, tt at 27 C, the two ss corners at 85 C and the two ff corners at -20 C (mV,
 the lowest and highest end of the bands at those corners).
 
@@ -625,6 +634,14 @@ the lowest and highest end of the bands at those corners).
      - -0.02 to 12.32
      - 12.68
      - static 141.3 nA, in the autozero state
+   * - H. The landed comparator re-sized: MR 5/0.5 against MV 10/0.5, Wilson 1:3 (MW1 4/1 and
+       MW4 3.33/1 under MW2 12/1 and MW3 10/1), tail and load both W=1 L=2.35 m=2 (about 67 nA),
+       MK 7/0.5, and a 0.42/12 sink on VBN switched onto COMP by AZ
+     - -0.26 to 2.62
+     - -2.89 to -0.01
+     - -0.64 to 2.79
+     - 2.89
+     - static 143.7 nA; trip gap 0.143 V; autozero noise 152 uV against 160 uV
 
 The band is the sum of four terms, which a DC sweep of the comparator alone with the tile's switch
 on COMP separates (V5 held at V_az, RAMP swept). The trip term: at the trip the Wilson mirror
@@ -641,34 +658,40 @@ the whole tail, so the tile draws the tail twice over and the static row misses.
 of the row (D to F) with the trip gap at its 0.15 V goal and more noise. Throttling the load with
 the clamp (G) fits the static row at 80 nA but passes the clamp's mismatch through the mirror.
 
-So the offset row stays pending. Attempts B to F show that a comparator with the full mirror can
-meet it on the schematic, but only at the edge of the static, trip gap and noise rules. The levers
-left are a limit on the load's current when RAMP is far above V5, which would let the tail stay at
-80 nA (attempt C's band), and a re-sizing of the comparator around the mirror by the sizing code,
-with the static, trip gap and noise rules in the search.
+Attempts B to F put the extra G_m into a mirror of MV's current, whose load current depends on
+the state. H puts it into the sizes instead: with MR carrying a third of the tail and a Wilson of
+1:3, G_m is (2/3) κ I / U_T against (1/4) κ I / U_T before, and the load is a fixed current as
+large as the tail, so the supply is the same in every state. At 67 nA that is 2.2 times the G_m
+for 15 nA more supply. The comparator's datasheet gives the sizes and the figures of every bench.
+H's band in the table above is from the 60 us autozero from V_az of the scratch copy; the landed
+benches (the first table of this section) give the same band within 0.01 mV.
 
 The planted fault ``autozero_open`` ties the autozero switch's gate to VSS, so the comparator is
-never autozeroed. Under it the band reaches -44.8 mV to 32.6 mV (ff_1v98) with no voided run (CI's
-run of this landing), but ``signoff`` counts a fault caught only when it turns a passing item into a
-failing one, and the offset row, judged over its five corners, fails without the fault too.
+never autozeroed. ``signoff`` counts it caught now that the offset row is met without it: under the
+fault the band ends reach -108.1 mV to 32.4 mV over the five corners (32.4 mV at tt), with no voided
+run (``signoff run signoff/mcbs.toml --only faults`` on a copy of this landing). The sweeps start
+from V_az for this reason too. From the saturated start the fault leaves V5 at the clamp level,
+RAMP never passes it, and every run ended without a trip, which ``signoff`` counts as voided.
 
 Autozero from a saturated pixel
 -------------------------------
 
-A reset starts from whatever the previous frame left. A saturated pixel sits at its clamp, near 0.05
-V, some 0.6 V under V_az, and V5 holds the level it sampled from it. When AZ and S_k close, the
-comparator raises the pixel and V5 at its load current, about 40 nA into C_d + C_5 (5.5 pF at 0.435
-V and more below it), some 7 mV/us, and then settles with the loop's time constant C / G_m, 14 us to
-18 us. With the 60 us autozero of the first benches V5 was left about 280 mV short at tt (the check
-below). We lengthened the autozero to 300 us. A reset device that precharges the pixel from RAMP
-would settle sooner, but it needs a reset line through every tile and every bench, and more current
-during reset spends the static row. The 240 us added to each pixel's reset is about 9 % of a
-conversion.
+A reset starts from whatever the previous frame left. A saturated pixel sits at its clamp, near
+0.05 V, some 0.6 V under V_az, and V5 holds the level it sampled from it. When AZ and S_k close, the
+comparator raises the pixel and V5 at its load current less the pixel's photocurrent, into C_d + C_5
+(5.5 pF at 0.435 V and more below it), and then settles with the loop's time constant C / G_m. With
+the comparator's first sizes that was 40 nA, some 7 mV/us, and 14 us to 18 us, and the 60 us
+autozero of the first benches left V5 about 280 mV short at tt. We lengthened the autozero to
+300 us. A reset device that precharges the pixel from RAMP would settle sooner, but it needs a reset
+line through every tile and every bench, and more current during reset spends the static row. The
+240 us added to each pixel's reset is about 9 % of a conversion. The re-sized comparator slews at
+67 nA, some 12 mV/us, and settles with about 7 us, so it has room to spare in the 300 us.
 
-The offset bench starts every sample from the saturated start and repeats the autozero from V_az in
-the same run. ``settle_lsb`` is the difference of V5 at the end of the two autozeroes, in LSB of
-1.2 mV, and the project's ``autozero_settling`` row holds it within 0.1 LSB in every sample. A
-difference left by a short autozero is negative, because the saturated start approaches from below.
+The offset bench autozeroes from V_az for its sweeps and, in the same sample, once more from the
+saturated start. ``settle_lsb`` is V5 at the end of the second autozero less V5 at the end of the
+first, in LSB of 1.2 mV, and the project's ``autozero_settling`` row holds it within 0.1 LSB in every
+sample. A difference left by a short autozero is negative, because the saturated start approaches
+from below.
 
 .. list-table:: Autozero settling from a saturated pixel, offset bench, 40 samples on the schematic
    :header-rows: 1
@@ -676,29 +699,33 @@ difference left by a short autozero is negative, because the saturated start app
    * - Corner
      - Worst ``settle_lsb`` (LSB)
    * - tt
-     - -0.0004
+     - 0.0000
    * - ss_1v62
-     - -0.0043
+     - 0.0000
    * - ss_1v98
-     - -0.0140
+     - 0.0001
    * - ff_1v62
      - 0.0000
    * - ff_1v98
      - 0.0000
    * - ss_1v62_cold (crossing)
-     - -0.0062
+     - 0.0000
    * - ff_1v62_hot (crossing)
      - 0.0001
    * - ss_fastrc (crossing)
-     - -0.0031
+     - 0.0000
    * - ff_slowrc (crossing)
      - 0.0000
 
 The runs are those of the offset table above. The table gives four places, so 0.0000 means under
-0.00005 LSB. The length was chosen from scratch decks outside CI with the offset bench's
-tile and bias, the autozero from both starts and nothing after it: at ss_1v98 the worst of 40
-samples was 0.21 LSB short at 250 us, 0.013 LSB at 300 us and 0.0045 LSB at 320 us, and the
-nominal tile at every corner and crossing was within 0.014 LSB at 250 us.
+0.00005 LSB. The length was chosen on the first sizes, from scratch decks outside CI with the offset
+bench's tile and bias, the autozero from both starts and nothing after it: at ss_1v98 the worst of
+40 samples was 0.21 LSB short at 250 us, 0.013 LSB at 300 us and 0.0045 LSB at 320 us. The
+conversion bench's own check of its calibration photocurrents, outside CI on the first sizes,
+found a bright pixel short after 300 us, because its photocurrent flows during autozero and takes
+from the comparator's current: 0.08 mV at 0.87 of full scale and 2.9 mV at 1.04 of full scale at
+tt. The codes row fits code against the pixel level at sampling, which an unfinished reset lowers
+as well, so it cannot see this. It was not run again on the re-sized comparator.
 
 The figure is checked once against a hand figure. With AZ released at 30 us at tt, the saturated
 start has only slewed, by 67 nA x 30 us / 5.5 pF = 0.366 V from 0.05 V, while the start at V_az has
@@ -709,55 +736,56 @@ inside the test's 25 %.
 Hold droop
 ----------
 
-.. list-table:: V5 droop over one conversion (LSB of 1.2 mV), hold bench on the schematic, limit 0.25
+.. list-table:: V5 droop over one conversion (LSB of 1.2 mV), hold bench, schematic, limit 0.25
    :header-rows: 1
 
    * - Corner
      - COMP high
      - COMP low
    * - ss_1v62
-     - 0.043
-     - -0.004
+     - 0.042
+     - -0.013
    * - ss_1v98
-     - 0.051
-     - 0.015
+     - 0.050
+     - 0.002
    * - tt
-     - 0.021
-     - -0.062
+     - 0.020
+     - -0.049
    * - ff_1v62
      - 0.010
-     - -0.085
+     - -0.071
    * - ff_1v98
-     - 0.019
-     - -0.051
+     - 0.015
+     - -0.049
    * - ss_1v62_cold (crossing)
-     - 0.014
-     - -0.078
+     - 0.008
+     - -0.061
    * - ff_1v62_hot (crossing)
-     - 14.57
-     - 14.50
+     - 14.37
+     - 14.33
    * - ss_fastrc (crossing)
-     - 0.054
-     - -0.005
+     - 0.053
+     - -0.015
    * - ff_slowrc (crossing)
      - 0.008
-     - -0.068
+     - -0.057
 
-The two binding 85 C corners run in CI as a stretch row with a goal on it. The corners ran with
-``signoff sim signoff/mcbs.toml hold --corner NAME --schematic`` and the crossings with ``signoff sim
-doc/crossings/mcbs.toml hold --corner NAME --schematic``, on C_5 of 0.5 pF, so every droop is about
-1.5 times what it was on 0.75 pF.
+The two binding 85 C corners run in CI as a stretch row with a goal on it, and their figures are
+those of ``signoff run signoff/mcbs.toml``. The other three corners ran with ``signoff sim
+signoff/mcbs.toml hold --corner NAME --schematic`` on a copy of the same schematics, which gave the
+run's figures again at ss_1v62, and the crossings with ``signoff sim doc/crossings/mcbs.toml hold
+--corner NAME --schematic``. All are on the schematics of this landing and on C_5 of 0.5 pF, so
+every droop is about 1.5 times what it was on 0.75 pF.
 
-At the fast-hot crossing (ff, 1.62 V, 85 C) V5 droops by 14.6 LSB (7.5 LSB on 0.75 pF). The three
-pixels that are not selected sit at their clamps, near 0.04 V, and at ff and 85 C the off select
-switches leak through their channels from V5 into them. MPC cancels only what is the same in every pixel, so it cannot
-help. With the first photodiode and C_5 of 0.75 pF, a scan of the clamp's width with the sizing's hold
-deck, run outside the printout, left 4.6 LSB
-with W = 4 (clamp near 0.08 V) and 2.9 LSB with W = 6 (near 0.09 V), while the bend of the last
-code's level grew to about 0.5 LSB. Two select devices in series per pixel, each 0.42/0.15 and both
-gated by S_k, left 4.1 LSB at the crossing (and 0.13 LSB at ss_1v62), a run of the hold bench on a
-scratch copy of the tile's netlist outside CI. This case stays on the pending list
-as a crossing row.
+At the fast-hot crossing (ff, 1.62 V, 85 C) V5 droops by 14.4 LSB. The three pixels that are not
+selected sit at their clamps, near 0.04 V, and at ff and 85 C the off select switches leak through
+their channels from V5 into them. MPC cancels only what is the same in every pixel, so it cannot
+help. With the first photodiode and C_5 of 0.75 pF, a scan of the clamp's width with the sizing's
+hold deck, run outside the printout, left 4.6 LSB with W = 4 (clamp near 0.08 V) and 2.9 LSB with
+W = 6 (near 0.09 V), while the bend of the last code's level grew to about 0.5 LSB. Two select
+devices in series per pixel, each 0.42/0.15 and both gated by S_k, left 4.1 LSB at the crossing
+(and 0.13 LSB at ss_1v62), a run of the hold bench on a scratch copy of the tile's netlist outside
+CI. This case stays on the pending list as a crossing row.
 
 Conversion
 ----------
@@ -823,13 +851,14 @@ at 1 MHz. Each tile then carries in series with its RAMP input a ``trrandom`` st
 autozero sigma from the time AZ opens, a second with the sampling sigma from the time S0 opens, and
 a ``trnoise`` source at the white density with a step of T_c (rms density / sqrt(2 T_c)), switched
 on after sampling so that the autozero loop does not sample it too. Flicker noise below 1 kHz stays
-in the budget by hand (the drift of the comparator's noise table, 120 uV to 134 uV), because a
+in the budget by hand (the drift of the comparator's noise table, 103 uV to 121 uV), because a
 transient analysis carries no device noise and ``trnoise``'s 1/f terms are not calibrated against
 the comparator's flicker constant. ``tests/test_conversion.py`` holds the autozero sample at tt to
-1.3 to 2.2 times 4kT/(κC) with the sizing run's κ of 0.53 and 5.5 pF (it reads 1.75 times, because
-about 106 uV of flicker noise above 1 kHz enters whatever C is, and C_d at V_az is under its 5 pF),
-the sampling noise to within 20 % of kT C_d / (C_5 (C_d + C_5)), and the white density to within
-10 % of the noise bench's 614 nV/rtHz.
+1.3 to 2.2 times sqrt(4kT/(κC)) with κ = 0.53 and 5.5 pF, which is 75 uV, the sampling noise to
+within 20 % of kT C_d / (C_5 (C_d + C_5)), and the white density to within 10 % of the noise
+bench's 530 nV/rtHz. The run at tt below reads 149 uV, 1.97 times the hand figure. On the first
+sizes it read 1.75 times, because flicker noise above 1 kHz enters whatever C is, and C_d at V_az
+is under its 5 pF.
 
 The levels are placed in three passes, each a run of the sixteen tiles:
 
@@ -850,13 +879,14 @@ The levels are placed in three passes, each a run of the sixteen tiles:
    V_az (dark), to -0.3 V and to 0 V before and during sampling, each once with ST starting at a
    stored one (as after a neighbour whose last bit was one) and once at zero.
 
-The codes row is met on the schematic at the five corners in the run below, with the worst error
-0.86 LSB at ss_1v98, but not in every run: it misses in 3 of 20 runs at ss_1v62 (below), two
-of the four CI runs of this landing read 1.08 LSB at ff_1v62, and one of two later CI runs read
-1.21 LSB at ff_1v98. Every level beside a threshold reads within 0.74 LSB of the fit on V5, and every range end
-reads its end code from both stored levels.
+In the run of this landing below, the codes row is met on the schematic at four corners and missed
+at ss_1v62, where the last spread level reads 1.09 LSB over the fit. Each corner ran once, and
+``trnoise`` draws anew in every run, so another run at the same corner reads other errors (on the
+first sizes 3 of 20 runs at ss_1v62 missed, below). Every level beside a threshold reads its own
+code, within 0.34 LSB of the fit on V5, and every range end reads its end code from both stored
+levels.
 
-.. list-table:: Conversion bench on the schematic: worst errors after the fit (LSB), range ends that miss, and the noise sources
+.. list-table:: Conversion bench on the schematic, worst errors after the fit (LSB) and noise sources
    :header-rows: 1
 
    * - Corner
@@ -868,64 +898,65 @@ reads its end code from both stored levels.
      - Autozero / sampling / decision (uV)
      - Noise in the bench (LSB)
    * - tt
-     - 1.74
-     - -0.62
-     - +0.70
+     - 1.73
+     - +0.81
+     - +0.31
      - 0
      - 0
-     - 132 / 80 / 137
-     - 0.119
+     - 149 / 81 / 117
+     - 0.118
    * - ss_1v62
      - 1.41
-     - -0.46
-     - +0.67
+     - +1.09
+     - -0.32
      - 0
      - 0
-     - 127 / 84 / 145
+     - 144 / 85 / 126
      - 0.148
    * - ss_1v98
-     - 2.06
-     - +0.86
-     - +0.68
+     - 2.05
+     - +0.92
+     - -0.31
      - 0
      - 0
-     - 128 / 83 / 145
+     - 145 / 84 / 126
      - 0.102
    * - ff_1v62
-     - 1.42
-     - -0.71
-     - +0.66
+     - 1.41
+     - +0.63
+     - -0.32
      - 0
      - 0
-     - 139 / 78 / 133
+     - 156 / 79 / 111
      - 0.146
    * - ff_1v98
-     - 2.06
-     - -0.71
-     - +0.74
+     - 2.05
+     - +0.75
+     - +0.34
      - 0
      - 0
-     - 139 / 78 / 132
+     - 157 / 79 / 111
      - 0.101
 
-These are from ``signoff sim signoff/mcbs.toml conversion --corner NAME --schematic`` on the
-schematics of this landing, with each run's table of levels in ``conversion.txt`` of its folder.
-``trrandom`` repeats with the seed, but ``trnoise`` does not repeat between runs in ngspice 45, so
-every run of the bench draws its own decision noise. The four CI runs of this landing (``.ci/run``
-at commits 16e1cdc, 23e7208 and a5264de on eight cores and d73f7f7 on two) read codes errors of
--0.66 to +0.68 LSB at tt, -0.46 to +0.66 at ss_1v62, -0.92 to +0.86 at ss_1v98, -0.71 and +1.08 at
-ff_1v62 and -0.73 to -0.78 at ff_1v98, and levels beside thresholds within 0.70 LSB. The two CI
-runs at commit 222ae77, which changed no part of the tile, read -0.52 at tt, +0.50 and +0.59 at
-ss_1v62, +0.81 at ss_1v98, -0.71 at ff_1v62, and -0.78 (eight cores) and +1.21 (two cores) at
-ff_1v98.
-The LSB is the one the fit on V5 measures, which matches the ramp's. The level 0.2 LSB above
-threshold 101 reads 101 at every corner, 0.7 LSB over the fit: the comparator does not decide 0.2 LSB
-within the 8 us before BITX changes, which the decision bench's deciding overdrive of up to 0.39 LSB
-in 10 us leads us to expect. Every other level beside a threshold reads its own code. The noise in
-the bench leaves out the drift below 1 kHz. With the drift of the comparator's noise table added by
-hand the total is 0.13 LSB to 0.17 LSB, above the 0.15 LSB of the budget at the 1.62 V corners,
-because the comparator's budget took the window's LSB (1.66 mV to 1.75 mV at 1.62 V) where the
-pixel's range allows 1.42 mV.
+These are from ``signoff run signoff/mcbs.toml`` on the schematics of this landing, one run per
+corner, with each run's table of levels in ``conversion.txt`` of its folder and the noise terms as
+the bench's command printed them. ``trrandom`` repeats with the seed, but ``trnoise`` does not
+repeat between runs in ngspice 45, so every run of the bench draws its own decision noise. On the
+first sizes, with the 60 us autozero from V_az, the four CI runs of that landing (``.ci/run`` at
+commits 16e1cdc, 23e7208 and a5264de on eight cores and d73f7f7 on two) read codes errors of -0.66
+to +0.68 LSB at tt, -0.46 to +0.66 at ss_1v62, -0.92 to +0.86 at ss_1v98, -0.71 and +1.08 at
+ff_1v62 and -0.73 to -0.78 at ff_1v98, and the two CI runs at commit 222ae77 read up to +1.21 LSB
+at ff_1v98. No CI run of the re-sized comparator is counted here.
+
+The LSB is the one the fit on V5 measures, within 0.01 mV of the ramp's. On the first sizes the
+level 0.2 LSB above threshold 101 read 101, because the comparator did not decide 0.2 LSB within
+the 8 us before BITX changed. The re-sized comparator decides it at every corner, in line with the
+decision bench, where at most 0.24 LSB of 1.2 mV decides within 10 us. The errors beside thresholds
+(up to 0.34 LSB) are then the quantization of the levels' own positions. The noise in the bench
+leaves out the drift below 1 kHz. With the drift of the comparator's noise table added by hand the
+total is 0.11 LSB to 0.17 LSB, above the 0.15 LSB of the budget at the 1.62 V corners (0.165 LSB at
+ss_1v62 and 0.169 LSB at ff_1v62). The comparator's own noise table misses the budget at ss_1v62
+and the slow-cold crossing as well (its datasheet, Noise).
 
 T_c is the comparator datasheet's 10 us. A conversion takes 2.69 ms of planes, and the bench's run
 3.10 ms with the 300 us autozero, integration and sampling. Each corner's run takes about 9 minutes
@@ -948,7 +979,8 @@ follows the pixel level through charge sharing onto the junction's capacitance, 
 pixel falls, so the slope of V5 against the pixel level grows by some 5 % over the range and the
 fit leaves a bow. The fit of code against V5 on the same runs stayed within 0.7 LSB, so the bow is
 the sharing's and not the comparator's. The bow scales with C_5 / C_d, and these attempts were run
-outside CI, each on a scratch copy of the project (worst code error after the fit, LSB):
+outside CI on the comparator's first sizes, each on a scratch copy of the project (worst code
+error after the fit, LSB):
 
 .. list-table:: Attempts on the codes row
    :header-rows: 1
@@ -986,11 +1018,11 @@ outside CI, each on a scratch copy of the project (worst code error after the fi
 
 The first row ran with the start step of 16 LSB (it also had the range end above wrong at
 ff_1v62), the second before the pixel level was read as S0 closes, and the last two with the ramp's
-LSB still set for a share of 5 / 5.75. The tile takes the last design (see Sizing), which meets the
-row with 0.08 LSB to 0.14 LSB to spare in single runs.
+LSB still set for a share of 5 / 5.75. The tile takes the last design (see Sizing), which met the
+row with 0.08 LSB to 0.14 LSB to spare in single runs on the first sizes.
 
 At the crossings the bench ran outside CI with ``signoff sim doc/crossings/mcbs.toml conversion
---corner NAME --schematic``:
+--corner NAME --schematic``, once each, on a copy of the schematics of this landing:
 
 .. list-table:: Conversion bench at the crossings (LSB)
    :header-rows: 1
@@ -1002,50 +1034,54 @@ At the crossings the bench ran outside CI with ``signoff sim doc/crossings/mcbs.
      - Weak reads
      - Noise in the bench
    * - ss_1v62_cold
-     - +0.73
-     - -0.35
+     - +1.31
+     - -0.30
      - 0
-     - 103 of 256
-     - 0.138
+     - 90 of 256
+     - 0.137
    * - ff_1v62_hot
-     - -8.68
-     - +4.34
-     - 2
+     - -6.97
+     - +4.27
      - 0
-     - 0.157
+     - 0
+     - 0.158
    * - ss_fastrc
-     - -0.55
-     - -0.32
+     - +0.82
+     - -0.34
      - 0
      - 0
      - 0.154
    * - ff_slowrc
-     - -0.72
-     - -0.72
+     - +0.89
+     - +0.30
      - 0
      - 0
      - 0.141
 
-At the fast-hot crossing V5 droops 14.6 LSB over the conversion (Hold droop), so each plane
-compares a different V5 and the Gray bits disagree: the codes miss by up to 8.7 LSB and both dark
-pixels read 1. At the slow-cold crossing M1 writes too slowly for its 2 us: every stored one reads
-BL at 0.27 to 0.51 of VDD through the 100 kohm pull-up, and the codes are right only because the
-reference sits at VDD/2. Both cases stay on the pending list as crossing rows.
+At the fast-hot crossing V5 droops 14.4 LSB over the conversion (Hold droop), so each plane
+compares a different V5 and the Gray bits disagree: the codes miss by up to 7.0 LSB and the levels
+beside thresholds by up to 4.3 LSB. The range ends read right in this run, where on the first sizes
+both dark pixels read 1. At the slow-cold crossing M1 writes too slowly for its 2 us: every stored
+one reads BL at 0.27 to 0.45 of VDD through the 100 kohm pull-up, and it reads as a one only because
+the reference sits at VDD/2. The codes there miss the row at 1.31 LSB, at the last spread level as
+at ss_1v62 above, and a single run does not tell how much of that is noise. Both cases stay on the
+pending list as crossing rows.
 
-Twenty conversions at ss_1v62 with noise seeds 1 to 20, outside CI, show how far the single run of
-CI can be trusted. The seed sets the two ``trrandom`` steps of each pixel, and ``trnoise`` draws
-anew in every run. They ran with ``python -m winplane.conversion --seeds 20 --jobs 8`` on the
-header and cells of the ss_1v62 run above (``SIGNOFF_HEADER``, ``SIGNOFF_NETLIST``, ``SIGNOFF_DIR``
-and ``SIGNOFF_VDD`` set to that folder's files, 1.62 V and a folder of its own), first pass only,
-in 11.5 minutes on eight cores. Three of the twenty miss the codes row (seeds 3, 10 and 17, at
-1.22 LSB, 1.00 LSB and 1.23 LSB), and the other seventeen read 0.54 LSB to 0.88 LSB. Over the
-twenty seeds the code minus fit of each level scatters by 0.06 LSB to 0.40 LSB, 0.29 LSB rms over
-the levels, against the 0.15 LSB that the design review asks. The noise in the bench is
-0.148 LSB here, and the drift below 1 kHz, which the bench leaves out, adds to it, so the codes row
-at 1.62 V misses about one run in seven. The levers are a lower pixel floor than 0.23 V, which
-widens the LSB at the cost of clamp current during integration, and a longer T_c, which narrows the
-decision noise (145 uV at 10 us, about 103 uV at 20 us). The row stays on the pending list with
-these figures.
+On the comparator's first sizes, twenty conversions at ss_1v62 with noise seeds 1 to 20, outside
+CI, showed how far the single run of CI can be trusted. The seed sets the two ``trrandom`` steps of
+each pixel, and ``trnoise`` draws anew in every run. They ran with ``python -m winplane.conversion
+--seeds 20 --jobs 8`` on the header and cells of that landing's ss_1v62 run (``SIGNOFF_HEADER``,
+``SIGNOFF_NETLIST``, ``SIGNOFF_DIR`` and ``SIGNOFF_VDD`` set to that folder's files, 1.62 V and a
+folder of its own), first pass only, in 11.5 minutes on eight cores. Three of the twenty missed the
+codes row (seeds 3, 10 and 17, at 1.22 LSB, 1.00 LSB and 1.23 LSB), and the other seventeen read
+0.54 LSB to 0.88 LSB. Over the twenty seeds the code minus fit of each level scattered by 0.06 LSB
+to 0.40 LSB, 0.29 LSB rms over the levels, against the 0.15 LSB that the design review asks. The
+noise in the bench was 0.148 LSB there, and the drift below 1 kHz, which the bench leaves out, adds
+to it, so the codes row at 1.62 V missed about one run in seven. The seeds have not been run again
+on the re-sized comparator, whose bench noise at ss_1v62 is again 0.148 LSB. The levers are a lower
+pixel floor than 0.23 V, which widens the LSB at the cost of clamp current during integration, and a
+longer T_c, which narrows the decision noise (145 uV at 10 us, about 103 uV at 20 us, on the first
+sizes). The row stays on the pending list.
 
 Latch retention
 ---------------
@@ -1066,14 +1102,14 @@ ST's junction, which grow at the fast corner and at 85 C.
    * - tt, 85 C
      - 6.75
      - 1.383 / 1.182
-     - -0.044 / 0.026
+     - -0.043 / 0.026
    * - ss_1v62, 85 C
      - 6.25
      - 1.206 / 1.092
-     - -0.041 / 0.021
+     - -0.040 / 0.021
    * - ss_1v98, 85 C
      - 10 (every read)
-     - 1.518 / 1.396
+     - 1.519 / 1.396
      - -0.040 / 0.023
    * - ff_1v62, 85 C
      - 3.25
@@ -1086,32 +1122,30 @@ ST's junction, which grow at the fast corner and at 85 C.
    * - ss_1v62_cold (crossing)
      - 10 (every read)
      - 1.069 / 1.069
-     - -0.052 / -0.051
+     - -0.050 / -0.049
    * - ff_1v62_hot (crossing)
      - 3.25
      - 1.250 / 0.902
      - -0.043 / 0.027
    * - ss_fastrc (crossing)
      - 4.25
-     - 1.213 / 1.052
-     - -0.050 / 0.023
+     - 1.213 / 1.053
+     - -0.049 / 0.023
    * - ff_slowrc (crossing)
      - 10 (every read)
      - 1.105 / 1.105
-     - -0.039 / -0.037
+     - -0.037 / -0.035
 
-The five corners ran with ``signoff sim signoff/mcbs.toml retention --corner NAME --schematic --at
-temp=85``, as the row's ``at = {temp = 85}`` asks, and the crossings with ``signoff sim
-doc/crossings/mcbs.toml retention --corner NAME --schematic`` at their own temperatures. The stored
-zero is a little negative because M1's channel charge is shared onto ST as WRITE falls. A stored
-one at the slow-cold crossing reads BL at 0.33 V of 1.62 V, the weakest read of the table.
+The five corners are from ``signoff run signoff/mcbs.toml``, which runs them at 85 C as the row's
+``at = {temp = 85}`` asks, and the crossings from ``signoff sim doc/crossings/mcbs.toml retention
+--corner NAME --schematic`` at their own temperatures, both on the schematics of this landing. The
+stored zero is a little negative because M1's channel charge is shared onto ST as WRITE falls. A
+stored one at the slow-cold crossing reads BL at 0.33 V of 1.62 V, the weakest read of the table.
 
 Open items
 ----------
 
-- The offset row misses at tt, ff_1v62 and ff_1v98, and the ``autozero_open`` fault catches
-  nothing while it does. A comparator with MV's current mirrored into the load meets it on the
-  schematic only at the edge of the static, trip gap and noise rules (Residual offset).
+- The offset row misses at the fast-hot crossing, where V5 droops through the off select switches.
 - The codes row misses in 3 of 20 noise seeds at ss_1v62, where the noise with its drift is about
   0.17 LSB against the budget's 0.15 LSB.
 - The hold droop misses at the fast-hot crossing, and with it the conversion there.

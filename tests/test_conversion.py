@@ -372,15 +372,15 @@ def test_noise_of_the_tile_against_hand_figures(tmp_path):
     noise = run.noise()
 
     # Autozero sample against sqrt(4kT / (kappa C)) with the sizing run's kappa of 0.53 at tt and
-    # C_d + C_5 of 5.5 pF (75 uV). The simulation reads 1.75 times the hand figure, because about
-    # 106 uV of flicker noise above 1 kHz enters whatever C is (the tile with 2.5 pF and 0.75 pF read
-    # 144 uV against 98 uV), and C_d at V_az is under its 5 pF at 0.435 V. A factor of 2 either way
-    # leaves the band.
+    # C_d + C_5 of 5.5 pF (75 uV). The simulation reads 1.98 times the hand figure (1.75 with the
+    # comparator's first sizes), because flicker noise above 1 kHz enters whatever C is, more of it
+    # with the re-sized comparator's wider loop, and C_d at V_az is under its 5 pF at 0.435 V. A
+    # factor of 2 either way leaves the band.
     ratio = noise["sig_az"] / autozero_noise(27, 0.53, 5.5e-12)
     assert 1.3 < ratio < 2.2
     # the charge that S_k freezes, kT C_d / (C_5 (C_d + C_5))
     assert noise["sig_kt"] == pytest.approx(sampling_noise(27, 5e-12, 0.5e-12), rel=0.2)
     # decision noise over 1 / (2 T_c) at the white density
     assert noise["nz_rms"] == pytest.approx(noise["white_nv"] * 1e-9 * math.sqrt(0.5 / T_C))
-    # the open-loop white density, 614 nV/rtHz at tt in the comparator's noise bench
-    assert noise["white_nv"] == pytest.approx(614, rel=0.1)
+    # the open-loop white density, 530 nV/rtHz at tt in the comparator's noise bench
+    assert noise["white_nv"] == pytest.approx(530, rel=0.1)

@@ -281,6 +281,8 @@ XMPC V5 V5 V5 VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4.1 nf=1 ad='int((nf+1)/2) * 
 XM1 BITX WRITE ST VSS sky130_fd_pr__nfet_01v8 L=2 W=0.42 nf=1 mult=1 m=1
 XM2 BL ST RWL VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 mult=1 m=1
 XXST ST VSS sky130_fd_pr__cap_mim_m3_1 W=2.6 L=2.6 MF=1 m=1
+XMBS COMP AZ BAL VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 mult=1 m=1
+XMBN BAL VBN VSS VSS sky130_fd_pr__nfet_01v8 L=12 W=0.42 nf=1 mult=1 m=1
 .ends
 """
 
@@ -325,6 +327,12 @@ def test_core_netlist_with_wrong_sizes_nets_or_extras_is_caught():
     assert sizing.compare_core(wrong) == ["XST has mf=2, not 1"]
     extra = CORE_NETLIST.replace(".ends", "XDP V5 VDD sky130_fd_pr__diode_pd2nw_05v5 area=0.21 perim=2.0\n.ends")
     assert sizing.compare_core(extra) == ["XDP is not in the sizing"]
+    # the autozero sink: a shorter MBN, and MBS onto V5 instead of COMP
+    wrong = CORE_NETLIST.replace("XMBN BAL VBN VSS VSS sky130_fd_pr__nfet_01v8 L=12 ",
+                                 "XMBN BAL VBN VSS VSS sky130_fd_pr__nfet_01v8 L=11.9 ")
+    assert sizing.compare_core(wrong) == ["MBN has l=11.9, not 12"]
+    wrong = CORE_NETLIST.replace("XMBS COMP AZ BAL VSS", "XMBS V5 AZ BAL VSS")
+    assert sizing.compare_core(wrong) == ["MBS is on V5 AZ BAL VSS, not COMP AZ BAL VSS"]
 
 
 def test_switch_with_its_dummy_sharing_v5_is_caught():
@@ -340,6 +348,8 @@ def test_switch_with_its_dummy_sharing_v5_is_caught():
 def test_core_netlist_with_a_missing_device_is_caught():
     dropped = "\n".join(line for line in CORE_NETLIST.split("\n") if not line.startswith("XXST "))
     assert sizing.compare_core(dropped) == ["XST is missing"]
+    dropped = "\n".join(line for line in CORE_NETLIST.split("\n") if not line.startswith("XMBN "))
+    assert sizing.compare_core(dropped) == ["MBN is missing"]
     renamed = CORE_NETLIST.replace("XMPC V5 V5 V5 VDD sky130_fd_pr__pfet_01v8",
                                    "XMPC V5 V5 V5 VDD sky130_fd_pr__nfet_01v8")
     assert sizing.compare_core(renamed) == ["MPC is a sky130_fd_pr__nfet_01v8, not a sky130_fd_pr__pfet_01v8"]

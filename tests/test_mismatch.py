@@ -10,7 +10,7 @@ from winplane.sizing.mismatch import (REFERRAL_LIMIT, RESTORING_STAGE, Contribut
 
 
 def made_up(changes=None, corner=sizing.condition("tt")):
-    """A calibration with round figures: pair gm 2 uS each side, so the pair's gm is 1 uS."""
+    """A calibration with round figures: pair gm 2 uS each side and every current equal, so G_m is 1 uS."""
     figures = {device.name: {"gm": 1e-6, "gds": 1e-9, "gmbs": 0.0, "id": 1e-8} for device in sizing.DESIGN.devices}
     figures["MR"]["gm"] = figures["MV"]["gm"] = 2e-6
     figures["MT"]["gm"] = 3e-6
@@ -40,17 +40,32 @@ def test_factors_by_hand():
     assert factors["MC"] == pytest.approx(4e-9 * 1e-6 / 1.204e-6 / 1e-6, rel=1e-12)
 
 
+def test_factors_with_a_ratio_of_three_by_hand():
+    # MR 1 uS and MV 2 uS in series are 2/3 uS, and MW3 carries three times MR's current, so G_m is 2 uS.
+    # The tail still counts gm_T / gm_V = 1.5. MW2's 2 uS over G_m gives the mirror devices 1, a third
+    # of what they would count without the ratio; the load's 1.5 uS gives 0.75.
+    calibration = made_up({("MR", "gm"): 1e-6, ("MR", "id"): -1e-8, ("MW3", "id"): 3e-8})
+    factors = referral_factors(calibration)
+    assert factors["MR"] == factors["MV"] == 1
+    assert factors["MT"] == pytest.approx(1.5, rel=1e-12)
+    assert factors["MW1"] == factors["MW2"] == pytest.approx(1.0, rel=1e-12)
+    assert factors["ML"] == pytest.approx(0.75, rel=1e-12)
+    assert factors["MW3"] == factors["MW4"] == pytest.approx(0.01, rel=1e-12)
+    assert factors["MC"] == pytest.approx(4e-9 * 1e-6 / 1.204e-6 / 2e-6, rel=1e-12)
+
+
 def test_offset_sigma_by_hand():
+    # the drawn areas: MR 2.5, MV 5, MT and ML 4.7, MW1 4 x 1, MW2 12 x 1, MW3 10 x 1, MW4 3.33 x 1, MC 2
     pfet = 5.856e-3
-    terms = [pfet / math.sqrt(5), pfet / math.sqrt(5),
-             1.5 * pfet / math.sqrt(4),
-             1.5 * pfet / math.sqrt(2),
-             2 * nfet_sigma(12, 1), 2 * nfet_sigma(12, 1),
-             0.02 * nfet_sigma(10, 1), 0.02 * nfet_sigma(10, 1),
+    terms = [pfet / math.sqrt(2.5), pfet / math.sqrt(5),
+             1.5 * pfet / math.sqrt(4.7),
+             1.5 * pfet / math.sqrt(4.7),
+             2 * nfet_sigma(4, 1), 2 * nfet_sigma(12, 1),
+             0.02 * nfet_sigma(10, 1), 0.02 * nfet_sigma(3.33, 1),
              4e-9 / 1.204e-6 * pfet / math.sqrt(2)]
     hand = math.sqrt(sum(term ** 2 for term in terms))
     assert offset_sigma(made_up()) == pytest.approx(hand, rel=1e-9)
-    assert hand == pytest.approx(8.932e-3, rel=1e-4)
+    assert hand == pytest.approx(8.431e-3, rel=1e-4)
 
 
 def test_restoring_stage_is_left_out():
@@ -90,7 +105,7 @@ def test_device_without_a_referral_fails():
 
 @pytest.mark.parametrize("device, parameter, value", [
     ("MV", "gm", 0.0), ("MV", "gm", -2e-6), ("MW2", "gm", float("nan")), ("MT", "gm", "3e-6"),
-    ("ML", "gds", -4e-9), ("MC", "gmbs", float("inf")),
+    ("ML", "gds", -4e-9), ("MC", "gmbs", float("inf")), ("MR", "id", 0.0), ("MW3", "id", "3e-8"),
 ])
 def test_garbled_figure_fails(device, parameter, value):
     with pytest.raises(sizing.SizingError, match=f"{parameter} of {device}"):
@@ -120,13 +135,15 @@ def tt(tmp_path_factory):
 
 
 def test_hand_sigma_near_the_simulated_one(tt):
+    # 40 samples leave the simulated sigma about 11 % uncertain; leaving out the mirror's ratio of 3.2
+    # would put the hand figure about 2.3 times too high
     hand = offset_sigma(tt) * 1e3
-    simulated = sizing.SIMULATED_OFFSET_MV["tt"][1]
-    assert simulated / 1.5 < hand < simulated * 1.5, f"hand {hand:.2f} mV, simulated {simulated} mV"
+    simulated = sizing.SIMULATED_OFFSET_MV["tt"]
+    assert simulated / 1.3 < hand < simulated * 1.3, f"hand {hand:.2f} mV, simulated {simulated} mV"
     assert f"{simulated:.2f}" in offset_table([tt])
 
 
 def test_restoring_stage_is_off_at_autozero(tt):
     load = abs(tt.op("ML", "id"))
     assert all(abs(tt.op(name, "id")) < 1e-3 * load for name in ("MS", "MK"))
-    assert largest(contributions(tt))[0].device == "ML"
+    assert largest(contributions(tt))[0].device == "MR"

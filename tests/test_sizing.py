@@ -10,6 +10,7 @@ from scipy.integrate import IntegrationWarning
 
 from winplane import sizing
 from winplane.netlist import netlist
+from winplane.sizing.design import _devices
 from winplane.sizing.search import figures, trial_row
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -27,15 +28,25 @@ def test_thermal_voltage_below_absolute_zero_fails():
 
 
 def test_gain_eq6_by_hand():
-    # (6 V x 0.7 / 25.85 mV)^2 / 6 = 4400, 72.9 dB
+    # (6 V x 0.7 / 25.85 mV)^2 / 6 = 4400, 72.9 dB; with MR at a third of the tail, 2 x 2/3 of it
     gain = sizing.gain_eq6(6.0, 0.7, 0.02585)
     assert gain == pytest.approx(4400, rel=2e-3)
     assert sizing.db(gain) == pytest.approx(72.87, abs=0.02)
+    assert sizing.gain_eq6(6.0, 0.7, 0.02585, 1 / 3) == pytest.approx(4400 * 4 / 3, rel=2e-3)
 
 
 def test_gbw_eq7_by_hand():
     # 80 nA x 0.7 / (8 pi x 25.85 mV x 50 fF) = 1.724 MHz
     assert sizing.gbw_eq7(80e-9, 0.7, 0.02585, 50e-15) == pytest.approx(1.724e6, rel=2e-3)
+    # MR at a third of 67 nA into a 3:1 mirror: 4 x 1/3 x 2/3 x 3 = 8/3 times 67 nA x 0.7 / (8 pi x 25.85 mV
+    # x 50 fF), 3.850 MHz
+    assert sizing.gbw_eq7(67e-9, 0.7, 0.02585, 50e-15, 1 / 3, 3) == pytest.approx(3.850e6, rel=2e-3)
+
+
+@pytest.mark.parametrize("share, ratio", [(0.0, 1), (1.0, 1), (float("nan"), 1), (0.5, 0), (0.5, -3)])
+def test_gbw_eq7_with_a_garbled_share_or_ratio_fails(share, ratio):
+    with pytest.raises(sizing.SizingError):
+        sizing.gbw_eq7(80e-9, 0.7, 0.02585, 50e-15, share, ratio)
 
 
 def test_gbw_eq7_without_capacitance_fails():
@@ -83,6 +94,15 @@ def test_sampling_noise_matches_the_plan():
 def test_autozero_noise_by_hand():
     # 4 kT / (kappa C) at 27 C, kappa 0.7 and 1 pF: 154 uV
     assert sizing.autozero_noise(27, 0.7, 1e-12) == pytest.approx(153.9e-6, rel=5e-3)
+    # MR at a third of the tail and a 3:1 mirror: N = 3 + 1.5 + 2.25 + (1 + 2/3) / (1/3 x 4/9) = 18 and
+    # F = 18 x 3 x 1/3 x 2/3 / 8 = 1.5, so 154 uV x sqrt(1.5) = 188.5 uV
+    assert sizing.autozero_noise(27, 0.7, 1e-12, 1 / 3, 3) == pytest.approx(188.5e-6, rel=5e-3)
+
+
+@pytest.mark.parametrize("share, ratio", [(0.0, 3), (1.0, 3), (0.3, 0)])
+def test_autozero_noise_with_a_garbled_share_or_ratio_fails(share, ratio):
+    with pytest.raises(sizing.SizingError):
+        sizing.autozero_noise(27, 0.7, 1e-12, share, ratio)
 
 
 def test_flicker_drift_against_closed_form():
@@ -179,9 +199,15 @@ def test_decision_time_without_overdrive_fails():
 
 
 def test_falloff_of_a_tail_that_cannot_carry_the_load_fails():
-    assert sizing.falloff(1.0) == pytest.approx(1.0)
+    # the RAMP device keeps a third of the design tail, so a tail of just over a third leaves MV nearly nothing
+    assert sizing.falloff(1.0, 1 / 3) == pytest.approx(1.0)
+    assert sizing.falloff(0.5, 1 / 3) == pytest.approx((0.5 - 1 / 3) / (0.5 * 2 / 3))
+    assert 0 < sizing.falloff(1 / 3 + 1e-9, 1 / 3) < 1e-8
     with pytest.raises(sizing.SizingError):
-        sizing.falloff(0.5)
+        sizing.falloff(1 / 3, 1 / 3)
+    for share in (0.0, 1.0, float("nan")):
+        with pytest.raises(sizing.SizingError):
+            sizing.falloff(0.8, share)
 
 
 def test_tail_fractions_refuse_a_missing_current():
@@ -213,21 +239,37 @@ def test_tail_fault_choice_in_both_orders_and_with_a_failed_run():
 
 
 def test_tail_fault_by_hand():
-    narrowest, below, gbw = sizing.tail_fault(3.4e6)
+    # MR at a third: balanced down to 1.1 / 3 = 0.367 of the tail, where G_m keeps 0.0333 / (0.367 x 2/3)
+    # = 0.136 of itself; 1 MHz of 5 MHz is reached at (1/3) / (1 - 0.2 x 2/3) = 0.385
+    narrowest, below, gbw = sizing.tail_fault(5e6, 1 / 3)
+    assert narrowest == pytest.approx(1.1 / 3)
+    assert below == pytest.approx(0.3846, rel=1e-4)
+    assert gbw == pytest.approx(5e6 * 0.13636, rel=1e-4)
+    # the balanced pair of the paper: half the tail in the load
+    narrowest, below, gbw = sizing.tail_fault(3.4e6, 0.5)
     assert narrowest == pytest.approx(0.55)
     assert below == pytest.approx(1 / (2 - 1 / 3.4))
     assert gbw == pytest.approx(3.4e6 * 2 * 0.05 / 0.55)
 
 
 def test_sizing_steps_by_hand():
-    # (150 - 10 - 6) / 1.5 = 89.3 nA; 80 nA x 0.64 / (8 pi x 30.9 mV x 2 MHz) = 33.0 fF
-    assert sizing.tail_budget_na(6.0, sizing.specification_max("static_current")) == pytest.approx(89.33, rel=1e-3)
+    # a load as large as the tail: (150 - 10 - 6) / 2 = 67 nA; half the tail, as in the paper: 89.3 nA
+    static = sizing.specification_max("static_current")
+    assert sizing.tail_budget_na(6.0, static, 1.0) == pytest.approx(67.0, rel=1e-9)
+    assert sizing.tail_budget_na(6.0, static, 0.5) == pytest.approx(89.33, rel=1e-3)
+    # 80 nA x 0.64 / (8 pi x 30.9 mV x 2 MHz) = 33.0 fF; MR at a third into a 3:1 mirror, 8/3 of it at 67 nA
     assert sizing.c_out_budget(80e-9, 0.64, 0.0309) == pytest.approx(32.96e-15, rel=2e-3)
+    assert sizing.c_out_budget(67e-9, 0.64, 0.0309, share=1 / 3, ratio=3) == pytest.approx(73.62e-15, rel=2e-3)
     # equation (6) read backwards gives the gain it started from
-    early = sizing.early_voltage_for_gain(66.0, 0.6, 0.0218)
-    assert sizing.db(sizing.gain_eq6(early, 0.6, 0.0218)) == pytest.approx(66.0)
+    for share in (0.5, 0.3):
+        early = sizing.early_voltage_for_gain(66.0, 0.6, 0.0218, share)
+        assert sizing.db(sizing.gain_eq6(early, 0.6, 0.0218, share)) == pytest.approx(66.0)
+    # just inside and past the static row, and a garbled load
+    assert sizing.tail_budget_na(139.9, static, 1.0) == pytest.approx(0.05)
     with pytest.raises(sizing.SizingError):
-        sizing.tail_budget_na(150.0, sizing.specification_max("static_current"))
+        sizing.tail_budget_na(140.0, static, 1.0)
+    with pytest.raises(sizing.SizingError):
+        sizing.tail_budget_na(6.0, static, float("nan"))
 
 
 def test_narrowest_ratio_at_and_past_the_margin():
@@ -309,6 +351,53 @@ def test_predicted_gain_by_hand():
     expected = 0.5e-6 * (r_wilson * 11e9 / (r_wilson + 11e9))
     assert model.gain == pytest.approx(expected, rel=1e-6)
     assert model.tail_a == pytest.approx(80e-9)
+    assert (model.ratio, model.share) == (pytest.approx(1.0), pytest.approx(0.5))
+
+
+def test_predicted_gain_with_a_ratio_by_hand():
+    # MR 20 nA at 0.5 uS, MV 40 nA at 1 uS: 1/3 uS in series; MW3 60 nA, so k = 3 and G_m = 1 uS
+    calibration = _calibration(devices={"MR": {"id": -20e-9, "gm": 0.5e-6}, "MV": {"id": -40e-9},
+                                        "MW3": {"id": 60e-9}})
+    assert sizing.mirror_ratio(calibration) == pytest.approx(3.0)
+    assert sizing.transconductance(calibration) == pytest.approx(1e-6)
+    model = sizing.predict(calibration, 15e-15)
+    r_wilson = (1 + 100) * 1e8
+    assert model.gain == pytest.approx(1e-6 * (r_wilson * 11e9 / (r_wilson + 11e9)), rel=1e-6)
+    assert model.ratio == pytest.approx(3.0)
+    assert (model.share, model.tail_a) == (pytest.approx(1 / 3), pytest.approx(60e-9))
+    # the load's 40 nA is two thirds of the tail's 60 nA
+    assert sizing.load_ratio(calibration) == pytest.approx(40 / 60)
+
+
+def test_ratio_and_transconductance_refuse_a_missing_or_zero_figure():
+    with pytest.raises(sizing.SizingError, match="MR"):
+        sizing.mirror_ratio(_calibration(devices={"MR": {"id": 0.0}}))
+    with pytest.raises(sizing.SizingError, match="pair device"):
+        sizing.transconductance(_calibration(devices={"MV": {"gm": 0.0}}))
+    calibration = _calibration()
+    del calibration.devices["MV"]["gm"]
+    with pytest.raises(sizing.SizingError, match="no gm for MV"):
+        sizing.transconductance(calibration)
+    with pytest.raises(sizing.SizingError):
+        sizing.load_ratio(_calibration(devices={"MR": {"id": 0.0}, "MV": {"id": 0.0}}))
+
+
+def test_heaviest_load_in_both_orders():
+    # loads of 60 nA and 61 nA on the same 80 nA tail
+    light = _calibration(devices={"ML": {"id": -60e-9}})
+    heavy = _calibration(devices={"ML": {"id": -61e-9}})
+    for items in ([light, heavy], [heavy, light]):
+        item, load = sizing.heaviest_load(items)
+        assert item is heavy and load == pytest.approx(61 / 80)
+    with pytest.raises(sizing.SizingError):
+        sizing.heaviest_load([])
+
+
+def test_devices_with_a_garbled_ratio_fail():
+    assert sizing.Design(devices=_devices(ratio=2)).device("MW1").w == 6
+    for ratio in (0, -3):
+        with pytest.raises(sizing.SizingError, match="ratio"):
+            _devices(ratio=ratio)
 
 
 def test_injection_step_scales_onto_the_hold_capacitance():
@@ -467,11 +556,15 @@ def test_model_gain_and_gbw_agree_with_the_ac_run(calibrations, corner):
 
 
 def test_supply_current_by_hand(calibrations):
-    # the load carries half the tail; at rest the sink and the pull-up come on as well
+    # The load balances the mirror's output, k x I_R with k about 3.2 and I_R about 21 nA, which is about
+    # the tail's 67 nA; at rest the sink and the pull-up come on as well.
     item = calibrations["tt"]
     tail = abs(item.op("MR", "id")) + abs(item.op("MV", "id"))
-    assert item.supply_a["autozero"] == pytest.approx(1.5 * tail, rel=0.03)
-    rest = 1.5 * tail + item.restoring_a["sink"] + item.restoring_a["pull_up"]
+    load = sizing.mirror_ratio(item) * abs(item.op("MR", "id"))
+    assert tail == pytest.approx(sizing.DESIGN.tail_na * 1e-9, rel=0.03)
+    assert load == pytest.approx(tail, rel=0.03)
+    assert item.supply_a["autozero"] == pytest.approx(tail + load, rel=0.03)
+    rest = tail + load + item.restoring_a["sink"] + item.restoring_a["pull_up"]
     assert item.supply_a["resting high"] == pytest.approx(rest, rel=0.03)
     assert sizing.supply_na(item) == (pytest.approx(item.supply_a["resting high"] * 1e9), "resting high")
 
@@ -480,8 +573,9 @@ def test_autozero_noise_against_the_noise_run(calibrations):
     # the calibration deck's closed loop: COMP on V5, V5 on C_d + C_5, noise above 1 kHz
     for name in ("tt", "ss_1v62"):
         item = calibrations[name]
-        hand = sizing.autozero_noise(item.corner.temp, sizing.predict(item, _c_out(calibrations)).kappa_p,
-                                     sizing.DESIGN.hold_pf * 1e-12)
+        model = sizing.predict(item, _c_out(calibrations))
+        hand = sizing.autozero_noise(item.corner.temp, model.kappa_p, sizing.DESIGN.hold_pf * 1e-12, model.share,
+                                     model.ratio)
         assert item.autozero_v == pytest.approx(hand, rel=0.35), name
 
 
@@ -506,7 +600,7 @@ def test_bench_deck_moves_the_bench_to_a_corner_and_the_design():
     deck = ROOT / "build/bench/decision.spice"
     subprocess.run(["make", "build/bench/decision.spice"], cwd=ROOT, check=True, capture_output=True)
     text = deck.read_text()
-    design = sizing.Choice().design()
+    design = replace(sizing.Choice(), tail_load=(2, 4.7), vaz_offset=0.21).design()
     moved = sizing.bench_deck(text, sizing.condition("ss_1v62"), design)
     assert "sky130.lib.spice ss\n.temp 85\n" in moved
     assert "\n.param vdd=1.62\n" in moved and "\n.param vdd=1.8\n" not in moved
@@ -525,8 +619,9 @@ def test_gain_and_gbw_against_the_ac_bench(calibrations, tmp_path):
     item = calibrations["tt"]
     assert printed["gain_db"] == pytest.approx(sizing.db(item.gain_dc), abs=1.0)
     assert printed["gbw_mhz"] == pytest.approx(item.gbw_hz / 1e6, rel=0.1)
-    # the tail node follows RAMP by about half, also at 1 MHz
-    assert 0.3 < printed["s_follow_1meg"] < 0.7
+    # the tail node follows RAMP by about MR's part of the pair's gm (0.31 at tt), also at 1 MHz
+    follow = item.op("MR", "gm") / (item.op("MR", "gm") + item.op("MV", "gm"))
+    assert printed["s_follow_1meg"] == pytest.approx(follow, rel=0.25)
 
 
 def test_search_figures_of_a_run(calibrations):
@@ -616,6 +711,13 @@ def test_fitted_offset_refuses_missing_figures():
 
 def test_choice_round_trip_and_a_design_off_the_levers():
     assert sizing.choice_of(sizing.DESIGN).design() == sizing.DESIGN
+    assert sizing.Choice().design() == sizing.DESIGN
+    # the levers keep MR at half MV, MW1 and MW4 at a third, and the reference and cascode with the tail
+    design = replace(sizing.Choice(), pair=(20, 1), wilson=(6, 1), wilson_top=(5, 0.5), tail_load=(2, 4.7)).design()
+    assert (design.device("MR").w, design.device("MR").l) == (10, 1)
+    assert (design.device("MW1").w, design.device("MW4").w) == (2, 1.67)
+    assert design.reference == (2, 4) and (design.device("MC").w, design.device("MC").l) == (2, 4)
+    assert (design.device("ML").l, design.device("ML").m) == (4.7, 2)
     devices = tuple(replace(device, w=device.w / 2) if device.name == "MW4" else device
                     for device in sizing.DESIGN.devices)
     with pytest.raises(sizing.SizingError):
@@ -636,14 +738,14 @@ def test_neighbours_move_one_or_two_levers_by_one_option():
 
 
 class _ToySearch(sizing.Search):
-    """Keeps every rule while the pair and the Wilson mirror hold 50 um2 of gate between them, so the
+    """Keeps every rule while the pair and the Wilson mirror hold 20 um2 of gate between them, so the
     smallest choice trades one against the other."""
 
     def trial(self, choice, note=""):
         if choice not in self.trials:
             design = choice.design(self.base)
             gate = sum(design.device(name).gate_area for name in ("MR", "MV", "MW1", "MW2"))
-            noise = 0.15 * 50 / gate
+            noise = 0.15 * 20 / gate
             self.trials[choice] = sizing.Trial(choice, sizing.footprint(design), [_figures(noise_lsb=noise)], note)
         return self.trials[choice]
 
@@ -662,7 +764,8 @@ def test_descent_ends_at_a_smaller_choice_that_keeps_the_rules(tmp_path):
 
 def test_descent_refuses_a_start_that_misses(tmp_path):
     search = _ToySearch(tmp_path)
-    start = replace(sizing.Choice(), pair=(10, 0.5), wilson=(5, 1))
+    # 2.5 + 5 + 1.67 + 5 um2 of gate
+    start = replace(sizing.Choice(), wilson=(5, 1))
     with pytest.raises(sizing.SizingError, match="misses"):
         search.descend(start)
 
@@ -689,15 +792,20 @@ def test_benches_load_comp_as_the_sizing_does(tmp_path):
         assert f".param vaz={{vdd/2 - {sizing.DESIGN.vaz_offset:g}}}" in text
 
 
-def test_bench_references_follow_the_tail(tmp_path):
+def test_bench_references_follow_the_design(tmp_path):
+    # VBP comes from one reference unit, and the ac bench's tail replica is the tail itself
     tail = sizing.DESIGN.device("MT")
+    width, length = sizing.DESIGN.reference
     for bench in ("ac", "supply", "noise", "decision"):
         text = netlist(ROOT / f"xschem/{bench}_tb.sch", tmp_path / f"{bench}.spice").read_text()
         lines = [line for line in text.replace("\n+", " ").splitlines() if line.startswith(("XMRP ", "XMTR "))]
         assert any(line.startswith("XMRP VBP VBP VDD VDD ") for line in lines), bench
+        assert f"\nIbp VBP 0 {sizing.DESIGN.reference_na:g}n\n" in text, bench
         for line in lines:
-            multiple = tail.m if line.startswith("XMTR") else 1
-            assert f" L={tail.l:g} W={tail.w:g} nf=1 " in line and f" m={multiple}" in line, line
+            if line.startswith("XMTR"):
+                assert f" L={tail.l:g} W={tail.w:g} nf=1 " in line and f" m={tail.m}" in line, line
+            else:
+                assert f" L={length:g} W={width:g} nf=1 " in line and " m=1" in line, line
 
 
 def test_autozero_switch_is_the_switch_primitive(tmp_path):

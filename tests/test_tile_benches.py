@@ -63,7 +63,7 @@ def test_autozero_settling_of_a_short_autozero_against_its_hand_figure(tmp_path,
     printed = run_all(tmp_path, ngspice, {"clean": deck, "short": _release_az(deck, "30u")})
     clean = figure(printed["clean"], "settle_lsb")
     assert abs(clean) < 0.1
-    reference = figure(printed["short"], "v5_ref")
+    reference = figure(printed["short"], "v5_az")
     hand = -(reference - SATURATED_V - LOAD_A * 30e-6 / PIXEL_F) / LSB_V
     short = figure(printed["short"], "settle_lsb")
     assert short < -100

@@ -28,14 +28,14 @@ def subcircuit(design=DESIGN):
 
 
 def _reference(design):
-    tail = design.device("MT")
+    reference_w, reference_l = design.reference
     width, length = design.vbpc_device
     nodes = ["VDD"] + [f"NPC{index}" for index in range(1, design.vbpc_stack)] + ["VBPC"]
-    lines = [f"XRP VBP VBP VDD VDD {PFET} L={tail.l} W={tail.w} nf=1 m=1",
-             f"IBP VBP 0 {design.tail_na / tail.m * 1e-9:.6g}"]
+    lines = [f"XRP VBP VBP VDD VDD {PFET} L={reference_l:g} W={reference_w:g} nf=1 m=1",
+             f"IBP VBP 0 {design.reference_na * 1e-9:.6g}"]
     for index in range(design.vbpc_stack):
         lines.append(f"XRC{index} {nodes[index + 1]} VBPC {nodes[index]} VDD {PFET} L={length} W={width} nf=1 m=1")
-    lines += [f"IBPC VBPC 0 {design.tail_na / 2 * 1e-9:.6g}"]
+    lines += [f"IBPC VBPC 0 {design.reference_na * 1e-9:.6g}"]
     sink = design.device("MN")
     lines += [f"XRN VBN VBN 0 0 {NFET} L={sink.l} W={sink.w} nf=1 m=1",
               f"IBN VDD VBN {design.sense_na * 1e-9:.6g}"]
@@ -292,12 +292,13 @@ def compare_schematic(text, design=DESIGN):
 def bench_deck(text, corner, design=DESIGN):
     """A netlisted comparator bench moved to a corner and to the design's sizes: its models, supply,
     temperature, autozero level, VBP reference and comparator subcircuit are replaced."""
-    tail = design.device("MT")
+    reference_w, reference_l = design.reference
     changes = (
         (r"(?m)^\.lib (\S+) tt$", lambda match: f".lib {match.group(1)} {corner.process}\n.temp {corner.temp}"),
         (r"(?m)^\.param vdd=1\.8$", lambda match: f".param vdd={corner.vdd}"),
         (r"(?m)^\.param vaz=\{vdd/2 - [0-9.]+\}$", lambda match: f".param vaz={{vdd/2 - {design.vaz_offset}}}"),
-        (r"(?m)^(XMRP VBP VBP VDD VDD \S+) L=\S+ W=\S+ ", lambda match: f"{match.group(1)} L={tail.l} W={tail.w} "),
+        (r"(?m)^(XMRP VBP VBP VDD VDD \S+) L=\S+ W=\S+ ",
+         lambda match: f"{match.group(1)} L={reference_l:g} W={reference_w:g} "),
         (r"(?ms)^\.subckt mcbs_comparator .*?^\.ends$", lambda match: subcircuit(design)),
     )
     for pattern, change in changes:

@@ -78,17 +78,20 @@ class Device:
 PORTS = ("RAMP", "V5", "COMP", "WRITE", "VBP", "VBPC", "VBN", "VDD", "VSS")
 
 
-def _devices(pair=(10, 0.5), wilson=(12, 1), wilson_top=(10, 1), wilson_out=None, tail=(1, 2, 2), load=(1, 2),
-             cascode=(1, 2), sense=(1, 0.5), clamp=(3, 0.5), sink=(0.42, 4), inverter=(0.42, 0.15),
-             pull_up=(0.42, 10)):
-    # wilson sizes the mirror MW1 and MW2, wilson_top the pair MW3 and MW4 above it
+def _devices(pair=(10, 0.5), ramp=(5, 0.5), wilson=(12, 1), wilson_top=(10, 1), ratio=3, wilson_out=None,
+             tail=(1, 2.35, 2), load=(1, 2.35, 2), cascode=(1, 2), sense=(1, 0.5), clamp=(7, 0.5), sink=(0.42, 4),
+             inverter=(0.42, 0.15), pull_up=(0.42, 10)):
+    # pair sizes MV and ramp MR. wilson sizes the diode MW2 and wilson_top the output device MW3; the
+    # input side's MW1 and MW4 carry MR's current and are ratio times narrower, to 0.01 um.
+    if ratio <= 0:
+        raise SizingError(f"the Wilson ratio {ratio} must be above zero")
     top = wilson_top or wilson
     return (
-        Device("MT", "p", "S", "VBP", "VDD", "VDD", tail[0], tail[1], tail[2]),
-        Device("MR", "p", "X", "RAMP", "S", "S", *pair),
+        Device("MT", "p", "S", "VBP", "VDD", "VDD", *tail),
+        Device("MR", "p", "X", "RAMP", "S", "S", *ramp),
         Device("MV", "p", "VSS", "V5", "S", "S", *pair),
-        Device("MW4", "n", "X", "X", "MID", "VSS", *top),
-        Device("MW1", "n", "MID", "G", "VSS", "VSS", *wilson),
+        Device("MW4", "n", "X", "X", "MID", "VSS", round(top[0] / ratio, 2), top[1]),
+        Device("MW1", "n", "MID", "G", "VSS", "VSS", round(wilson[0] / ratio, 2), wilson[1]),
         Device("MW2", "n", "G", "G", "VSS", "VSS", *wilson),
         Device("MW3", "n", "COMP", "X", "G", "VSS", *(wilson_out or top)),
         Device("ML", "p", "Y", "VBP", "VDD", "VDD", *load),
@@ -107,10 +110,13 @@ def _devices(pair=(10, 0.5), wilson=(12, 1), wilson_top=(10, 1), wilson_out=None
 @dataclass(frozen=True)
 class Design:
     devices: tuple = field(default_factory=_devices)
-    tail_na: float = 80.0
+    # The benches bias VBP with one W=1 L=2 unit at 40 nA, and the tail's two longer units take about
+    # 67 nA from it; tail_na is that current as the calibration reads it, not an input of the decks.
+    tail_na: float = 67.0
+    reference: tuple = (1, 2)
+    reference_na: float = 40.0
     sense_na: float = 1.0
-    # bench reference: VBP from one tail unit at half the tail current, VBPC from a stack of
-    # long narrow devices, VBN from one sink device
+    # VBPC from a stack of long narrow devices at the reference current, VBN from one sink device
     vbpc_stack: int = 4
     vbpc_device: tuple = (0.42, 8)
     # autozero level at each supply, tc and the pixel

@@ -11,14 +11,33 @@ from winplane.sizing.headroom import AUTOZERO_MARGIN
 
 # paper's equations (6) and (7)
 
-def gain_eq6(early_v, kappa, ut):
-    return (early_v * kappa / ut) ** 2 / 6
+def _check_pair(share, ratio=1):
+    if not 0 < share < 1:
+        raise SizingError(f"the RAMP device's share {share} of the tail must lie between 0 and 1")
+    if not ratio > 0:
+        raise SizingError(f"the mirror ratio {ratio} must be above zero")
 
 
-def gbw_eq7(tail_a, kappa, ut, c_out):
+def gain_eq6(early_v, kappa, ut, share=0.5):
+    """Equation (6), for a pair whose RAMP device carries `share` of the tail.
+
+    G_m grows as the V5 device's share (1 - share) of the tail while the output resistance falls as the
+    output current, so the paper's balanced gain is scaled by 2 (1 - share); the mirror ratio cancels.
+    """
+    _check_pair(share)
+    return (early_v * kappa / ut) ** 2 / 6 * 2 * (1 - share)
+
+
+def gbw_eq7(tail_a, kappa, ut, c_out, share=0.5, ratio=1):
+    """Equation (7), for an unequal pair and a mirror of current ratio `ratio`.
+
+    In weak inversion G_m = ratio kappa I_R I_V / (U_T I_tail), which is kappa I_tail / (4 U_T) for the
+    paper's balanced pair and 1:1 mirror.
+    """
+    _check_pair(share, ratio)
     if c_out <= 0:
         raise SizingError("output capacitance must be above zero")
-    return tail_a * kappa / (8 * math.pi * ut * c_out)
+    return tail_a * kappa * 4 * share * (1 - share) * ratio / (8 * math.pi * ut * c_out)
 
 
 def db(value):
@@ -43,7 +62,8 @@ def unity_frequency(response):
 
 
 def wilson_response(frequency, gm_in, gm_diode, gm_out, c_x, c_g):
-    """Current gain of the four-transistor Wilson mirror with its input node X and gate node G.
+    """Current gain of the four-transistor Wilson mirror with its input node X and gate node G, over
+    its low-frequency value gm_diode / gm_in (the mirror's ratio).
 
     Node X carries the input current against MW1's mirrored current, node G the diode MW2 under the
     output device MW3. With equal g_m and C_X = C_G it is one pole at g_m / C, because the zero of G's
@@ -77,6 +97,24 @@ class Prediction:
     gbw_eq7_hz: float
     unity_hz: float
     tail_a: float
+    ratio: float
+    share: float
+
+
+def mirror_ratio(calibration):
+    """The Wilson's current ratio at the operating point, MW3's current over MR's."""
+    current_r = abs(calibration.op("MR", "id"))
+    if not current_r > 0:
+        raise SizingError(f"{calibration.corner.name}: MR carries no current")
+    return abs(calibration.op("MW3", "id")) / current_r
+
+
+def transconductance(calibration):
+    """G_m from RAMP to COMP: the pair's two g_m in series, times the mirror's ratio."""
+    gm_r, gm_v = calibration.op("MR", "gm"), calibration.op("MV", "gm")
+    if not (gm_r > 0 and gm_v > 0):
+        raise SizingError(f"{calibration.corner.name}: a pair device has no transconductance")
+    return mirror_ratio(calibration) * gm_r * gm_v / (gm_r + gm_v)
 
 
 def kappa(gm, current, ut):
@@ -96,8 +134,9 @@ def predict(calibration, c_out, design=DESIGN):
     ut = thermal_voltage(calibration.corner.temp)
     op = calibration.op
     current_r, current_v = abs(op("MR", "id")), abs(op("MV", "id"))
-    gm_r, gm_v = op("MR", "gm"), op("MV", "gm")
-    gm = gm_r * gm_v / (gm_r + gm_v)
+    gm_r = op("MR", "gm")
+    ratio = mirror_ratio(calibration)
+    gm = transconductance(calibration)
 
     # Wilson output: MW3 over the diode MW2, with MW1 holding the input current through MW4, so
     # R_out = r_o3 (1 + g_m1 r_o1 g_m3 / g_m2)
@@ -127,17 +166,15 @@ def predict(calibration, c_out, design=DESIGN):
 
     unity = unity_frequency(response)
     tail = current_r + current_v
+    share = current_r / tail
     return Prediction(calibration.corner.name, ut, kappa_p, kappa_n, early_p, early_n, gm, r_wilson, r_cascode,
-                      gain, gain_eq6(mean_early, mean_kappa, ut), c_out, pole_out, pole_x, pole_g,
-                      gain * pole_out, gbw_eq7(tail, mean_kappa, ut, c_out), unity, tail)
+                      gain, gain_eq6(mean_early, mean_kappa, ut, share), c_out, pole_out, pole_x, pole_g,
+                      gain * pole_out, gbw_eq7(tail, mean_kappa, ut, c_out, share, ratio), unity, tail, ratio, share)
 
 
 def output_capacitance(calibration):
     """C_out from the ac run: the dominant pole and the low-frequency gain give R_out and C."""
-    op = calibration.op
-    gm_r, gm_v = op("MR", "gm"), op("MV", "gm")
-    gm = gm_r * gm_v / (gm_r + gm_v)
-    r_out = calibration.gain_dc / gm
+    r_out = calibration.gain_dc / transconductance(calibration)
     return 1 / (2 * math.pi * r_out * calibration.f3db_hz)
 
 
@@ -170,24 +207,44 @@ GBW_TARGET_HZ = 2e6
 GAIN_TARGET_DB = 66.0
 
 
-def tail_budget_na(restoring_na, limit_na, other_na=OTHER_STATIC_NA):
-    """Largest tail current that the static row (limit_na) allows: the load adds half the tail."""
-    budget = (limit_na - other_na - restoring_na) / 1.5
+def load_ratio(calibration):
+    """The load's current over the tail's; the load balances the mirror's output, ratio x I_R."""
+    op = calibration.op
+    tail = abs(op("MR", "id")) + abs(op("MV", "id"))
+    if not tail > 0:
+        raise SizingError(f"{calibration.corner.name}: the pair carries no current")
+    return abs(op("ML", "id")) / tail
+
+
+def heaviest_load(calibrations):
+    """The calibration whose load carries the most of its tail, and that share."""
+    if not calibrations:
+        raise SizingError("no calibration to choose from")
+    item = max(calibrations, key=load_ratio)
+    return item, load_ratio(item)
+
+
+def tail_budget_na(restoring_na, limit_na, load, other_na=OTHER_STATIC_NA):
+    """Largest tail current that the static row (limit_na) allows when the load carries `load` times
+    the tail."""
+    if not load >= 0:
+        raise SizingError(f"the load's share {load} of the tail must be zero or more")
+    budget = (limit_na - other_na - restoring_na) / (1 + load)
     if budget <= 0:
         raise SizingError("the static row leaves no tail current")
     return budget
 
 
-def c_out_budget(tail_a, kappa_value, ut, gbw_hz=GBW_TARGET_HZ):
+def c_out_budget(tail_a, kappa_value, ut, gbw_hz=GBW_TARGET_HZ, share=0.5, ratio=1):
     """Largest output capacitance that equation (7) allows for a GBW."""
     if gbw_hz <= 0:
         raise SizingError("the GBW target must be above zero")
-    return tail_a * kappa_value / (8 * math.pi * ut * gbw_hz)
+    return gbw_eq7(tail_a, kappa_value, ut, 1.0, share, ratio) / gbw_hz
 
 
-def early_voltage_for_gain(gain_db, kappa_value, ut):
+def early_voltage_for_gain(gain_db, kappa_value, ut, share=0.5):
     """Early voltage that equation (6) asks for a gain."""
-    return ut * math.sqrt(6 * 10 ** (gain_db / 20)) / kappa_value
+    return math.sqrt(10 ** (gain_db / 20) / gain_eq6(1.0, kappa_value, ut, share))
 
 
 def narrowest_ratio(margin_v, kappa_value, ut, minimum_v=AUTOZERO_MARGIN):

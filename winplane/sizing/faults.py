@@ -5,37 +5,42 @@ from dataclasses import replace
 
 from winplane.sizing.calibration import _instance, _library, _reference, calibration_deck, run_ngspice
 from winplane.sizing.design import CORNERS, DESIGN, PFET, SizingError
+from winplane.sizing.equations import _check_pair
 from winplane.sizing.text import table
 
 
-def falloff(fraction):
-    """G_m of the pair, against the balanced pair, when the tail carries `fraction` of its design current.
+def falloff(fraction, share):
+    """G_m of the pair, against the drawn one, when the tail carries `fraction` of its design current.
 
-    The load carries half the design tail from the same VBP, so the V5 device keeps (fraction - 0.5) of
-    it, and G_m = kappa/U_T x I_R I_V / I_tail falls by 2 (fraction - 0.5) / fraction.
+    The load, on its own VBP device, balances k I_R, so the autozero loop keeps the RAMP device at its
+    design share s of the tail whatever the tail does. The V5 device keeps (fraction - s) of the design
+    tail, and G_m = k kappa / U_T x I_R I_V / I_tail falls by (fraction - s) / (fraction (1 - s)).
     """
-    if fraction <= 0.5:
-        raise SizingError(f"a tail of {fraction:.2f} cannot carry the load, so COMP sticks at a rail")
-    return 2 * (fraction - 0.5) / fraction
+    _check_pair(share)
+    if fraction <= share:
+        raise SizingError(f"a tail of {fraction:.2f} cannot carry the RAMP device's {share:.2f}, so COMP "
+                          "sticks at a rail")
+    return (fraction - share) / (fraction * (1 - share))
 
 
-def tail_fault(gbw_hz, minimum_hz=1e6, balance=0.10):
+def tail_fault(gbw_hz, share, minimum_hz=1e6, balance=0.10):
     """The smallest tail current (as a fraction) that still balances the load, the fraction under which the
     GBW falls below the row, and the GBW at the smallest fraction. "Balances" asks that the V5 device keep
-    `balance` of the RAMP device's current."""
+    `balance` of the RAMP device's current; share is the RAMP device's share of the drawn tail."""
     if gbw_hz <= 0:
         raise SizingError("GBW must be above zero")
-    narrowest = 0.5 * (1 + balance)
-    # falloff(f) gbw = minimum  ->  2 (f - 0.5) / f = r  ->  f = 1 / (2 - r)
+    _check_pair(share)
+    narrowest = share * (1 + balance)
+    # falloff(f) gbw = minimum  ->  (f - s) / (f (1 - s)) = r  ->  f = s / (1 - r (1 - s))
     ratio = minimum_hz / gbw_hz
-    below = 1 / (2 - ratio) if ratio < 1 else 1.0
-    return narrowest, below, falloff(narrowest) * gbw_hz
+    below = share / (1 - ratio * (1 - share)) if ratio < 1 else 1.0
+    return narrowest, below, falloff(narrowest, share) * gbw_hz
 
 
 # Tail variants tried against the drawn one, as factors on its W and L, all with the drawn multiplier;
 # the narrow-width behaviour of the kit's p-channel models in weak inversion makes the current far
 # from W-proportional.
-TAIL_VARIANTS = ((1, 1), (0.75, 1), (0.55, 1), (0.5, 1), (1, 1.5), (1, 1.75), (1, 2))
+TAIL_VARIANTS = ((1, 1), (0.75, 1), (0.55, 1), (0.5, 1), (1, 1.5), (1, 1.75), (1, 2), (1, 3))
 
 
 def tail_variants(design=DESIGN):
@@ -71,9 +76,9 @@ def tail_fractions(values, design=DESIGN):
     return {variant: current / currents[0] for variant, current in zip(tail_variants(design), currents)}
 
 
-# Tail lengths tried for the tail_shrunk fault, as factors on the drawn length; the bench reference
-# keeps the drawn tail
-FAULT_LENGTHS = (1.5, 1.6, 1.65, 1.7, 1.75, 1.8, 1.9)
+# Tail lengths tried for the tail_shrunk fault, as factors on the drawn length; the VBP reference and
+# the load keep their drawn sizes
+FAULT_LENGTHS = (2.2, 2.3, 2.4, 2.5, 2.6, 2.7, 2.8)
 
 
 def fault_lengths(design=DESIGN):

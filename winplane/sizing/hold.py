@@ -79,6 +79,9 @@ class Core:
     read: tuple = (0.42, 0.15)
     # XST, a MIM capacitor from the storage node to VSS
     storage: tuple = (2.6, 2.6)
+    # MBS onto COMP during autozero and the sink MBN under it on VBN
+    balance_switch: tuple = (0.42, 0.15)
+    balance_sink: tuple = (0.42, 12.0)
     photodiode: tuple = (4542.0, 269.6)
     # layout of V5's diffusions
     paired_selects: bool = True
@@ -815,6 +818,8 @@ def core_parts(core=CORE):
     parts["XM1"] = (("BITX", "WRITE", "ST", "VSS"), NFET, _mos_sizes(core.write))
     parts["XM2"] = (("BL", "ST", "RWL", "VSS"), NFET, _mos_sizes(core.read))
     parts["XXST"] = (("ST", "VSS"), MIM, {"w": core.storage[0], "l": core.storage[1]})
+    parts["XMBS"] = (("COMP", "AZ", "BAL", "VSS"), NFET, _mos_sizes(core.balance_switch))
+    parts["XMBN"] = (("BAL", "VBN", "VSS", "VSS"), NFET, _mos_sizes(core.balance_sink))
     return parts
 
 

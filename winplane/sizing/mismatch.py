@@ -9,18 +9,14 @@ from winplane.sizing.text import table
 from winplane.wilson import positive_number
 
 
-# stored_mv of the offset bench (300 us of autozero from a saturated pixel), mean and sigma in mV
+# sigma of stored_mv in the offset bench (300 us of autozero from a saturated pixel), in mV
 SIMULATED_RUN = "signoff sim signoff/mcbs.toml offset, 40 samples"
-SIMULATED_OFFSET_MV = {
-    "tt": (4.71, 10.15),
-    "ss_1v62": (-0.98, 8.95),
-    "ss_1v98": (-1.65, 8.91),
-    "ff_1v62": (7.18, 11.87),
-    "ff_1v98": (5.27, 11.66),
-}
+SIMULATED_OFFSET_MV = {"tt": 7.54, "ss_1v62": 6.88, "ss_1v98": 6.87, "ff_1v62": 8.53, "ff_1v98": 8.44}
 
 # The restoring stage hangs off COMP through MS and MK, whose sources sit at COMP. At autozero COMP
-# is far below its trip, so the stage is off and adds no current to COMP.
+# is far below its trip, so the stage is off and adds no current to COMP. The core's sink MBN, which
+# COMP feeds through MBS during autozero, carries under a nanoampere from a W=0.42 L=12 device; its
+# threshold error reaches the input at some tens of microvolts and is left out.
 RESTORING_STAGE = ("MS", "MK", "MN", "MP1", "MP3", "MN1", "MP2", "MN2")
 
 # No device of the comparator should count several times the pair. A larger factor means the
@@ -39,10 +35,14 @@ class Contribution:
         return self.vt_sigma_v * self.factor
 
 
-def _figure(calibration, device, parameter, positive=True):
+def _figure(calibration, device, parameter, positive=True, magnitude=False):
     check = positive_number if positive else not_negative
+    value = calibration.op(device, parameter)
+    # the p-channel devices print their drain currents below zero
+    if magnitude and isinstance(value, float):
+        value = abs(value)
     try:
-        return check(f"{calibration.corner.name}: {parameter} of {device}", calibration.op(device, parameter))
+        return check(f"{calibration.corner.name}: {parameter} of {device}", value)
     except ValueError as error:
         raise SizingError(str(error)) from None
 
@@ -53,26 +53,29 @@ def referral_factors(calibration):
     def figure(device, parameter, positive=True):
         return _figure(calibration, device, parameter, positive)
 
+    # G_m from RAMP to COMP: the pair's gm in series, times the Wilson's current ratio k
     gm_ramp, gm_v5 = figure("MR", "gm"), figure("MV", "gm")
-    pair = gm_ramp * gm_v5 / (gm_ramp + gm_v5)
+    ratio = _figure(calibration, "MW3", "id", magnitude=True) / _figure(calibration, "MR", "id", magnitude=True)
+    gm = ratio * gm_ramp * gm_v5 / (gm_ramp + gm_v5)
 
     # MV drains to VSS, so only MR's current reaches the mirror. A tail error splits between the pair
-    # as their gm, and MR's part over the pair's gm is gm_T / gm_V.
+    # as their gm, and MR's part, k times at COMP and over G_m, is gm_T / gm_V whatever k is.
     factors = {"MR": 1.0, "MV": 1.0, "MT": figure("MT", "gm") / gm_v5}
 
-    # MW1 carries the input current, so a shift of either mirror device moves the diode MW2's current
-    # at COMP by its own gm.
+    # MW1 carries MR's current and MW2 k times it. A shift of either moves the diode MW2's current,
+    # which is COMP's, by MW2's own gm, so an input-side error comes out k times larger.
     mirror = figure("MW2", "gm")
-    factors["MW1"] = factors["MW2"] = mirror / pair
-    factors["ML"] = figure("ML", "gm") / pair
+    factors["MW1"] = factors["MW2"] = mirror / gm
+    # the load's error reaches COMP once, not through the mirror
+    factors["ML"] = figure("ML", "gm") / gm
 
     # A shift of MW3 or MW4 only moves X and MID. MW1's current is held by the input, so the error
     # reaches COMP through MW1's drain conductance alone (the body effect of MW4 makes it smaller
     # still). In the same way a shift of the cascode MC moves Y and reaches COMP through ML's gds.
-    factors["MW3"] = factors["MW4"] = figure("MW1", "gds", False) / figure("MW1", "gm") * mirror / pair
+    factors["MW3"] = factors["MW4"] = figure("MW1", "gds", False) / figure("MW1", "gm") * mirror / gm
     gm_cascode = figure("MC", "gm")
     load_gds = figure("ML", "gds", False)
-    factors["MC"] = load_gds * gm_cascode / (gm_cascode + figure("MC", "gmbs", False) + load_gds) / pair
+    factors["MC"] = load_gds * gm_cascode / (gm_cascode + figure("MC", "gmbs", False) + load_gds) / gm
 
     for device, factor in factors.items():
         if factor > REFERRAL_LIMIT:
@@ -114,7 +117,7 @@ def largest(items):
 
 def simulated_sigma_mv(corner_name):
     try:
-        return SIMULATED_OFFSET_MV[corner_name][1]
+        return SIMULATED_OFFSET_MV[corner_name]
     except KeyError:
         raise SizingError(f"no simulated offset at {corner_name} in the {SIMULATED_RUN}") from None
 

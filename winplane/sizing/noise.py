@@ -7,6 +7,7 @@ from scipy.integrate import quad
 from scipy.optimize import brentq
 
 from winplane.sizing.design import BOLTZMANN, DESIGN, KELVIN, SizingError
+from winplane.sizing.equations import _check_pair
 
 
 NOISE_LIMIT_LSB = 0.15
@@ -30,19 +31,23 @@ def noise_ok(total_v, lsb_v):
     return total_v / lsb_v <= NOISE_LIMIT_LSB
 
 
-def autozero_noise(temp_c, kappa_value, hold_f):
-    """rms noise frozen on the hold node when the autozero loop opens, sqrt(4 kT / (kappa C)).
+def autozero_noise(temp_c, kappa_value, hold_f, share=0.5, ratio=1):
+    """rms noise frozen on the hold node when the autozero loop opens, sqrt(F 4 kT / (kappa C)).
 
-    In weak inversion each device has 2 q I_d of shot noise. Referred to the input through
-    G_m = kappa I_d / (2 U_T), the two pair devices count a quarter each (half their noise current
-    returns through the tail node), the tail a half, and MW1, MW2 and the load ML one each, so the
-    density is 4 x 2 q I_d / G_m^2. Over the closed loop's noise bandwidth G_m / (4 C) that is
-    4 kT / (kappa C).
+    In weak inversion each device has 2 q I_d of shot noise. With the RAMP device at a share s of the
+    tail and a mirror of ratio k, G_m = k kappa s (1 - s) I_tail / U_T, and in units of
+    2 q U_T^2 / (kappa^2 I_tail) the input-referred density is 1 / s for MR, 1 / (1 - s) for MV,
+    1 / (1 - s)^2 for the tail, 1 / (s (1 - s)^2) for MW1 and that over k for MW2 and the load ML each.
+    Over the closed loop's noise bandwidth G_m / (4 C) the sum N gives F = N k s (1 - s) / 8, which is
+    one for the balanced pair and 1:1 mirror.
     """
     if hold_f <= 0 or kappa_value <= 0:
         raise SizingError("hold capacitance and kappa must be above zero")
+    _check_pair(share, ratio)
+    rest = 1 - share
+    terms = 1 / share + 1 / rest + 1 / rest ** 2 + (1 + 2 / ratio) / (share * rest ** 2)
     kt = BOLTZMANN * (temp_c + KELVIN)
-    return math.sqrt(4 * kt / (kappa_value * hold_f))
+    return math.sqrt(terms * ratio * share * rest / 8 * 4 * kt / (kappa_value * hold_f))
 
 
 def sampling_noise(temp_c, cd_f, c5_f):

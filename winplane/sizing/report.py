@@ -10,8 +10,8 @@ from winplane.sizing.calibration import calibrate
 from winplane.sizing.decision import DECISION_LSB, decision, supply_na
 from winplane.sizing.design import CALIBRATION_CORNERS, DESIGN, SizingError, _devices, condition
 from winplane.sizing.equations import (GAIN_TARGET_DB, GBW_TARGET_HZ, OTHER_STATIC_NA, c_out_budget,
-                                       db, early_voltage_for_gain, narrowest_ratio, output_capacitance, predict,
-                                       slowest, tail_budget_na)
+                                       db, early_voltage_for_gain, heaviest_load, narrowest_ratio,
+                                       output_capacitance, predict, slowest, tail_budget_na)
 from winplane.sizing.faults import tail_fault, tail_variants
 from winplane.sizing.headroom import AUTOZERO_MARGIN, headroom
 from winplane.sizing.noise import (NOISE_LIMIT_LSB, autozero_noise, injection_step, noise_ok, noise_terms, smallest_c5,
@@ -38,19 +38,25 @@ def hand_sizing(calibrations, c_out, design=DESIGN):
     lines = ["sizing steps"]
     restoring = design.sense_na + max(item.restoring_a.get("pull_up", 0) for item in calibrations) * 1e9
     static = specification_max("static_current")
-    budget = tail_budget_na(restoring, static)
-    lines.append(f"tail: the static row leaves ({static:g} - {OTHER_STATIC_NA:g} - {restoring:.1f}) / 1.5 "
+    loaded, load = heaviest_load(calibrations)
+    budget = tail_budget_na(restoring, static, load)
+    lines.append(f"tail: the load balances the mirror's output, {load:.2f} of the tail at {loaded.corner.name}, so "
+                 f"the static row leaves ({static:g} - {OTHER_STATIC_NA:g} - {restoring:.1f}) / {1 + load:.2f} "
                  f"= {budget:.0f} nA for the tail; drawn {design.tail_na:g} nA")
 
     predictions = [(item, predict(item, c_out, design)) for item in calibrations]
-    item, model = min(predictions, key=lambda pair: c_out_budget(design.tail_na * 1e-9, pair[1].kappa_p, pair[1].ut))
-    limit = c_out_budget(design.tail_na * 1e-9, model.kappa_p, model.ut)
-    lines.append(f"C_out: equation (7) allows {limit * 1e15:.1f} fF for {GBW_TARGET_HZ / 1e6:g} MHz at "
-                 f"{item.corner.name} (kappa {model.kappa_p:.2f}); calibrated {c_out * 1e15:.1f} fF")
+
+    def allowed(model):
+        return c_out_budget(design.tail_na * 1e-9, model.kappa_p, model.ut, share=model.share, ratio=model.ratio)
+
+    item, model = min(predictions, key=lambda pair: allowed(pair[1]))
+    lines.append(f"C_out: equation (7) allows {allowed(model) * 1e15:.1f} fF for {GBW_TARGET_HZ / 1e6:g} MHz at "
+                 f"{item.corner.name} (kappa {model.kappa_p:.2f}, MR {model.share:.2f} of the tail, mirror "
+                 f"{model.ratio:.2f}:1); calibrated {c_out * 1e15:.1f} fF")
 
     item, model = min(predictions, key=lambda pair: pair[1].gain)
     kappa_mean = (model.kappa_p + model.kappa_n) / 2
-    needed = early_voltage_for_gain(GAIN_TARGET_DB, kappa_mean, model.ut)
+    needed = early_voltage_for_gain(GAIN_TARGET_DB, kappa_mean, model.ut, model.share)
     lines.append(f"gain: equation (6) asks V_E of {needed:.1f} V for {GAIN_TARGET_DB:g} dB at {item.corner.name}, "
                  f"where the n-channel V_E is {model.early_n:.1f} V and the p-channel {model.early_p:.1f} V; "
                  f"the model with each device's figures gives {db(model.gain):.1f} dB")
@@ -65,8 +71,9 @@ def hand_sizing(calibrations, c_out, design=DESIGN):
         factor = narrowest_ratio(room.vaz - room.floor, model.kappa_n, model.ut)
         if wilson_corner == "" or factor > wilson_factor:
             wilson_factor, wilson_corner = factor, item.corner.name
-    pair, wilson = design.device("MR"), design.device("MW2")
-    lines.append(f"headroom: the pair may narrow to W/L {pair.w / pair.l * pair_factor:.1f} ({pair_corner}) and the "
+    # the ceiling is set by MV's V_SG and the floor by MW2's V_GS
+    pair, wilson = design.device("MV"), design.device("MW2")
+    lines.append(f"headroom: MV may narrow to W/L {pair.w / pair.l * pair_factor:.1f} ({pair_corner}) and the "
                  f"Wilson to W/L {wilson.w / wilson.l * wilson_factor:.1f} ({wilson_corner}) before a side of the "
                  f"autozero window falls to {AUTOZERO_MARGIN * 1e3:g} mV; drawn {pair.w / pair.l:g} and "
                  f"{wilson.w / wilson.l:g}")
@@ -126,12 +133,13 @@ def report(calibrations, design=DESIGN):
         model = predict(item, c_out, design)
         temp = item.corner.temp
         white, flicker = split_density(item.density)
-        hand = autozero_noise(temp, model.kappa_p, design.hold_pf * 1e-12)
+        hand = autozero_noise(temp, model.kappa_p, design.hold_pf * 1e-12, model.share, model.ratio)
         terms = noise_terms(item, design)
         total = total_noise(*terms)
         lsb = lsbs[item.corner.name]
         # the bound scales the simulated autozero term with the hand figure's 1 / sqrt(C)
-        c5_low = smallest_c5(temp, model.kappa_p * (hand / item.autozero_v) ** 2, design.cd_pf * 1e-12,
+        balanced = autozero_noise(temp, model.kappa_p, design.hold_pf * 1e-12)
+        c5_low = smallest_c5(temp, model.kappa_p * (balanced / item.autozero_v) ** 2, design.cd_pf * 1e-12,
                              total_noise(*terms[2:]), NOISE_LIMIT_LSB * lsb)
         c5_rows.append((item.corner.name, "none" if c5_low is None else f"{c5_low * 1e12:.3f}",
                         f"{0.3 * design.cd_pf:.2f}"))
@@ -148,11 +156,12 @@ def report(calibrations, design=DESIGN):
 
     out += ["", area_report(design)]
 
-    worst = slowest([predict(item, c_out, design) for item in calibrations]).gbw_hz
-    narrowest, below, fault_gbw = tail_fault(worst)
-    out += ["", f"tail_shrunk by hand: the smallest tail current that balances the load is {narrowest:.2f} of the "
-                f"design's (GBW there about {fault_gbw / 1e6:.2f} MHz at the slowest corner); the GBW falls "
-                f"below 1 MHz under {below:.2f} of it"]
+    worst = slowest([predict(item, c_out, design) for item in calibrations])
+    narrowest, below, fault_gbw = tail_fault(worst.gbw_hz, worst.share)
+    out += ["", f"tail_shrunk by hand: the load holds MR at {worst.share:.2f} of the design's tail, so the smallest "
+                f"tail current that balances it is {narrowest:.2f} of the design's (GBW there about "
+                f"{fault_gbw / 1e6:.2f} MHz at the slowest corner, {worst.corner}); the GBW falls below 1 MHz under "
+                f"{below:.2f} of it"]
     return "\n".join(out)
 
 
@@ -186,20 +195,21 @@ def tail_report(scans, design=DESIGN):
                  "drain 0.35 V under VDD)", header, rows)
 
 
-# Wilson output device and load lengths tried at the corner of the lowest gain, each alone
+# Wilson output device and load lengths tried at the corner of the lowest gain, each alone. The VBP
+# reference grows with the tail and the load, so that they keep their currents.
 SWEEP = (
-    ("chosen", {}),
-    ("MW3 L=0.5", {"wilson_out": (5, 0.5)}),
-    ("MW3 L=2", {"wilson_out": (20, 2)}),
-    ("MT, ML, MC L=4", {"tail": (2, 4, 2), "load": (2, 4), "cascode": (2, 4)}),
-    ("MT, ML, MC L=8", {"tail": (4, 8, 2), "load": (4, 8), "cascode": (4, 8)}),
+    ("chosen", {}, {}),
+    ("MW3 L=0.5", {"wilson_out": (5, 0.5)}, {}),
+    ("MW3 L=2", {"wilson_out": (20, 2)}, {}),
+    ("MT, ML L=4.7, MC L=4", {"tail": (2, 4.7, 2), "load": (2, 4.7, 2), "cascode": (2, 4)}, {"reference": (2, 4)}),
+    ("MT, ML L=9.4, MC L=8", {"tail": (4, 9.4, 2), "load": (4, 9.4, 2), "cascode": (4, 8)}, {"reference": (4, 8)}),
 )
 
 
 def sweep(folder, corner_name="ff_1v62", jobs=4):
     """Gain, GBW and autozero margin with the Wilson output length and the load length varied apart."""
     corner = condition(corner_name)
-    designs = [(label, replace(DESIGN, devices=_devices(**change))) for label, change in SWEEP]
+    designs = [(label, replace(DESIGN, devices=_devices(**change), **fields)) for label, change, fields in SWEEP]
 
     def run(item):
         label, design = item

@@ -119,12 +119,13 @@ def fitted_offset(rows, minimum=AUTOZERO_MARGIN, guard=WINDOW_GUARD, step=WINDOW
     return round(offset, 4)
 
 
-# Each area lever's options, largest footprint first.
+# Each area lever's options, largest footprint first. The pair lever sizes MV, the Wilson levers MW2
+# and MW3, and the tail lever MT and ML; the devices beside them keep the drawn ratios.
 AREA_LEVERS = (
     ("pair", "pair", ((30, 1), (20, 1), (20, 0.75), (15, 0.5), (12, 0.5), (10, 0.5))),
     ("Wilson MW1 and MW2", "wilson", ((16, 1), (14, 1), (12, 1), (10, 1), (8, 1), (6, 1), (5, 1))),
     ("Wilson MW3 and MW4", "wilson_top", ((10, 1), (5, 1), (5, 0.5), (4, 0.5), (3, 0.5))),
-    ("tail, load and cascode", "tail_load", ((2, 4), (1, 4), (1, 2), (0.5, 2))),
+    ("tail, load and cascode", "tail_load", ((2, 4.7), (1, 4.7), (1, 2.35), (0.5, 2.35))),
     ("pull-up", "pull_up", ((1, 16), (0.5, 16), (0.42, 16), (0.42, 12), (0.42, 10))),
 )
 # C_5 is the hold capacitor, a MIM capacitor over the core, so it costs no footprint up to 0.3 C_d.
@@ -134,20 +135,28 @@ WINDOW_OFFSETS = (0.21, 0.19, 0.17, 0.15)
 
 @dataclass(frozen=True)
 class Choice:
-    pair: tuple = (30, 1)
-    wilson: tuple = (10, 1)
+    pair: tuple = (10, 0.5)
+    wilson: tuple = (12, 1)
     wilson_top: tuple = (10, 1)
-    tail_load: tuple = (2, 4)
-    pull_up: tuple = (1, 16)
-    vaz_offset: float = 0.21
-    c5_pf: float = 0.45
+    tail_load: tuple = (1, 2.35)
+    pull_up: tuple = (0.42, 10)
+    vaz_offset: float = 0.18
+    c5_pf: float = 0.75
 
     def design(self, base=DESIGN):
+        """The base design with the levers' sizes. MR keeps its width's ratio to MV's, MW1 and MW4 the
+        mirror's ratio, and the VBP reference and the cascode the ratio of their length to the tail's,
+        so that the tail and the load keep their currents."""
+        ramp, v5 = base.device("MR"), base.device("MV")
+        tail, load = base.device("MT"), base.device("ML")
         width, length = self.tail_load
-        devices = _devices(pair=self.pair, wilson=self.wilson, wilson_top=self.wilson_top, tail=(width, length, 2),
-                           load=(width, length), cascode=(width, length), pull_up=self.pull_up,
+        reference = (width, round(length * base.reference[1] / tail.l, 3))
+        devices = _devices(pair=self.pair, ramp=(round(self.pair[0] * ramp.w / v5.w, 2), self.pair[1]),
+                           wilson=self.wilson, wilson_top=self.wilson_top,
+                           ratio=round(base.device("MW2").w / base.device("MW1").w, 2), tail=(width, length, tail.m),
+                           load=(width, length, load.m), cascode=reference, pull_up=self.pull_up,
                            **{name: (base.device(device).w, base.device(device).l) for name, device in _KEPT})
-        return replace(base, devices=devices, vaz_offset=self.vaz_offset, c5_pf=self.c5_pf)
+        return replace(base, devices=devices, reference=reference, vaz_offset=self.vaz_offset, c5_pf=self.c5_pf)
 
     def label(self):
         return (f"pair {_size(self.pair)}, Wilson {_size(self.wilson)} under {_size(self.wilson_top)}, "
@@ -169,7 +178,7 @@ def choice_of(design):
         device = design.device(name)
         return (device.w, device.l)
 
-    choice = Choice(size("MR"), size("MW1"), size("MW3"), size("ML"), size("MP1"), design.vaz_offset, design.c5_pf)
+    choice = Choice(size("MV"), size("MW2"), size("MW3"), size("ML"), size("MP1"), design.vaz_offset, design.c5_pf)
     if choice.design(design) != design:
         raise SizingError("the design's devices do not follow the levers' groups")
     return choice
@@ -328,7 +337,7 @@ TRIAL_HEADER = ("choice", "area um2", "noise LSB", "gain dB", "GBW MHz", "margin
 
 
 def lever_report(results):
-    return table("levers, each moved alone from the sizes drawn before this search (worst over the corners and "
+    return table("levers, each moved alone from the drawn sizes (worst over the corners and "
                  "temperature crossings, tile load on COMP)", ("lever", "setting") + TRIAL_HEADER[1:],
                  [(lever, setting, *trial_row("", trial)[1:]) for lever, setting, trial in results])
 
@@ -339,23 +348,18 @@ def trade_report(search):
                                                               for trial in ordered])
 
 
-# The sizes drawn before this search, and the search's start: the same with C_5 at 0.3 C_d.
-PREVIOUS = Choice()
-SEARCH_START = replace(PREVIOUS, c5_pf=0.75)
-
-
 def search_report(folder, jobs=4, base=DESIGN):
     search = Search(folder, jobs, base)
-    text = [lever_report(search.levers(PREVIOUS))]
+    drawn = choice_of(base)
+    text = [lever_report(search.levers(drawn))]
     text.append("")
     best = None
-    for depth, start in ((2, SEARCH_START), (3, None)):
+    for depth, start in ((2, drawn), (3, None)):
         count = len(search.trials)
         origin = start or best.choice
         best, reason = search.descend(origin, depth=depth)
         text += [f"search moving up to {depth} levers at once from {origin.label()}: "
                  f"{len(search.trials) - count} more choices tried, ended because {reason}",
                  f"  smallest that keeps every rule: {best.choice.label()}, about {best.area_um2:.0f} um2"]
-    drawn = choice_of(base)
     text += ["drawn: " + ("the same" if drawn == best.choice else drawn.label()), "", trade_report(search)]
     return "\n".join(text)
