@@ -7,15 +7,18 @@ a restoring stage, so that the latch write gate WRITE swings rail to rail. WRITE
 is above V5. The cell is drawn in xschem (``xschem/mcbs_comparator.sch``) and held on its schematic
 by ``signoff run signoff/mcbs.toml``. It is not laid out yet, so no figure here is after extraction.
 
-The sizes come from ``winplane.sizing``, which calibrates the paper's equations on the kit models,
-searches for the smallest footprint that keeps every rule below, and prints its tables as
-``doc/mcbs_comparator_sizing.txt`` (``make sizing``, outside CI, about 27 minutes on eight cores,
-most of it the search). A test holds the schematic's netlist to the sizes in ``winplane.sizing``
-device by device. The search shrank a first schematic of about 578 um2 to the comparator's first
-sizes, about 356 um2 (see Area search). The comparator was then re-sized for a larger G_m, which
-the tile's offset row needs, and comes to about 337 um2 on the same area model, still over its
-300 um2 budget. The printout of this landing was made with ``--sweep`` alone, so the lever table
-and the area search below are those of the first sizes.
+The sizes come from ``winplane.sizing``, which calibrates the paper's equations on the kit models
+and prints its tables as ``doc/mcbs_comparator_sizing.txt`` (``make sizing``, outside CI, a few
+minutes on eight cores). With ``--search`` it also searches for the smallest footprint that keeps
+every rule below (about 27 minutes). A test holds the schematic's netlist to the sizes in
+``winplane.sizing`` device by device. The search shrank a first schematic of about 578 um2 to the
+comparator's first sizes, about 356 um2 (see Area search). The comparator was then re-sized outside
+the search, from scratch runs of the tile's offset bench (the tile's datasheet, Residual offset), for
+a larger G_m, which the offset row needs, and comes to about 337 um2 on the same area model, still
+over its 300 um2 budget. The re-sized comparator draws more than the search's own
+125 nA supply rule and misses its noise rule at the sizing's C_d of 2.5 pF, so the search has no
+valid start. The printout of this landing was made with ``--sweep`` alone, and the lever table and
+the area search below are those of the first sizes.
 
 Ports
 -----

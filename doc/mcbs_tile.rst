@@ -1146,8 +1146,11 @@ Open items
 ----------
 
 - The offset row misses at the fast-hot crossing, where V5 droops through the off select switches.
-- The codes row misses in 3 of 20 noise seeds at ss_1v62, where the noise with its drift is about
-  0.17 LSB against the budget's 0.15 LSB.
+- The codes row missed in 3 of 20 noise seeds at ss_1v62 on the comparator's first sizes, where the
+  noise with its drift is about 0.17 LSB against the budget's 0.15 LSB. The seed scatter has not
+  been run on the re-sized comparator, whose single run at each corner missed at ss_1v62
+  (1.09 LSB) and at the slow-cold crossing (1.31 LSB), at the last level, where its trip moves with
+  the input level (the comparator's datasheet, Trip against the input level).
 - The hold droop misses at the fast-hot crossing, and with it the conversion there.
 - At the slow-cold crossing M1's 2 us of write leave weak stored ones.
 - Nothing is laid out, so there is no area, no extraction and no check of the abutment.

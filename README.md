@@ -50,6 +50,6 @@ A cell is built with `python -m winplane.cells NAME`, which writes `build/gds/NA
 
 `make datasheet` characterises the primitives for their datasheet outside CI (about eleven minutes on eight cores). It signs off the primitives for their areas, then runs `signoff sim` on the benches of `doc/datasheet/primitives.toml` at every corner and crossing, the three compliance sweeps at 5, 25, 40 and 100 nA, and over 40 and 300 mismatch samples at tt, and writes the figures to `doc/datasheet/figures.csv`. `python -m winplane.datasheet render` makes the tables of `doc/primitives_datasheet.rst` from that file, the kit's mismatch constants and the schematics, and a test fails when the committed tables differ from what it makes.
 
-The MCBS comparator (`xschem/mcbs_comparator.sch`) is drawn in xschem and held on its schematic until it is laid out. `make sizing` runs `python -m winplane.sizing --sweep --search`, which calibrates the paper's gain and GBW equations on the kit models at every corner and crossing, moves each sizing lever alone, searches for the smallest footprint that keeps every rule and writes its tables to `doc/mcbs_comparator_sizing.txt` (outside CI; see the comparator's datasheet for the time). `doc/mcbs_comparator.rst` is the comparator's datasheet.
+The MCBS comparator (`xschem/mcbs_comparator.sch`) is drawn in xschem and held on its schematic until it is laid out. `make sizing` runs `python -m winplane.sizing --sweep`, which calibrates the paper's gain and GBW equations on the kit models at every corner and crossing and writes its tables to `doc/mcbs_comparator_sizing.txt` (outside CI, a few minutes on eight cores). With `--search` the same command also moves each sizing lever alone and searches for the smallest footprint that keeps every rule. The target leaves it out, because the re-sized comparator draws more supply than the search's own 125 nA rule and misses its noise rule at the sizing's C_d of 2.5 pF, so the search has no valid start (see the comparator's datasheet). `doc/mcbs_comparator.rst` is the comparator's datasheet.
 
 The MCBS core and tile (`xschem/mcbs_core.sch`, `xschem/mcbs_tile.sch`) are drawn around the comparator in xschem and held on their schematics in the same way: the select switches, pixel clamps, MIM hold capacitor, autozero switch and 2T latch, and in the tile the four photodiodes. Their static, offset, hold, retention and conversion testbenches run in `signoff run signoff/mcbs.toml`. The conversion bench is a command, `python -m winplane.conversion`, because it places its levels from its own runs: it runs `build/bench/conversion.spice` (`xschem/conversion_tb.sch`, sixteen tiles) four times on the cells that `signoff` gives it and prints the codes row's figure. Run outside `signoff`, with `--seeds N` and the `SIGNOFF_` variables pointing at the files of an earlier run's folder, it repeats the first pass of that corner over N noise seeds and prints the scatter of the codes. `make hold-sizing` runs `python -m winplane.sizing --hold`, which sizes the hold node, clamps, photodiodes and latch on the kit models and writes its tables to `doc/mcbs_hold_sizing.txt` (under a minute on eight cores, outside CI). `doc/mcbs_tile.rst` is the tile's datasheet.
