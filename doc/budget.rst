@@ -23,68 +23,72 @@ of each item beside the wall time measured for what exists so far. Each landing 
      - 4
      - 3 min
      - 2 min
-     - 40 s
-     - 47 s
+     - 37 s
+     - 44 s
    * - pytest
      -
      - 4
      - 2 min
      - 1 min
-     - 261 s
-     - 226 s (with the sizing, hold, tile-bench, retention and conversion tests' ngspice runs)
+     - 247 s
+     - 227 s (with the sizing, hold, tile-bench, retention and conversion tests' ngspice runs)
    * - primitives: DRC, LVS, extraction, Wilson at 5 corners, injection, layout-check faults
      - 10
      - 6
      - 3 min
      - 2 min
-     - 24 s
-     - 18 s (7 of 7 cells, 3 benches, 3 faults)
+     - 22 s
+     - 17 s (7 of 7 cells, 3 benches, 3 faults)
    * - mcbs: offset, ``autozero_open``, ac, static, decision, retention, conversion
      - 430
      - 81
      - 42 min
      - 13 min
-     - 1590 s
-     - 572 s (on the schematics: ac, decision, static, retention and conversion at 5 corners,
+     - 1983 s
+     - 745 s (on the schematics: ac, decision, static, retention and conversion at 5 corners,
        offset over 40 samples, hold at 2, and ``autozero_open`` over the same 200 offset runs)
    * - readout: pattern test and the 1.4 V bench
      - 65
      - 18
      - 9 min
      - 3 min
-     - 2 s
-     - 1 s (no bench yet)
+     - 1 s
+     - 2 s (no bench yet)
    * - all of CI
      - about 500
      - about 113
      - about 59 min
      - about 21 min
-     - 1917 s
-     - 864 s
+     - 2291 s
+     - 1035 s
 
-The measured figures come from ``.ci/run`` on fresh clones of commit 222ae77, the landing that
-gave the mirrors' compliance against input current, with an empty HOME: once on all eight cores and
-once under ``taskset -c 0,1``, each with the machine to itself. The landing before it, which added
-the conversion and retention benches, measured 1621 s on two cores and 688 s to 946 s on eight, so
-the eight-core figures vary by about a quarter from run to run, and this landing's two-core run
-took 18 % longer in the mcbs row, whose benches it did not change. ``.ci/run`` calls ``make``
-(the environment, the build and the three sign-off runs) and then ``make test``. The install and
-build row is the wall time of ``make`` less its three sign-off runs. Both runs of this landing
-passed, with SIGNOFF PASS for the primitives and SIGNOFF OPEN for mcbs and readout.
+The measured figures come from ``.ci/run`` on fresh clones with an empty HOME, each with the
+machine to itself: on all eight cores at commit ff634b9 and under ``taskset -c 0,1`` at commit
+961fb01, of the landing that re-sized the comparator and lengthened the autozero to 300 us. The
+second commit changed only documents and the sizing target of the Makefile, which CI does not run.
+``.ci/run`` calls ``make`` (the environment, the build and the three sign-off runs) and then
+``make test``. The install and build row is the wall time of ``make`` less its three sign-off runs.
+Both runs passed, with SIGNOFF PASS for the primitives and SIGNOFF OPEN for mcbs and readout. The
+landing before, at 222ae77, measured 1917 s on two cores and 864 s on eight. The eight-core figures
+of one commit have varied by about a quarter from run to run.
 
 The mcbs row now carries every bench of the plan: the offset row's 40 samples at five corners (its
-lower end is read from the same runs), the 200 runs of ``autozero_open``, ac, decision, static,
-retention at 85 C and hold, and the conversion. The conversion is a command that makes four ngspice
-runs at each corner (the noise of the autozero state, a calibration of 164 us and two passes of
-2.86 ms on sixteen tiles), about 7 minutes of one core per corner and 35 CPU-minutes for the five,
-against the plan's 18. It is the longest run of CI, and on eight cores the mcbs row ends with it. On two cores the mcbs
-row took 27 minutes, and all of CI 32 minutes, within the 60.
+lower end and the autozero's settling from a saturated pixel are read from the same runs), the 200
+runs of ``autozero_open``, ac, decision, static, retention at 85 C and hold, and the conversion.
+The 300 us autozero made each offset run, and each of ``autozero_open``'s, about twice as long
+(three transients of 525 us, 825 us and 300 us in place of two of 285 us and 585 us). The
+conversion is a command that makes four ngspice runs
+at each corner (the noise of the autozero state, a calibration of 404 us and two passes of 3.10 ms
+on sixteen tiles), about 9 minutes of one core per corner and 45 CPU-minutes for the five, against
+the plan's 18. It is the longest run of CI, and on eight cores the mcbs row ends with it. On two
+cores the mcbs row took 33 minutes, and all of CI 38 minutes, within the 60.
 The pytest row gains least from more cores, because pytest runs one test at a time; its ngspice
 runs are the sizing calibrations, the hold decks, the tile benches' planted cases, the retention
 bench's planted leaks and one noise run of the conversion bench. The install downloads scipy into
 a fresh environment on every run, because the empty HOME leaves pip no cache. ``make sizing``,
-``make hold-sizing`` and ``make datasheet`` are outside CI. ``make sizing`` took 27 min on eight
-cores, most of it the area search. ``make hold-sizing`` took 53 s on eight cores. The
+``make hold-sizing`` and ``make datasheet`` are outside CI. ``make sizing``, which now leaves out the
+area search, took about 2.5 min on eight cores, and with the search it took 27 min on the first
+sizes. ``make hold-sizing`` took 53 s on eight cores. The
 ``make datasheet`` run that wrote the committed figures, with the compliance sweeps at four
 currents, took 11 min 17 s on eight cores. The signed-off areas took 23 s of it and the pair and
 array mismatch samples 9 min.

@@ -41,8 +41,8 @@ def test_offset_search_reads_a_step_planted_after_autozero(tmp_path, ngspice):
 
 # autozero from a saturated pixel
 
-# the bench's saturated start, the comparator's load current (about its 67 nA tail) and the pixel and
-# hold capacitance it slews (the 5 pF photodiode at 0.435 V and C5)
+# the bench's saturated start, the comparator's load current (67 nA, as large as its tail) and the
+# pixel and hold capacitance it slews (the 5 pF photodiode at 0.435 V and C5)
 SATURATED_V = 0.05
 LOAD_A = 67e-9
 PIXEL_F = 5.0e-12 + C5_F
