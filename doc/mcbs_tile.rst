@@ -854,11 +854,11 @@ on after sampling so that the autozero loop does not sample it too. Flicker nois
 in the budget by hand (the drift of the comparator's noise table, 103 uV to 121 uV), because a
 transient analysis carries no device noise and ``trnoise``'s 1/f terms are not calibrated against
 the comparator's flicker constant. ``tests/test_conversion.py`` holds the autozero sample at tt to
-1.3 to 2.2 times sqrt(4kT/(κC)) with κ = 0.53 and 5.5 pF, which is 75 uV, the sampling noise to
-within 20 % of kT C_d / (C_5 (C_d + C_5)), and the white density to within 10 % of the noise
-bench's 530 nV/rtHz. The run at tt below reads 149 uV, 1.97 times the hand figure. On the first
-sizes it read 1.75 times, because flicker noise above 1 kHz enters whatever C is, and C_d at V_az
-is under its 5 pF.
+1.3 to 2.2 times sqrt(F 4kT/(κC)) with κ = 0.52, 5.5 pF and F = 1.5 for MR's third of the tail and
+the 1:3 mirror, which is 93 uV, the sampling noise to within 20 % of kT C_d / (C_5 (C_d + C_5)), and
+the white density to within 10 % of the noise bench's 530 nV/rtHz. The run at tt below reads
+149 uV, 1.6 times the hand figure. On the first sizes it read 1.75 times, because flicker noise
+above 1 kHz enters whatever C is, and C_d at V_az is under its 5 pF.
 
 The levels are placed in three passes, each a run of the sixteen tiles:
 

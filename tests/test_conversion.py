@@ -371,12 +371,12 @@ def test_noise_of_the_tile_against_hand_figures(tmp_path):
     run.prepare()
     noise = run.noise()
 
-    # Autozero sample against sqrt(4kT / (kappa C)) with the sizing run's kappa of 0.53 at tt and
-    # C_d + C_5 of 5.5 pF (75 uV). The simulation reads 1.98 times the hand figure (1.75 with the
-    # comparator's first sizes), because flicker noise above 1 kHz enters whatever C is, more of it
-    # with the re-sized comparator's wider loop, and C_d at V_az is under its 5 pF at 0.435 V. A
+    # Autozero sample against sqrt(F 4kT / (kappa C)) with the sizing run's figures at tt (kappa 0.52,
+    # MR carrying 0.33 of the tail, a mirror of 3.03:1, so F = 1.5) and C_d + C_5 of 5.5 pF (93 uV).
+    # The simulation reads 1.6 times the hand figure (1.75 with the comparator's first sizes), because
+    # flicker noise above 1 kHz enters whatever C is, and C_d at V_az is under its 5 pF at 0.435 V. A
     # factor of 2 either way leaves the band.
-    ratio = noise["sig_az"] / autozero_noise(27, 0.53, 5.5e-12)
+    ratio = noise["sig_az"] / autozero_noise(27, 0.52, 5.5e-12, 0.33, 3.03)
     assert 1.3 < ratio < 2.2
     # the charge that S_k freezes, kT C_d / (C_5 (C_d + C_5))
     assert noise["sig_kt"] == pytest.approx(sampling_noise(27, 5e-12, 0.5e-12), rel=0.2)

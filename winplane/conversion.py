@@ -47,7 +47,8 @@ FORCE_ON = S_OFF + 38e-6
 FORCE_OFF = S_SAMPLED + 1e-6
 PLANES_START = S_SAMPLED + 3e-6
 
-# A conversion starts from what the previous frame left, and a saturated pixel at its clamp is the worst start.
+# A conversion starts from what the previous frame left, and a saturated pixel at its clamp is the
+# worst start.
 CLAMP_LEVEL = 0.05
 
 # RAMP starts each plane this far above the autozero level, and threshold k sits at V_az - (k + 1) LSB.

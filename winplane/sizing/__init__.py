@@ -16,8 +16,7 @@ from winplane.sizing.design import (BOLTZMANN, CALIBRATION_CORNERS, CHARGE, CORN
 from winplane.sizing.equations import (GAIN_TARGET_DB, GBW_TARGET_HZ, MODEL_TOLERANCE_DB, OTHER_STATIC_NA,
                                        Prediction, c_out_budget, check_model, db, early_voltage,
                                        early_voltage_for_gain, gain_eq6, gbw_eq7, heaviest_load, kappa, load_ratio,
-                                       mirror_ratio,
-                                       narrowest_ratio, output_capacitance, parallel, predict, slowest,
+                                       mirror_ratio, narrowest_ratio, output_capacitance, parallel, predict, slowest,
                                        tail_budget_na, transconductance, unity_frequency, wilson_response)
 from winplane.sizing.faults import (BALANCE_A, FAULT_GBW_HZ, FAULT_LENGTHS, TAIL_VARIANTS, falloff, fault_lengths,
                                     tail_fault, tail_fault_choice, tail_variants,
