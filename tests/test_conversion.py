@@ -65,13 +65,13 @@ def _ideal_code(v5, text, plan):
 
 
 def test_the_ramp_is_ratiometric():
-    # 0.40 V of pixel times 5 / 5.5, over 256
-    assert conversion.lsb_of(1.62) == pytest.approx(1.4205e-3, rel=1e-3)
-    assert conversion.lsb_of(1.98) == pytest.approx(2.0597e-3, rel=1e-3)
-    # the last code's threshold leaves the pixel at 0.23 V at every supply
+    # 0.38 V of pixel times 5 / 5.3, over 256
+    assert conversion.lsb_of(1.62) == pytest.approx(1.4004e-3, rel=1e-3)
+    assert conversion.lsb_of(1.98) == pytest.approx(2.0637e-3, rel=1e-3)
+    # the last code's threshold leaves the pixel at 0.25 V at every supply
     for vdd in (1.62, 1.8, 1.98):
         vaz = vdd / 2 - 0.18
-        assert vaz - 256 * conversion.lsb_of(vdd) / conversion.SHARE == pytest.approx(0.23)
+        assert vaz - 256 * conversion.lsb_of(vdd) / conversion.SHARE == pytest.approx(0.25)
     with pytest.raises(ConversionError):
         conversion.lsb_of(0.8)
 
@@ -213,16 +213,26 @@ def test_fit_refuses_garbled_levels():
 # noise sources
 
 def test_noise_sources_from_the_printed_figures():
-    values = {"white_nv": 600.0, "az_uv": 130.0, "across_uv": 80.0}
+    values = {"white_nv": 600.0, "az_uv": 130.0, "across_uv": 80.0, "v5_uv": 160.0}
     noise = noise_sources(values)
     assert noise["nz_rms"] == pytest.approx(600e-9 * math.sqrt(1 / (2 * T_C)))
     assert noise["sig_az"] == pytest.approx(130e-6)
-    assert noise["sig_kt"] == pytest.approx(80e-6 * 5 / 5.5)
+    assert noise["sig_kt"] == pytest.approx(80e-6 * 5 / 5.3)
 
 
-@pytest.mark.parametrize("broken", [{"white_nv": 600.0, "az_uv": 130.0},
-                                    {"white_nv": 600.0, "az_uv": -1.0, "across_uv": 80.0},
-                                    {"white_nv": float("nan"), "az_uv": 130.0, "across_uv": 80.0}])
+def test_the_autozero_sample_is_read_on_the_held_charge():
+    # 0.3 pF of C_5 against 5 pF of pixel
+    line = conversion.held_charge()
+    weights = [float(value) for value in re.findall(r"\(?([0-9.]+) \* v\(", line)]
+    assert weights == pytest.approx([0.3 / 5.3, 5 / 5.3], rel=1e-5)
+    assert "v(xs0.xdut.x1.v5)" in line and "v(xs0.pd0)" in line
+    assert "noise v(held)" in conversion.NOISE_CONTROL
+
+
+@pytest.mark.parametrize("broken", [{"white_nv": 600.0, "az_uv": 130.0, "v5_uv": 160.0},
+                                    {"white_nv": 600.0, "az_uv": 130.0, "across_uv": 80.0},
+                                    {"white_nv": 600.0, "az_uv": -1.0, "across_uv": 80.0, "v5_uv": 160.0},
+                                    {"white_nv": float("nan"), "az_uv": 130.0, "across_uv": 80.0, "v5_uv": 160.0}])
 def test_missing_or_garbled_noise_fails(broken):
     with pytest.raises(ConversionError):
         noise_sources(broken)
@@ -332,7 +342,8 @@ def test_levels_beside_thresholds_land_on_the_first_fit():
 
 
 def test_scatter_over_seeds():
-    per_level, rms = conversion.scatter([[0.1, -0.2, 0.0], [0.3, -0.2, 0.4]])
+    mean, per_level, rms = conversion.scatter([[0.1, -0.2, 0.0], [0.3, -0.2, 0.4]])
+    assert mean == pytest.approx([0.2, -0.2, 0.2])
     assert per_level == pytest.approx([0.1414, 0.0, 0.2828], abs=1e-4)
     assert rms == pytest.approx(math.sqrt((0.02 + 0.08) / 3), abs=1e-4)
     with pytest.raises(ConversionError):
@@ -372,15 +383,75 @@ def test_noise_of_the_tile_against_hand_figures(tmp_path):
     noise = run.noise()
 
     # Autozero sample against sqrt(F 4kT / (kappa C)) with the sizing run's figures at tt (kappa 0.52,
-    # MR carrying 0.33 of the tail, a mirror of 3.03:1, so F = 1.5) and C_d + C_5 of 5.5 pF (93 uV).
-    # The simulation reads 1.6 times the hand figure (1.75 with the comparator's first sizes), because
-    # flicker noise above 1 kHz enters whatever C is, and C_d at V_az is under its 5 pF at 0.435 V. A
-    # factor of 2 either way leaves the band.
-    ratio = noise["sig_az"] / autozero_noise(27, 0.52, 5.5e-12, 0.33, 3.03)
-    assert 1.3 < ratio < 2.2
+    # MR carrying 0.33 of the tail, a mirror of 3.03:1, so F = 1.5) and C_d + C_5 of 5.3 pF (95 uV).
+    # The simulation reads 1.35 times the hand figure, because flicker noise above 1 kHz enters whatever C
+    # is, and C_d at V_az is under its 5 pF at 0.435 V. A factor of 2 either way leaves the band.
+    ratio = noise["sig_az"] / autozero_noise(27, 0.52, 5.3e-12, 0.33, 3.03)
+    assert 1.0 < ratio < 2.0
     # the charge that S_k freezes, kT C_d / (C_5 (C_d + C_5))
-    assert noise["sig_kt"] == pytest.approx(sampling_noise(27, 5e-12, 0.5e-12), rel=0.2)
+    hand = sampling_noise(27, 5e-12, 0.3e-12)
+    assert noise["sig_kt"] == pytest.approx(hand, rel=0.2)
+    # V5 alone carries that thermal noise of S_k on top of the held charge's sample
+    assert math.sqrt(noise["v5_uv"] ** 2 - (noise["sig_az"] * 1e6) ** 2) * 1e-6 == pytest.approx(hand, rel=0.2)
     # decision noise over 1 / (2 T_c) at the white density
     assert noise["nz_rms"] == pytest.approx(noise["white_nv"] * 1e-9 * math.sqrt(0.5 / T_C))
     # the open-loop white density, 530 nV/rtHz at tt in the comparator's noise bench
     assert noise["white_nv"] == pytest.approx(530, rel=0.1)
+
+
+# seeds of the noise
+
+def test_every_signed_off_corner_has_its_own_seed():
+    corners = ("tt", "ss_1v62", "ss_1v98", "ff_1v62", "ff_1v98")
+    seeds = [conversion.seed_of(corner) for corner in corners]
+    assert len(set(seeds)) == len(corners)
+    with pytest.raises(ConversionError, match="nokit"):
+        conversion.seed_of("nokit")
+
+
+def test_the_corner_seed_replaces_the_header_seed(tmp_path, monkeypatch):
+    for name, content in (("header", ".param vdd=1.62\n.option seed=1\n"), ("cells", _cells()), ("bench", _bench())):
+        Path(tmp_path, f"{name}.spice").write_text(content)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.62")
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss_1v62")
+    args = conversion.argparse.Namespace(bench=str(tmp_path / "bench.spice"))
+    run = conversion.from_environment(args)
+    run.prepare()
+    assert ".option seed=102" in (tmp_path / "run/header.spice").read_text()
+
+    monkeypatch.delenv("SIGNOFF_CORNER")
+    with pytest.raises(ConversionError, match="SIGNOFF_CORNER"):
+        conversion.from_environment(args)
+
+
+def test_a_header_without_a_seed_fails(tmp_path):
+    for name, content in (("header", ".param vdd=1.62\n"), ("cells", _cells()), ("bench", _bench())):
+        Path(tmp_path, f"{name}.spice").write_text(content)
+    run = conversion.Run(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path / "bench.spice",
+                         tmp_path / "run", 1.62, conversion.seed_of("tt"))
+    with pytest.raises(ConversionError, match="no seed"):
+        run.prepare()
+
+
+# code of a dark pixel
+
+def test_dark_code_on_the_fit_by_hand():
+    # 1.4 mV per code from V5 = 0.63 V at code -1.5: a dark V5 of 0.5978 V is 23 LSB down, code 21.5
+    by_v5 = conversion.Fit(-1 / 1.4e-3, -1.5 + 0.63 / 1.4e-3)
+    trial = {"currents": [0.0, 1e-9, 2e-9], "v5": [0.5978, 0.55, 0.50]}
+    assert conversion.dark_code(trial, by_v5) == pytest.approx(21.5, abs=1e-6)
+    # the dark tile is found by its photocurrent, whatever its place
+    trial = {"currents": [2e-9, 0.0, 1e-9], "v5": [0.50, 0.5978, 0.55]}
+    assert conversion.dark_code(trial, by_v5) == pytest.approx(21.5, abs=1e-6)
+
+
+@pytest.mark.parametrize("trial", [{"currents": [1e-9, 2e-9], "v5": [0.6, 0.5]},
+                                   {"currents": [0.0, 0.0], "v5": [0.6, 0.6]},
+                                   {"currents": [0.0, 1e-9], "v5": [0.6]},
+                                   {"currents": [0.0, 1e-9], "v5": [float("nan"), 0.5]}])
+def test_a_calibration_without_one_dark_tile_fails(trial):
+    with pytest.raises(ConversionError):
+        conversion.dark_code(trial, conversion.Fit(-700.0, 440.0))

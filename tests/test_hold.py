@@ -49,7 +49,7 @@ def test_mim_side_from_the_density_by_hand():
     # 0.75 pF at 2 fF/um2 is 375 um2, a side of 19.365 um less 0.15 um of growth
     assert sizing.mim_side(0.75e-12) == pytest.approx(math.sqrt(375) - 0.15, rel=1e-9)
     assert sizing.mim_capacitance(19.21, 19.21) == pytest.approx(2e-15 * 19.36 ** 2, rel=1e-9)
-    assert sizing.mim_capacitance(sizing.CORE.hold[0], sizing.CORE.hold[1]) == pytest.approx(0.5e-12, rel=6e-3)
+    assert sizing.mim_capacitance(sizing.CORE.hold[0], sizing.CORE.hold[1]) == pytest.approx(0.3e-12, rel=6e-3)
     with pytest.raises(sizing.SizingError):
         sizing.mim_side(0)
 
@@ -68,11 +68,11 @@ def test_junction_coefficients_and_square_side_by_hand():
 
 
 def test_levels_by_hand():
-    # at 1.62 V: V_az 0.63 V, 5 / 5.5 of each pixel step reaches V5, 256 LSB of 1.2 mV
+    # at 1.62 V: V_az 0.63 V, 5 / 5.3 of each pixel step reaches V5, 256 LSB of 1.2 mV
     low, vaz, bottom = sizing.levels(1.62)
     assert vaz == pytest.approx(0.63)
-    assert low == pytest.approx(0.63 - 0.48 * 5 / 5.5)
-    assert bottom == pytest.approx(0.63 - 0.3072 * 5.5 / 5)
+    assert low == pytest.approx(0.63 - 0.48 * 5 / 5.3)
+    assert bottom == pytest.approx(0.63 - 0.3072 * 5.3 / 5)
     with pytest.raises(sizing.SizingError):
         sizing.levels(1.62, lsb=3e-3)
 
@@ -275,7 +275,7 @@ XMCL0 VDD VBN PD0 VSS sky130_fd_pr__nfet_01v8 L=1 W=2.4 nf=1 mult=1 m=1
 XMCL1 VDD VBN PD1 VSS sky130_fd_pr__nfet_01v8 L=1 W=2.4 nf=1 mult=1 m=1
 XMCL2 VDD VBN PD2 VSS sky130_fd_pr__nfet_01v8 L=1 W=2.4 nf=1 mult=1 m=1
 XMCL3 VDD VBN PD3 VSS sky130_fd_pr__nfet_01v8 L=1 W=2.4 nf=1 mult=1 m=1
-XXC5 V5 VSS sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1 m=1
+XXC5 V5 VSS sky130_fd_pr__cap_mim_m3_1 W=12.1 L=12.1 MF=1 m=1
 XMPC V5 V5 V5 VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4.1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as=1.189
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps=8.78 mult=1 m=1
 XM1 BITX WRITE ST VSS sky130_fd_pr__nfet_01v8 L=2 W=0.42 nf=1 mult=1 m=1
@@ -360,7 +360,7 @@ def test_core_netlist_with_a_missing_device_is_caught():
 
 def test_garbled_core_netlist_fails():
     with pytest.raises(sizing.SizingError):
-        sizing.compare_core(CORE_NETLIST.replace("W=15.62 L=15.62", "W=fifteen L=15.62"))
+        sizing.compare_core(CORE_NETLIST.replace("W=12.1 L=12.1", "W=fifteen L=15.62"))
     with pytest.raises(sizing.SizingError):
         sizing.compare_core(CORE_NETLIST.replace(".subckt mcbs_core", ".subckt mcbs_cor"))
     with pytest.raises(sizing.SizingError):
@@ -541,7 +541,7 @@ def test_clamp_bend_against_the_hand_estimate(runs):
     hand = run["q1_lo"] * slope / sizing.BRIGHT_A
     assert run["bend_low"] - sizing.PIXEL_LOW == pytest.approx(hand, rel=0.3)
     low, _ = sizing.clamp_bends(run)
-    assert low == pytest.approx((run["bend_low"] - 0.15) * 5 / 5.5 / 1.2e-3)
+    assert low == pytest.approx((run["bend_low"] - 0.15) * 5 / 5.3 / 1.2e-3)
 
 
 def test_mim_against_the_density(runs):

@@ -9,8 +9,8 @@ from winplane.netlist import netlist
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# MIM capacitor of C5 in the kit model at tt (W = L = 15.62 um, the hold sizing printout)
-C5_F = 0.4974e-12
+# MIM capacitor of C5 in the kit model at tt (W = L = 12.1 um, the hold sizing printout)
+C5_F = 0.3001e-12
 LSB_V = 1.2e-3
 CONVERSION_S = 255 * 10e-6
 

@@ -28,9 +28,11 @@ CODES = 2 ** BITS
 TILES = 16
 ROWS = 4
 COLUMNS = 4
-# The ramp is ratiometric: its 256 LSB span the pixel from V_az down to 0.23 V, clear of the clamp, after
-# sharing onto C_5, which is 1.42 mV at 1.62 V, 1.74 mV at 1.8 V and 2.06 mV at 1.98 V.
-PIXEL_BOTTOM = 0.23
+# The ramp is ratiometric: its 256 LSB span the pixel from V_az down to 0.25 V, clear of the clamp, after
+# sharing onto C_5, which is 1.40 mV at 1.62 V, 1.73 mV at 1.8 V and 2.06 mV at 1.98 V. At 1.62 V the last
+# code's V5 (about 0.27 V) is then where it was with C_5 of 0.5 pF and 0.23 V, at the bottom of the
+# comparator's input window at ss_1v62.
+PIXEL_BOTTOM = 0.25
 T_C = PIXEL.tc_us * 1e-6
 T_INT = 100e-6
 EDGE = 10e-9
@@ -83,6 +85,18 @@ BESIDE = ((64, 0.5), (64, 1.5), (128, 0.5), (128, 1.5), (192, 0.5), (192, 1.5),
 
 class ConversionError(RuntimeError):
     pass
+
+
+# Seed of the bench's trrandom sources at each corner, fixed before the first run of the bench with them.
+# The scatter over other seeds (--seeds) is a score outside CI.
+SEEDS = {"tt": 101, "ss_1v62": 102, "ss_1v98": 103, "ff_1v62": 104, "ff_1v98": 105,
+         "ss_1v62_cold": 106, "ff_1v62_hot": 107, "ss_fastrc": 108, "ff_slowrc": 109}
+
+
+def seed_of(corner):
+    if corner not in SEEDS:
+        raise ConversionError(f"no seed is fixed for corner {corner!r}")
+    return SEEDS[corner]
 
 
 def gray(code):
@@ -253,12 +267,15 @@ def deck(title, header, cells, body, rest, control):
                       ".control", "set num_threads=1", control, ".endc", ".end", ""])
 
 
-# Noise of the autozero state: the sample that AZ freezes on V5 (integrated from 1 kHz, the flicker below
-# that being drift) and the charge that S_k freezes across it. The open-loop white density at the input
+# Noise of the autozero state: the sample that AZ freezes (integrated from 1 kHz, the flicker below that
+# being drift) and the charge that S_k freezes across it. AZ freezes only the charge of V5 and the pixel
+# together, because S_k is still closed, so the sample is read on their charge-weighted mean. V5 alone
+# would also carry the thermal noise across S_k, which S_k freezes later and which sig_kt already holds
+# (about 114 uV on 0.3 pF at 27 C). The open-loop white density at the input
 # comes from one more comparator beside the tiles, as in the comparator's noise bench: a 1 GH inductor
 # closes its loop for the operating point only, 1 F holds its V5, and COMP carries the tile's load (the
 # open autozero switch and 5.26 fF of wiring).
-NOISE_CONTROL = """noise v(xs0.xdut.x1.v5) vramp dec 20 1k 1g
+NOISE_CONTROL = """noise v(held) vramp dec 20 1k 1g
 setplot noise2
 let az_uv = onoise_total * 1e6
 print az_uv
@@ -269,7 +286,11 @@ print across_uv
 noise v(comp_open) vramp_open dec 10 1k 1meg
 setplot noise5
 let white_nv = inoise_spectrum[30] * 1e9
-print white_nv"""
+print white_nv
+noise v(xs0.xdut.x1.v5) vramp dec 20 1k 1g
+setplot noise8
+let v5_uv = onoise_total * 1e6
+print v5_uv"""
 
 
 def open_loop(vdd):
@@ -284,15 +305,22 @@ def open_loop(vdd):
     ])
 
 
+def held_charge():
+    """V5 and pixel 0 of the first tile weighted by C_5 and C_d, the level that their charge sets."""
+    return (f"Bheld held 0 V = ({C5_F / (C5_F + CD_F):.6g} * v(xs0.xdut.x1.v5)"
+            f" + {CD_F / (C5_F + CD_F):.6g} * v(xs0.pd0))")
+
+
 def noise_sources(values, tc=T_C, share=SHARE):
-    """Sigmas of the per-pixel steps and the rms of the decision trnoise from the noise run."""
-    for key in ("white_nv", "az_uv", "across_uv"):
+    """Sigmas of the per-pixel steps and of the decision steps from the noise run."""
+    for key in ("white_nv", "az_uv", "across_uv", "v5_uv"):
         if key not in values:
             raise ConversionError(f"the noise run printed no {key}")
         if not (values[key] > 0 and math.isfinite(values[key])):
             raise ConversionError(f"the noise run printed {key} = {values[key]}")
     return {"sig_az": values["az_uv"] * 1e-6, "sig_kt": values["across_uv"] * 1e-6 * share,
-            "nz_rms": values["white_nv"] * 1e-9 / math.sqrt(2 * tc), "white_nv": values["white_nv"]}
+            "nz_rms": values["white_nv"] * 1e-9 / math.sqrt(2 * tc), "white_nv": values["white_nv"],
+            "v5_uv": values["v5_uv"]}
 
 
 def control(plan):
@@ -419,6 +447,17 @@ def spread_codes(trial, vdd):
     return tuple(round(dark + (SPREAD_TOP - dark) * k / (TILES - 1), 2) for k in range(TILES))
 
 
+def dark_code(trial, by_v5):
+    """Code of a pixel with no light after its integration: the calibration's dark tile on the fit of code
+    against V5. Below zero it reads code 0."""
+    dark = [v5 for current, v5 in zip(trial["currents"], trial["v5"]) if current == 0]
+    if len(dark) != 1 or len(trial["currents"]) != len(trial["v5"]):
+        raise ConversionError("the calibration must hold exactly one dark tile with a V5 for every tile")
+    if not math.isfinite(dark[0]):
+        raise ConversionError(f"the dark tile's V5 is {dark[0]}")
+    return float(by_v5(dark[0]))
+
+
 def placed_tiles(first, vdd):
     """Second pass: the levels beside thresholds, placed on the first pass's fit of code against sampled
     V5, and six range ends (dark and saturated at -0.3 V and 0 V, from a stored one and a stored zero)."""
@@ -472,7 +511,8 @@ class Run:
                     self.body, f"Vramp RAMP 0 dc {PIXEL.vaz(self.vdd):.6g} ac 1\nVbitx BITX 0 0\n"
                     f"Vaz AZ 0 {self.vdd:g}\nVs S 0 {self.vdd:g}\nVen EN 0 0\nVforce FORCE 0 0\n"
                     + "\n".join(f"Vrwl{row} RWL{row} 0 {self.vdd:g}" for row in range(ROWS)) + "\n"
-                    + parameters([Tile() for _ in range(TILES)], quiet) + "\n" + open_loop(self.vdd),
+                    + parameters([Tile() for _ in range(TILES)], quiet) + "\n" + open_loop(self.vdd) + "\n"
+                    + held_charge(),
                     NOISE_CONTROL)
         return noise_sources(run_ngspice(text, self.folder, "noise", 600))
 
@@ -495,14 +535,18 @@ def measure(run, beside=True):
     """Both passes of one run (the first alone without beside): every figure and the table of levels."""
     run.prepare()
     noise = run.noise()
-    first = run.convert("spread", spread_tiles(run.calibrate(noise), run.vdd), noise)
+    trial = run.calibrate(noise)
+    first = run.convert("spread", spread_tiles(trial, run.vdd), noise)
+    by_v5 = fit(first["v5"], first["codes"])
+    dark = dark_code(trial, by_v5)
 
     # A level is named by the pixel-node voltage it leaves at the end of integration, so the photodiode's
     # own charge-to-voltage curve is the sensor's and stays out of the codes.
     line = fit(first["pd"], first["codes"])
     errors = np.asarray(first["codes"]) - line(first["pd"])
     if not beside:
-        return {"code_error_lsb": worst(errors), "weak_reads": first["weak"]}, [], list(errors)
+        return ({"code_error_lsb": worst(errors), "weak_reads": first["weak"], "dark_code": dark}, [],
+                list(errors))
     tiles, by_v5 = placed_tiles(first, run.vdd)
     second = run.convert("beside", tiles, noise)
     beside = [second["codes"][index] - float(by_v5(second["v5"][index])) for index in range(len(BESIDE))]
@@ -510,6 +554,8 @@ def measure(run, beside=True):
     noise_uv = math.sqrt(noise["sig_az"] ** 2 + noise["sig_kt"] ** 2 + (noise["nz_rms"]) ** 2) * 1e6
     figures = {
         "code_error_lsb": worst(errors),
+        "seed": run.seed,
+        "dark_code": dark,
         "beside_error_lsb": worst(beside),
         "ends_wrong": sum(code != expected for code, (_, expected) in zip(ends, ENDS)),
         "weak_reads": first["weak"] + second["weak"],
@@ -538,12 +584,12 @@ def measure(run, beside=True):
 
 
 def from_environment(args):
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER")
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise ConversionError("run by signoff, which sets " + ", ".join(missing))
     return Run(Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]), Path(args.bench),
-               Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]))
+               Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]), seed_of(os.environ["SIGNOFF_CORNER"]))
 
 
 def main(argv=None):
@@ -573,25 +619,29 @@ def main(argv=None):
 
 
 def scatter(errors):
-    """Per level, the standard deviation over seeds of code minus fit; and their rms over the levels."""
+    """Per level, the mean and the standard deviation over seeds of code minus fit; and the rms of the
+    standard deviations over the levels."""
     errors = np.asarray(errors, dtype=float)
     if errors.ndim != 2 or errors.shape[0] < 2:
         raise ConversionError("a scatter needs two or more runs of the same levels")
     if not np.all(np.isfinite(errors)):
         raise ConversionError("an error is not a number")
     per_level = errors.std(axis=0, ddof=1)
-    return per_level, float(np.sqrt(np.mean(per_level ** 2)))
+    return errors.mean(axis=0), per_level, float(np.sqrt(np.mean(per_level ** 2)))
 
 
 def scatter_report(runs, results):
-    print("seed  code_error_lsb  weak_reads")
+    print("seed  code_error_lsb  weak_reads  dark_code")
     for run, (figures, _, _) in zip(runs, results):
-        print(f"{run.seed:4d}  {figures['code_error_lsb']:+14.3f}  {figures['weak_reads']:10d}")
-    per_level, rms = scatter([errors for _, _, errors in results])
+        print(f"{run.seed:4d}  {figures['code_error_lsb']:+14.3f}  {figures['weak_reads']:10d}  {figures['dark_code']:9.2f}")
+    mean, per_level, rms = scatter([errors for _, _, errors in results])
+    print("mean of code minus fit over the seeds, per spread level (LSB): " + " ".join(f"{value:+.2f}" for value in mean))
     print("scatter of code minus fit over the seeds, per spread level (LSB): "
           + " ".join(f"{value:.2f}" for value in per_level))
     print(f"scatter_lsb = {rms:.4f}")
-    print(f"misses = {sum(abs(figures['code_error_lsb']) > 1 for figures, _, _ in results)}")
+    missed = [run.seed for run, (figures, _, _) in zip(runs, results) if abs(figures["code_error_lsb"]) > 1]
+    print("seeds that miss 1 LSB: " + (" ".join(str(seed) for seed in missed) or "none"))
+    print(f"misses = {len(missed)}")
     return 0
 
 

@@ -46,7 +46,7 @@ C {devices/lab_pin.sym} -450 -270 0 0 {name=l23 sig_type=std_logic lab=RN1}
 C {devices/bsource.sym} -300 -300 0 0 {name=Bdec VAR=V FUNC="v(NZ)*v(EN)"}
 C {devices/lab_pin.sym} -300 -330 0 0 {name=l24 sig_type=std_logic lab=RN}
 C {devices/lab_pin.sym} -300 -270 0 0 {name=l25 sig_type=std_logic lab=RN2}
-C {devices/vsource.sym} -150 -300 0 0 {name=Vnz value="trnoise(\{nz_rms\} \{tc\} 0 0)"}
+C {devices/vsource.sym} -150 -300 0 0 {name=Vnz value="trrandom(2 \{tc\} 0 \{nz_rms\} 0)"}
 C {devices/lab_pin.sym} -150 -330 0 0 {name=l26 sig_type=std_logic lab=NZ}
 C {devices/lab_pin.sym} -150 -270 0 0 {name=l27 sig_type=std_logic lab=0}
 T {light, and the forced level of a range end} -700 220 0 0 0.3 0.3 {}

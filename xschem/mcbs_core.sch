@@ -224,7 +224,7 @@ C {devices/lab_pin.sym} 780 -120 0 0 {name=l52 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 820 -90 0 1 {name=l53 sig_type=std_logic lab=PD3}
 C {devices/lab_pin.sym} 820 -120 0 1 {name=l54 sig_type=std_logic lab=VSS}
 T {hold capacitor C5, and a p-channel device whose p+ diffusions on V5 cancel the n+ leakage} 1000 -360 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 -240 0 0 {name=XC5 model=cap_mim_m3_1 W=15.62 L=15.62 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 -240 0 0 {name=XC5 model=cap_mim_m3_1 W=12.1 L=12.1 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 -270 0 0 {name=l55 sig_type=std_logic lab=V5}
 C {devices/lab_pin.sym} 1100 -210 0 0 {name=l56 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 -240 0 0 {name=MPC

@@ -19,7 +19,7 @@ from winplane.sizing.text import table
 # The comparator was sized with C_d of 2.5 pF and C_5 of 0.75 pF. The tile doubles the photodiode and
 # takes C_5 down to 0.5 pF, because sharing the junction's charge onto C_5 bent the codes by up to
 # 1.8 LSB at 0.3 C_d; every noise term but the sampling one falls with the larger C_d.
-PIXEL = replace(DESIGN, cd_pf=5.0, c5_pf=0.5)
+PIXEL = replace(DESIGN, cd_pf=5.0, c5_pf=0.3)
 
 DROOP_LIMIT_LSB = 0.25
 UPPER_C5_RATIO = 0.3
@@ -74,7 +74,7 @@ class Core:
     inverter: tuple = (0.42, 0.15)
     # MPC, a pfet with drain, gate and source on V5 and its well on VDD
     cancel: tuple = (4.1, 0.15)
-    hold: tuple = (15.62, 15.62)
+    hold: tuple = (12.1, 12.1)
     write: tuple = (0.42, 2.0)
     read: tuple = (0.42, 0.15)
     # XST, a MIM capacitor from the storage node to VSS

@@ -52,4 +52,4 @@ A cell is built with `python -m winplane.cells NAME`, which writes `build/gds/NA
 
 The MCBS comparator (`xschem/mcbs_comparator.sch`) is drawn in xschem and held on its schematic until it is laid out. `make sizing` runs `python -m winplane.sizing --sweep`, which calibrates the paper's gain and GBW equations on the kit models at every corner and crossing and writes its tables to `doc/mcbs_comparator_sizing.txt` (outside CI, a few minutes on eight cores). With `--search` the same command also moves each sizing lever alone and searches for the smallest footprint that keeps every rule. The target leaves it out, because the re-sized comparator draws more supply than the search's own 125 nA rule and misses its noise rule at the sizing's C_d of 2.5 pF, so the search has no valid start (see the comparator's datasheet). `doc/mcbs_comparator.rst` is the comparator's datasheet.
 
-The MCBS core and tile (`xschem/mcbs_core.sch`, `xschem/mcbs_tile.sch`) are drawn around the comparator in xschem and held on their schematics in the same way: the select switches, pixel clamps, MIM hold capacitor, autozero switch and 2T latch, and in the tile the four photodiodes. Their static, offset, hold, retention and conversion testbenches run in `signoff run signoff/mcbs.toml`. The conversion bench is a command, `python -m winplane.conversion`, because it places its levels from its own runs: it runs `build/bench/conversion.spice` (`xschem/conversion_tb.sch`, sixteen tiles) four times on the cells that `signoff` gives it and prints the codes row's figure. Run outside `signoff`, with `--seeds N` and the `SIGNOFF_` variables pointing at the files of an earlier run's folder, it repeats the first pass of that corner over N noise seeds and prints the scatter of the codes. `make hold-sizing` runs `python -m winplane.sizing --hold`, which sizes the hold node, clamps, photodiodes and latch on the kit models and writes its tables to `doc/mcbs_hold_sizing.txt` (under a minute on eight cores, outside CI). `doc/mcbs_tile.rst` is the tile's datasheet.
+The MCBS core and tile (`xschem/mcbs_core.sch`, `xschem/mcbs_tile.sch`) are drawn around the comparator in xschem and held on their schematics in the same way: the select switches, pixel clamps, MIM hold capacitor, autozero switch and 2T latch, and in the tile the four photodiodes. Their static, offset, hold, retention and conversion testbenches run in `signoff run signoff/mcbs.toml`. The conversion bench is a command, `python -m winplane.conversion`, because it places its levels from its own runs: it runs `build/bench/conversion.spice` (`xschem/conversion_tb.sch`, sixteen tiles) four times on the cells that `signoff` gives it and prints the codes row's figure. Run outside `signoff`, with `--seeds N` and the `SIGNOFF_` variables pointing at the files of an earlier run's folder, it repeats the first pass of that corner over N noise seeds and prints the scatter of the codes. The requirements ask for the comparator's decision noise as `trnoise`; the bench uses Gaussian `trrandom` steps of the same density instead (one step every T_c, sigma = density / sqrt(2 T_c)), because `trnoise` in ngspice 45 does not repeat with its seed. A two-line deck with `trnoise(1m 1u 0 0)` and `.option seed=5`, run twice, read -1.53 mV and +0.17 mV at 7.5 us, while the same deck with `trrandom(2 1u 0 1m 0)` read -0.64 mV both times (a run of this landing; design review, finding E3). Each corner's seed is fixed in `winplane/conversion.py` (`SEEDS`), so two runs of one commit print the same codes; `tests/test_decision_noise.py` runs the bench's source twice and compares it once at tt with `trnoise` and with the `.noise` density it is sized from. `make hold-sizing` runs `python -m winplane.sizing --hold`, which sizes the hold node, clamps, photodiodes and latch on the kit models and writes its tables to `doc/mcbs_hold_sizing.txt` (under a minute on eight cores, outside CI). `doc/mcbs_tile.rst` is the tile's datasheet.
