@@ -69,7 +69,9 @@ Findings
        runs at ss_1v62 with noise seeds 1 to 20 (outside CI, the tile's datasheet), three miss the
        codes row (1.00 LSB to 1.23 LSB), and the code minus fit scatters by 0.29 LSB rms against 0.15 LSB:
        at 1.62 V the pixel's range allows an LSB of 1.42 mV, not the 1.66 mV to 1.75 mV of the
-       budget, so the noise with its drift is about 0.17 LSB. Not met; ``mcbs:spec:codes*``.
+       budget, so the noise with its drift is about 0.17 LSB. Not met; ``mcbs:spec:codes*``. The
+       decision noise has since become ``trrandom`` and the seed scores are run at every corner
+       (E3).
    * - 3
      - On a 2-core machine the model loading alone of the roughly 560 ngspice runs that the
        limits imply took about 42 minutes, and the conversions at the T_c of finding 1 would have
@@ -122,9 +124,10 @@ Findings
        of the pixel range, at every corner and crossing (``doc/mcbs_hold_sizing.txt``). C_5 is
        0.33 C_d to 0.36 C_d at the ff corners and 0.44 C_d at ff with slow passives, above the
        rule, and the conversion bench found that ratio bending the codes by up to 1.8 LSB. The
-       tile now has a 5 pF photodiode and C_5 of 0.5 pF, 0.08 C_d to 0.15 C_d, and the codes row
-       holds at the five corners (``signoff run signoff/mcbs.toml``, ff_1v62 among them) and at the
-       slow-cold crossing outside CI. The ac run on the extracted tile is still to come.
+       tile now has a 5 pF photodiode and C_5 of 0.3 pF, 0.05 C_d to 0.09 C_d (E3). The codes row
+       holds at four of the five corners and misses at ss_1v62 in CI's run (``signoff run
+       signoff/mcbs.toml``), and at the slow-cold crossing it holds outside CI. The ac run on the
+       extracted tile is still to come.
    * - 6
      - With a rising RAMP the latch writes only once RAMP is below V5. A saturated pixel (node
        near -0.3 V, V5 at 0.14 V or below) is never reached and reads the previous pixel's bits
@@ -275,10 +278,10 @@ LSB figures take the 1.2 mV LSB at 1.62 V.
      - in part: every pixel node has a clamp from VDD with its gate on VBN, which holds it at
        0.053 V to 0.069 V with 1 nA of light (``doc/mcbs_hold_sizing.txt``). The hold bench, with
        all four photocurrents flowing, holds V5 within 0.03 LSB over 2.55 ms at ss_1v62 and
-       ss_1v98 (a goal in ``signoff run signoff/mcbs.toml``), but at the ff 1.62 V 85 C crossing
-       it droops 14.6 LSB through the channels of the off select switches
-       (``crossing:mcbs:hold_ff_1v62_hot``, on the C_5 of 0.5 pF that the conversion brought). The
-       conversion bench keeps all four photocurrents of every tile flowing and holds the codes row
+       ss_1v98 (a goal in ``signoff run signoff/mcbs.toml``; 0.082 LSB on the 0.3 pF of E3), but
+       at the ff 1.62 V 85 C crossing it droops 14.6 LSB through the channels of the off select
+       switches (``crossing:mcbs:hold_ff_1v62_hot``, on the C_5 of 0.5 pF that the conversion
+       brought, and 23.2 LSB on 0.3 pF). The conversion bench keeps all four photocurrents of every tile flowing and holds the codes row
        at the five corners; at the fast-hot crossing it misses (``crossing:mcbs:conversion_ff_1v62_hot``)
    * - 2
      - Before a decision COMP rests at VDD. The first device of the restoring stage is a
@@ -342,9 +345,9 @@ LSB figures take the 1.2 mV LSB at 1.62 V.
        sampling.
      - in part: the sizing code's noise table carries the term at each corner's temperature, and
        the hold sizing bounds C_5 from below at every corner and crossing with C_d and the MIM
-       simulated there (at most 0.279 pF with the 5 pF photodiode, against the 0.5 pF drawn); the
-       conversion bench adds the term per pixel as a ``trrandom`` step from ``.noise`` across S0,
-       78 uV to 84 uV at the five corners
+       simulated there (at most 0.279 pF with the 5 pF photodiode on the first sizes, 0.631 pF on
+       the re-sized comparator, against the 0.3 pF drawn); the conversion bench adds the term per
+       pixel as a ``trrandom`` step from ``.noise`` across S0, 101 uV to 110 uV at the five corners
    * - 6
      - The requirement limits the tile area without the photodiodes, but the row measures
        ``mcbs_core``, which leaves out the spacing around the junctions and any ring, rail or
@@ -529,7 +532,8 @@ netlists and benches, raised the findings below. Each run named in the last colu
        (Residual offset).
      - Offset bench, 40 samples at the five corners, and ``autozero_open``.
      - ``signoff sim signoff/mcbs.toml offset --corner NAME --schematic`` at the five corners on
-       this landing: -2.90 mV to 2.79 mV. At the crossings ``signoff sim doc/crossings/mcbs.toml
+       this landing: -2.90 mV to 2.79 mV, and -3.24 mV to 2.50 mV on the 0.3 pF C_5 of E3 (CI's
+       run at d0842da). At the crossings ``signoff sim doc/crossings/mcbs.toml
        offset`` gives 3.35 mV at worst, but the fast-hot crossing misses (-6.96 mV), where V5
        droops 14 LSB over a conversion (E4).
    * - E2
@@ -546,3 +550,27 @@ netlists and benches, raised the findings below. Each run named in the last colu
      - The same offset runs: 0.0001 LSB at worst at the five corners and four crossings. Released
        at 30 us instead, the bench reads -275 LSB at tt against -245 LSB by hand
        (``tests/test_tile_benches.py``).
+   * - E3
+     - ``trnoise`` in ngspice 45 draws new values in every run whatever its seed, so CI's codes
+       figure changed between runs of one commit (+1.08 LSB and -0.71 LSB at ff_1v62), and with
+       the noise at about 0.17 LSB of a 0.15 LSB budget 3 of 20 seeds missed the row at ss_1v62.
+     - serious
+     - The decision noise enters as Gaussian ``trrandom`` steps, one every T_c with sigma =
+       density / sqrt(2 T_c), and each corner's seed is fixed in the bench (101 to 109). The first
+       20-seed scores with ``trrandom`` (C_5 of 0.5 pF, pixel floor 0.23 V, the sample read on
+       V5) missed at ss_1v62 in 8 of 20 seeds, mostly from two bends that the noise only tips
+       over: the sharing onto C_5
+       (about ±0.4 LSB at the ends of the range) and the comparator's trip at the bottom of its
+       window (about +0.5 LSB at the last level). C_5 is now 0.3 pF and the pixel floor 0.25 V,
+       which keeps the last code's V5 and the LSB where they were. The autozero sample was also
+       read on V5 alone, which counted the thermal noise across S0 twice; it is now read on the
+       charge that AZ freezes.
+     - ``tests/test_decision_noise.py`` (the bench's source run twice, and against ``trnoise``
+       and ``.noise`` at tt), the seed tests in ``tests/test_conversion.py``, and the 20-seed
+       scores at the five corners outside CI.
+     - Two runs of the bench on one commit printed the same figures: tt in CI's run at d0842da and
+       in ``signoff sim doc/crossings/mcbs.toml conversion`` both read +0.62841 LSB. In CI's run the
+       codes row holds at four corners and misses at ss_1v62 (+1.06 LSB, seed 102). Seeds 1 to 20:
+       20 of 20 within 1 LSB at tt, ss_1v98, ff_1v62 and ff_1v98, 18 of 20 at ss_1v62 (the tile's
+       datasheet, Codes against the noise seeds). The noise with the drift is 0.164 LSB to
+       0.170 LSB at 1.62 V. Not met; ``mcbs:spec:codes*``.

@@ -1011,7 +1011,7 @@ Noise
 The codes row allows 1 LSB including quantization, so the total input noise is held to 0.15 LSB
 (design review, finding 2). The sizing run adds four terms at each corner's temperature, and the
 noise bench (``xschem/noise_tb.sch``) gives the densities and the autozero sample that size the
-conversion bench's ``trnoise`` and ``trrandom``.
+conversion bench's ``trrandom`` sources.
 
 - Autozero sample: the closed loop (COMP on V5 through the closed autozero switch, V5 on
   C_d + C_5 = 3.25 pF) integrated from 1 kHz. By hand it is sqrt(F 4kT / (κ C)): in weak
@@ -1105,12 +1105,12 @@ up to 6 % above the table's white column at the ss corners. On the first sizes t
 MW1 and MW2 carried most of both the white and the flicker noise, because each passed its whole
 noise current to COMP while a pair device passed half.
 
-The conversion bench takes its noise from these figures. The decision noise enters as ``trnoise``
-at the white density with a time step of T_c, which gives the decision term above (111 uV to
-121 uV rms). The autozero sample (151 uV to 155 uV) and the sampling noise (60 uV to 71 uV) enter
-per pixel as ``trrandom`` steps on V5 when AZ and S_k open. A transient analysis carries no device
-noise, so the drift either enters the same ``trnoise`` source through its 1/f terms, with the K of
-the sizing run (sqrt(K) of 27 uV to 32 uV), or stays in the budget by hand.
+The conversion bench takes its noise from these figures. The decision noise enters as Gaussian
+``trrandom`` steps, one every T_c at the white density (sigma = density / sqrt(2 T_c)), which gives
+the decision term above (111 uV to 121 uV rms), because ``trnoise`` in ngspice 45 does not repeat
+with its seed (the tile's datasheet, Conversion). The autozero sample and the sampling noise enter
+per pixel as ``trrandom`` steps when AZ and S_k open. A transient analysis carries no device noise,
+so the drift stays in the budget by hand.
 
 On the first sizes the pixel therefore needed C_d of 2.5 pF, about 2,300 um2 of the
 ``diode_pw2nd_05v5`` junction at 1.07 fF/um2, and C_5 between 0.61 pF (the lower bound that kept the
@@ -1122,13 +1122,14 @@ crossing with C_d of 2.5 pF (sizing printout). The autozero switch's step with i
 onto 3.25 pF, is 22 uV to 127 uV from the ``wp_switch_n`` injection bench. It is the same at every
 autozero, so the fit removes it and it is left out of the total.
 
-The tile has since taken a photodiode of 5 pF and C_5 of 0.5 pF in place of 2.5 pF and 0.75 pF,
+The tile has since taken a photodiode of 5 pF and C_5 of 0.3 pF in place of 2.5 pF and 0.75 pF,
 because the conversion bench showed the sharing onto C_5 bending the codes by up to 1.8 LSB at
-0.3 C_d (the tile's datasheet, Conversion). The comparator's sizes were still chosen with 2.5 pF
-and 0.75 pF. The conversion bench measures the noise that the tile carries at each corner. In its
-run of this landing the autozero sample is 144 uV to 157 uV and the sampling noise 79 uV to 85 uV,
-and its decision term (111 uV to 126 uV) follows the white density of its own comparator beside
-the tiles (the tile's datasheet, Conversion).
+0.3 C_d, and still by about 0.5 LSB at 0.1 C_d (the tile's datasheet, Conversion). The comparator's
+sizes were still chosen with 2.5 pF and 0.75 pF. The conversion bench measures the noise that the
+tile carries at each corner. In its runs of this landing the autozero sample, read on the joint
+charge of V5 and the pixel, is 119 uV to 140 uV, the sampling noise 101 uV to 110 uV, and its
+decision term (111 uV to 126 uV) follows the white density of its own comparator beside the tiles
+(the tile's datasheet, Conversion).
 
 Area
 ----

@@ -151,9 +151,9 @@ Circuit
      - pixel clamps
    * - XC5
      - ``cap_mim_m3_1``
-     - 15.62 x 15.62
+     - 12.1 x 12.1
      - V5 to VSS
-     - hold capacitor C5, 0.5 pF, over the core
+     - hold capacitor C5, 0.3 pF, over the core
    * - MPC
      - p
      - 4.1 / 0.15
@@ -201,30 +201,33 @@ noise table), and the tile was first drawn so. The conversion bench then showed 
 junction's charge onto a linear C_5 bends the codes by more than the codes row allows: the
 junction's capacitance rises as the pixel falls, so V5 follows the pixel level with a slope that
 grows by some 5 % over the range, and at C_5 = 0.3 C_d the bend alone reached about 1.3 LSB after
-the fit. The bend scales with C_5 / C_d, so the tile now has twice the photodiode (C_d = 5 pF) and
-C_5 = 0.5 pF, about 0.1 C_d (see Conversion for the attempts). The larger C_d lowers the autozero
-sample and the drift in LSB, and only the sampling noise grows, from about 65 uV to about 80 uV.
+the fit. The bend scales with C_5 / C_d, so the tile has twice the photodiode (C_d = 5 pF) and
+C_5 = 0.3 pF, about 0.06 C_d. C_5 was 0.5 pF until the seed scores of the codes row showed that
+the remaining bend, about 0.5 LSB at the ends of the range, still decided the row at 1.62 V (see
+Conversion for both sets of attempts). The larger C_d lowers the autozero sample and the drift in
+LSB, and the smaller C_5 raises the sampling noise, from about 65 uV on the first design to about
+105 uV.
 The photodiode is outside the area row. The junction gives 1.099 fF/um2 and 0.036 fF/um at 0.435 V
 and tt, so the square is 67.39 um on a side. C_5 must lie between a lower bound from the noise
 budget (the sampled autozero noise and the kT/C that S_k freezes on V5) and 0.3 C_d. With the
 comparator's first sizes the bound was at most 0.279 pF. The re-sized comparator's autozero loop is
-wider and lets more flicker noise into the sample, so the bound rose to 0.637 pF at ss_1v62 and
-ss_fastrc, above the 0.561 pF that the MIM square gives with slow passives, and the hold printout
-marks those two conditions missed. The conversion bench's own noise at ss_1v62 is 0.148 LSB
-(Conversion), as it was on the first sizes, because its decision noise fell as much.
+wider and lets more flicker noise into the sample, so the bound rose to 0.631 pF at ss_1v62 and
+ss_fastrc, and the hold printout marks five of its nine conditions missed on 0.3 pF. The bound is
+the sizing's share of the noise budget for this one term. The conversion bench carries every term
+and its total is what the codes row sees (Conversion).
 
 Droop of V5. Every n+ diffusion on V5 leaks into the substrate, about 0.285 pA for a minimum drain at
 85 C, and the droop over one conversion must stay within 0.25 LSB (second review, S7). The
 schematic carries four half drains of the paired select switches and the switch's V5 side with its
 dummy, 1.40 um2 and 13.2 um of n+ in all, which leak 2.54 pA at ss and 85 C and without MPC would
-droop V5 by 9.7 LSB on C_5 of 0.5 pF (the sizing printout). MPC's p+ diffusions in a well on VDD leak
+droop V5 by 16.0 LSB on C_5 of 0.3 pF (the sizing printout). MPC's p+ diffusions in a well on VDD leak
 the other way. Its width was set on the tile with the hold bench, as below, while C_5 was 0.75 pF.
-The sizing code, choosing from the junction figures alone, lands on W = 4.09. In the kit models the
+The sizing code, choosing from the junction figures alone, lands on W = 4.08. In the kit models the
 n+ and p+ leakage track each other within a few percent at every corner, which they will not do as
-well in silicon. Each micrometre of MPC's width is worth about 2.06 LSB on 0.5 pF, so a 10 % error
-in the p+ leakage would leave about 0.9 LSB.
+well in silicon. Each micrometre of MPC's width is worth about 3.40 LSB on 0.3 pF, so a 10 % error
+in the p+ leakage would leave about 1.6 LSB.
 
-.. list-table:: MPC width against the droop, hold bench at 85 C with C_5 of 0.75 pF (1.5 times these on 0.5 pF)
+.. list-table:: MPC width against the droop, hold bench at 85 C with C_5 of 0.75 pF (2.5 times these on 0.3 pF)
    :header-rows: 1
 
    * - MPC W (um)
@@ -249,7 +252,7 @@ gate on VBN. With 1 nA of light and the dark current the clamp holds the node at
 over the corners, and at 0.043 V at the fast-hot crossing, where the doubled photodiode's dark
 current (2 nA at 85 C) takes it under the 0.05 V that the sizing asks. At the lowest pixel level
 used, 0.15 V, a clamp still passes 18 pA to 141 pA, which bends that level by 0.5 LSB to 1.3 LSB in
-the sizing's hand model, but the conversion bench keeps the pixel at 0.23 V or above, where the bend
+the sizing's hand model, but the conversion bench keeps the pixel at 0.25 V or above, where the bend
 is at most 0.1 LSB.
 
 Latch. M1's off current with its drain junction is least at L = 2 over the 85 C conditions
@@ -427,10 +430,10 @@ Residual offset
 ---------------
 
 The offset row is met on the schematic at every corner, with the band, mean plus and minus three
-sigma, between -2.90 mV and 2.79 mV against the row's 4 mV. It was missed at tt, ff_1v62 and
+sigma, between -3.24 mV and 2.50 mV against the row's 4 mV. It was missed at tt, ff_1v62 and
 ff_1v98 (7.7 mV to 8.7 mV) until the comparator was re-sized for a larger G_m (its datasheet,
 Circuit) and a sink was switched onto COMP during autozero (MBS and MBN). The autozero takes a raw
-offset with a sigma of 7 mV to 9 mV down to a residual with a sigma of 0.45 mV to 0.54 mV. The
+offset with a sigma of 7 mV to 9 mV down to a residual with a sigma of 0.46 mV to 0.54 mV. The
 sweeps start from V_az and autozero for 300 us, and in every sample the same autozero from a
 saturated pixel ends within 0.0001 LSB of theirs (Autozero from a saturated pixel, below), so the
 residual holds from that start as well.
@@ -445,29 +448,29 @@ residual holds from that start as well.
      - Band, mean -3 sigma to +3 sigma
    * - tt
      - -9.27 / 7.54
-     - -0.63
-     - 1.18 / 0.48
-     - -0.26 to 2.62
+     - -0.93
+     - 0.88 / 0.48
+     - -0.57 to 2.33
    * - ss_1v62
      - -16.77 / 6.88
-     - -1.16
-     - -1.37 / 0.45
-     - -2.74 to -0.01
+     - -1.42
+     - -1.64 / 0.46
+     - -3.01 to -0.27
    * - ss_1v98
      - -17.46 / 6.87
-     - -1.33
-     - -1.52 / 0.46
-     - -2.90 to -0.15
+     - -1.65
+     - -1.86 / 0.46
+     - -3.24 to -0.48
    * - ff_1v62
      - -2.13 / 8.53
-     - -0.63
-     - 1.18 / 0.54
-     - -0.43 to 2.79
+     - -0.94
+     - 0.87 / 0.54
+     - -0.75 to 2.50
    * - ff_1v98
      - -3.71 / 8.44
-     - -0.83
-     - 0.93 / 0.52
-     - -0.64 to 2.50
+     - -1.19
+     - 0.56 / 0.53
+     - -1.02 to 2.14
    * - ss_1v62_cold (crossing)
      - -5.78 / 8.42
      - -0.41
@@ -489,9 +492,12 @@ residual holds from that start as well.
      - 1.28 / 0.53
      - -0.32 to 2.89
 
-The binding corners ran with ``signoff sim signoff/mcbs.toml offset --corner NAME --schematic``,
-the crossings with ``signoff sim doc/crossings/mcbs.toml offset --corner NAME --schematic``, both
-on the schematics of this landing, and the mean and sigma are read from each sample's log. At the
+The binding corners are from ``signoff run signoff/mcbs.toml`` in CI's run of this landing (2-core,
+commit d0842da) with C_5 of 0.3 pF. The crossings ran with ``signoff sim doc/crossings/mcbs.toml
+offset --corner NAME --schematic`` on the landing before, with C_5 of 0.5 pF, and were not run
+again. The mean and sigma are read from each sample's log. The smaller C_5 takes a larger share of
+the autozero switch's charge when S0 opens, so the injection is 0.3 mV to 0.4 mV more negative than
+on 0.5 pF and the band moved down by as much. At the
 fast-hot crossing 11 of the 40 runs found no trip in the fine sweep: V5 droops there by about 6 mV/ms
 (Hold droop below), so the trip moves out of the 10 mV window while the sweep runs. The raw offset
 is V5 less RAMP at the end of autozero, and the injection is V5's change from 1 us before AZ opens
@@ -506,7 +512,7 @@ comparator also sources the selected pixel's dark current through the autozero s
 at 85 C with the 5 pF photodiode and 9 pA at 27 C, which the trip does not see, so the 85 C
 corners sit about 2.6 mV under the others. MBN draws about 0.5 nA from COMP while AZ is high, the
 same at every temperature, which centres the band between the hot and the cold corners. The
-injection of the autozero switch adds -0.6 mV to -1.3 mV. The sigma is mostly the mismatch of
+injection of the autozero switch adds -0.9 mV to -1.7 mV. The sigma is mostly the mismatch of
 the current that MS, MK and MN take at the trip.
 
 The raw offset's sigma agrees with its Pelgrom figure from the kit's mismatch constants
@@ -679,7 +685,7 @@ Autozero from a saturated pixel
 A reset starts from whatever the previous frame left. A saturated pixel sits at its clamp, near
 0.05 V, some 0.6 V under V_az, and V5 holds the level it sampled from it. When AZ and S_k close, the
 comparator raises the pixel and V5 at its load current less the pixel's photocurrent, into C_d + C_5
-(5.5 pF at 0.435 V and more below it), and then settles with the loop's time constant C / G_m. With
+(5.3 pF at 0.435 V and more below it), and then settles with the loop's time constant C / G_m. With
 the comparator's first sizes that was 40 nA, some 7 mV/us, and 14 us to 18 us, and the 60 us
 autozero of the first benches left V5 about 280 mV short at tt. We lengthened the autozero to
 300 us. A reset device that precharges the pixel from RAMP would settle sooner, but it needs a reset
@@ -729,9 +735,11 @@ as well, so it cannot see this. It was not run again on the re-sized comparator.
 
 The figure is checked once against a hand figure. With AZ released at 30 us at tt, the saturated
 start has only slewed, by 67 nA x 30 us / 5.5 pF = 0.366 V from 0.05 V, while the start at V_az has
-settled at 0.7101 V, so V5 is left 0.294 V or -245 LSB short by hand. The bench reads -275 LSB. The
+settled at 0.7101 V, so V5 is left 0.294 V or -245 LSB short by hand. The bench read -275 LSB. The
 hand figure takes C_d at 0.435 V, and the junction is larger below it, so the bench reads 12 % more,
-inside the test's 25 %.
+inside the test's 25 %. Those figures are from the landing before, on C_5 of 0.5 pF. The test now
+takes 5.3 pF and passes within the same 25 % (``make test`` in CI's run of this landing), and its
+figures were not written down again.
 
 Hold droop
 ----------
@@ -743,43 +751,42 @@ Hold droop
      - COMP high
      - COMP low
    * - ss_1v62
-     - 0.042
-     - -0.013
+     - 0.068
+     - -0.018
    * - ss_1v98
-     - 0.050
-     - 0.002
+     - 0.082
+     - 0.007
    * - tt
-     - 0.020
-     - -0.049
+     - 0.034
+     - -0.076
    * - ff_1v62
-     - 0.010
-     - -0.071
+     - 0.022
+     - -0.111
    * - ff_1v98
-     - 0.015
-     - -0.049
+     - 0.024
+     - -0.074
    * - ss_1v62_cold (crossing)
-     - 0.008
-     - -0.061
+     - 0.012
+     - -0.098
    * - ff_1v62_hot (crossing)
-     - 14.37
-     - 14.33
+     - 23.25
+     - 23.12
    * - ss_fastrc (crossing)
-     - 0.053
-     - -0.015
+     - 0.087
+     - -0.020
    * - ff_slowrc (crossing)
-     - 0.008
-     - -0.057
+     - 0.017
+     - -0.089
 
-The two binding 85 C corners run in CI as a stretch row with a goal on it, and their figures are
-those of ``signoff run signoff/mcbs.toml``. The other three corners ran with ``signoff sim
-signoff/mcbs.toml hold --corner NAME --schematic`` on a copy of the same schematics, which gave the
-run's figures again at ss_1v62, and the crossings with ``signoff sim doc/crossings/mcbs.toml hold
---corner NAME --schematic``. All are on the schematics of this landing and on C_5 of 0.5 pF, so
-every droop is about 1.5 times what it was on 0.75 pF.
+The two binding 85 C corners run in CI as a stretch row with a goal on it. All the figures here are
+from ``signoff sim signoff/mcbs.toml hold --corner NAME --schematic`` at the five corners and
+``signoff sim doc/crossings/mcbs.toml hold --corner NAME --schematic`` at the crossings, on the
+schematics of this landing with C_5 of 0.3 pF, so every droop is about 1.7 times what it was on
+0.5 pF. The worst at a binding corner is -0.111 LSB at ff_1v62.
 
-At the fast-hot crossing (ff, 1.62 V, 85 C) V5 droops by 14.4 LSB. The three pixels that are not
-selected sit at their clamps, near 0.04 V, and at ff and 85 C the off select switches leak through
-their channels from V5 into them. MPC cancels only what is the same in every pixel, so it cannot
+At the fast-hot crossing (ff, 1.62 V, 85 C) V5 droops by 23.2 LSB, and by 14.4 LSB on 0.5 pF. The
+three pixels that are not selected sit at their clamps, near 0.04 V, and at ff and 85 C the off
+select switches leak through their channels from V5 into them. MPC cancels only what is the same in every pixel, so it cannot
 help. With the first photodiode and C_5 of 0.75 pF, a scan of the clamp's width with the sizing's
 hold deck, run outside the printout, left 4.6 LSB with W = 4 (clamp near 0.08 V) and 2.9 LSB with
 W = 6 (near 0.09 V), while the bend of the last code's level grew to about 0.5 LSB. Two select
@@ -830,9 +837,11 @@ command at each corner, writes the sources, the levels and the noise figures for
 
 Threshold k of the ramp is at V_az - (k + 1) LSB, so a dark pixel passes at the first step with
 two LSB to spare and a pixel below V_az - 256 LSB is never passed. The ramp is ratiometric: its 256
-LSB span the pixel's range from V_az down to 0.23 V after sharing onto C_5, which is 1.42 mV at
-1.62 V, 1.74 mV at 1.8 V and 2.06 mV at 1.98 V. The decision and hold rows count in 1.2 mV, so they
-are the stricter, and 0.23 V keeps the last code's pixel clear of its clamp (see Sizing).
+LSB span the pixel's range from V_az down to 0.25 V after sharing onto C_5, which is 1.40 mV at
+1.62 V, 1.73 mV at 1.8 V and 2.06 mV at 1.98 V. The decision and hold rows count in 1.2 mV, so they
+are the stricter. 0.25 V keeps the last code's pixel clear of its clamp (see Sizing), and at 1.62 V
+it puts the last code's V5 at about 0.27 V, the bottom of the comparator's input window at ss_1v62
+(the comparator's datasheet, Trip against the input level).
 
 BITX must lag RAMP. When it changed with RAMP's step, every pixel that the step passed wrote the new
 interval's bit for the 0.5 us to 2 us its comparator took to turn WRITE off, and the first run read
@@ -844,21 +853,61 @@ quarters of VDD as ``weak_reads``. Such a pixel sits within a fraction of an LSB
 either reading is within one LSB.
 
 Noise enters as the comparator's datasheet sizes it. A first ngspice run takes ``.noise`` of the
-tile in its autozero state: V5 integrated from 1 kHz gives the autozero sample, and the voltage
-across S0 from 1 kHz to 10 GHz, times C_d / (C_d + C_5), the charge that S0 freezes on V5. A
-comparator beside the tiles, open-loop as in the comparator's noise bench, gives the white density
-at 1 MHz. Each tile then carries in series with its RAMP input a ``trrandom`` step with the
-autozero sigma from the time AZ opens, a second with the sampling sigma from the time S0 opens, and
-a ``trnoise`` source at the white density with a step of T_c (rms density / sqrt(2 T_c)), switched
+tile in its autozero state. The autozero sample is read on the charge-weighted mean of V5 and the
+pixel, (C_5 V5 + C_d PD0) / (C_5 + C_d), integrated from 1 kHz, because AZ opens while S0 is still
+closed and freezes only their joint charge. The voltage across S0 from 1 kHz to 10 GHz, times
+C_d / (C_d + C_5), gives the charge that S0 freezes on V5 when it opens after sampling. A comparator
+beside the tiles, open-loop as in the comparator's noise bench, gives the white density at 1 MHz.
+Each tile then carries in series with its RAMP input three Gaussian ``trrandom`` sources: a step
+with the autozero sigma from the time AZ opens, a second with the sampling sigma from the time S0
+opens, and the decision noise, a new value every T_c with sigma = density / sqrt(2 T_c), switched
 on after sampling so that the autozero loop does not sample it too. Flicker noise below 1 kHz stays
 in the budget by hand (the drift of the comparator's noise table, 103 uV to 121 uV), because a
-transient analysis carries no device noise and ``trnoise``'s 1/f terms are not calibrated against
-the comparator's flicker constant. ``tests/test_conversion.py`` holds the autozero sample at tt to
-1.3 to 2.2 times sqrt(F 4kT/(κC)) with κ = 0.52, 5.5 pF and F = 1.5 for MR's third of the tail and
-the 1:3 mirror, which is 93 uV, the sampling noise to within 20 % of kT C_d / (C_5 (C_d + C_5)), and
-the white density to within 10 % of the noise bench's 530 nV/rtHz. The run at tt below reads
-149 uV, 1.6 times the hand figure. On the first sizes it read 1.75 times, because flicker noise
-above 1 kHz enters whatever C is, and C_d at V_az is under its 5 pF.
+transient analysis carries no device noise.
+
+Until this landing the autozero sample was read on V5 alone. That also counted the thermal noise
+across S0, about 100 uV at tt on 0.3 pF, which S0 only freezes when it opens and which the sampling
+term already holds, so the bench carried it twice. ``tests/test_conversion.py`` holds the autozero
+sample at tt to 1.0 to 2.0 times sqrt(F 4kT/(κC)) with κ = 0.52, 5.3 pF and F = 1.5 for MR's third
+of the tail and the 1:3 mirror, which is 95 uV, the sampling noise and the difference of V5's noise
+and the sample's, sqrt(V5² - sample²), each to within 20 % of kT C_d / (C_5 (C_d + C_5)), 114 uV, and
+the white density to within 10 % of the noise bench's 530 nV/rtHz. The run at tt reads a sample of
+128.5 uV (1.35 times the hand figure, because flicker noise above 1 kHz enters whatever C is), V5
+alone 163.2 uV, so 100.6 uV between them, and a sampling term of 104.6 uV.
+
+The requirements name ``trnoise`` for the decision noise. The bench uses ``trrandom``, because
+``trnoise`` in ngspice 45 draws new values in every run whatever its seed (design review, finding
+E3), so CI's codes figure moved between runs of one commit. ``trrandom`` repeats with ``.option
+seed``, and the conversion command sets the seed of each corner from a table fixed before the first
+run with these sources (``SEEDS`` in ``winplane/conversion.py``: 101 at tt, 102 to 105 at ss_1v62,
+ss_1v98, ff_1v62 and ff_1v98, 106 to 109 at the crossings). ``tests/test_decision_noise.py`` runs
+the bench's own source line twice and fails if the two runs differ, and once at tt compares it with
+``trnoise`` of the same density and with the ``.noise`` figure that sized it, over 10000 steps of
+T_c:
+
+.. list-table:: Decision noise source at tt, one run of the test (white density 524.6 nV/rtHz, sigma 117.3 uV)
+   :header-rows: 1
+
+   * - Source
+     - Rms over time (uV)
+     - Against the .noise figure
+     - Density at 2.5 kHz to 7.5 kHz (nV/rtHz)
+     - Against the .noise figure
+   * - ``trrandom``, the bench's
+     - 116.35
+     - 0.992
+     - 533.3
+     - 1.017
+   * - ``trnoise``
+     - 95.99
+     - 0.818, 1.002 after the factor sqrt(3/2)
+     - 528.8
+     - 1.008
+
+``trnoise`` interpolates linearly between its points, so its rms over time is sqrt(2/3) of theirs,
+while both sources have the same density below the step's corner. The test holds each ratio within
+20 % and carries two wrong sources beside the bench's, one with twice the sigma and one with twice
+the step, which it requires to fail.
 
 The levels are placed in three passes, each a run of the sixteen tiles:
 
@@ -879,84 +928,153 @@ The levels are placed in three passes, each a run of the sixteen tiles:
    V_az (dark), to -0.3 V and to 0 V before and during sampling, each once with ST starting at a
    stored one (as after a neighbour whose last bit was one) and once at zero.
 
-In the run of this landing below, the codes row is met on the schematic at four corners and missed
-at ss_1v62, where the last spread level reads 1.09 LSB over the fit. Each corner ran once, and
-``trnoise`` draws anew in every run, so another run at the same corner reads other errors (on the
-first sizes 3 of 20 runs at ss_1v62 missed, below). Every level beside a threshold reads its own
-code, within 0.34 LSB of the fit on V5, and every range end reads its end code from both stored
-levels.
+In CI's run of this landing below, every level beside a threshold reads its own code, within
+0.74 LSB of the fit on V5, and every range end reads its end code from both stored levels. The codes
+row is met at four corners and missed at ss_1v62, where the last spread level (V5 at 0.292 V) reads
+231 against 229.94 on the fit, +1.06 LSB. Every other level there is within 0.46 LSB. The last level
+sits at the bottom of the comparator's input window at ss_1v62, where its trip falls by some 2 mV
+(the comparator's datasheet, Trip against the input level), so the miss is mostly the bend and not
+the noise. The seed scores below give the odds at each corner.
 
-.. list-table:: Conversion bench on the schematic, worst errors after the fit (LSB) and noise sources
+.. list-table:: Conversion bench on the schematic, CI's run: worst errors after the fit (LSB) and the dark code
    :header-rows: 1
 
    * - Corner
+     - Seed
      - LSB (mV)
      - Codes, 16 levels
      - Beside thresholds
      - Range ends wrong
      - Weak reads
-     - Autozero / sampling / decision (uV)
-     - Noise in the bench (LSB)
+     - Dark code
+   * - tt
+     - 101
+     - 1.72
+     - +0.63
+     - -0.73
+     - 0
+     - 0
+     - -1.9 (0)
+   * - ss_1v62
+     - 102
+     - 1.39
+     - +1.06
+     - -0.35
+     - 0
+     - 1
+     - 24.9
+   * - ss_1v98
+     - 103
+     - 2.05
+     - +0.65
+     - +0.68
+     - 0
+     - 0
+     - 17.3
+   * - ff_1v62
+     - 104
+     - 1.39
+     - +0.68
+     - +0.32
+     - 0
+     - 0
+     - -2.1 (0)
+   * - ff_1v98
+     - 105
+     - 2.06
+     - +0.92
+     - +0.38
+     - 0
+     - 0
+     - -1.4 (0)
+
+These are from ``signoff run signoff/mcbs.toml`` in ``.ci/run`` under ``taskset -c 0,1`` at commit
+d0842da, one run per corner, with each run's table of levels in ``conversion.txt`` of its folder.
+The same figures came out of a separate ``signoff sim doc/crossings/mcbs.toml conversion
+--schematic`` on the same schematics at tt (codes +0.62841 LSB, beside -0.73303 LSB, dark code
+-1.8985 in both), so a run of the bench repeats with its seed.
+
+The dark code is the code that a pixel with no light reads after its 100 us of integration: the
+calibration's dark tile, placed on the fit of code against V5 of the spread levels (``dark_code``).
+Below zero the pixel reads code 0, with two LSB or so to spare. At 85 C the junction's own dark
+current takes the pixel down. By hand at ss_1v62, 2.02 nA (the hold printout's dark current at
+the middle of the range) for 100 us on 5.49 pF (C_d at V_az) is 36.8 mV at the pixel, 34.7 mV at V5
+after the share of 5 / 5.3, so 24.8 LSB of 1.40 mV, or code 23.3 with the 1.5 LSB of the code's
+centre taken off, against 24.9 simulated. The spread levels then start 2 LSB above the dark level
+(code 27 at ss_1v62), so the sixteen levels lie in the range that is left, from code 27 to 240, and
+at 85 C the first 25 codes or so are never reached by a real pixel.
+
+The noise of each corner is in the table below, in uV at the comparator's input and in LSB of the
+bench's ramp. The first three terms are those the bench carries (CI's run), and the drift below
+1 kHz is the comparator's noise table's, added by hand.
+
+.. list-table:: Noise at each corner (uV / LSB)
+   :header-rows: 1
+
+   * - Corner
+     - LSB (mV)
+     - Autozero sample
+     - Sampling
+     - Decision
+     - Drift, by hand
+     - In the bench
+     - Total
    * - tt
      - 1.73
-     - +0.81
-     - +0.31
-     - 0
-     - 0
-     - 149 / 81 / 117
-     - 0.118
+     - 128 / 0.074
+     - 105 / 0.060
+     - 117 / 0.068
+     - 111 / 0.064
+     - 203 / 0.117
+     - 231 / 0.134
    * - ss_1v62
-     - 1.41
-     - +1.09
-     - -0.32
-     - 0
-     - 0
-     - 144 / 85 / 126
-     - 0.148
+     - 1.40
+     - 119 / 0.085
+     - 110 / 0.078
+     - 126 / 0.090
+     - 103 / 0.074
+     - 205 / 0.147
+     - 230 / 0.164
    * - ss_1v98
-     - 2.05
-     - +0.92
-     - -0.31
-     - 0
-     - 0
-     - 145 / 84 / 126
-     - 0.102
+     - 2.06
+     - 122 / 0.059
+     - 108 / 0.053
+     - 126 / 0.061
+     - 103 / 0.050
+     - 206 / 0.100
+     - 231 / 0.112
    * - ff_1v62
-     - 1.41
-     - +0.63
-     - -0.32
-     - 0
-     - 0
-     - 156 / 79 / 111
-     - 0.146
+     - 1.40
+     - 138 / 0.099
+     - 102 / 0.073
+     - 111 / 0.080
+     - 121 / 0.086
+     - 205 / 0.146
+     - 238 / 0.170
    * - ff_1v98
-     - 2.05
-     - +0.75
-     - +0.34
-     - 0
-     - 0
-     - 157 / 79 / 111
-     - 0.101
+     - 2.06
+     - 140 / 0.068
+     - 101 / 0.049
+     - 111 / 0.054
+     - 121 / 0.059
+     - 206 / 0.100
+     - 239 / 0.116
 
-These are from ``signoff run signoff/mcbs.toml`` on the schematics of this landing, one run per
-corner, with each run's table of levels in ``conversion.txt`` of its folder and the noise terms as
-the bench's command printed them. ``trrandom`` repeats with the seed, but ``trnoise`` does not
-repeat between runs in ngspice 45, so every run of the bench draws its own decision noise. On the
-first sizes, with the 60 us autozero from V_az, the four CI runs of that landing (``.ci/run`` at
-commits 16e1cdc, 23e7208 and a5264de on eight cores and d73f7f7 on two) read codes errors of -0.66
-to +0.68 LSB at tt, -0.46 to +0.66 at ss_1v62, -0.92 to +0.86 at ss_1v98, -0.71 and +1.08 at
-ff_1v62 and -0.73 to -0.78 at ff_1v98, and the two CI runs at commit 222ae77 read up to +1.21 LSB
-at ff_1v98. No CI run of the re-sized comparator is counted here.
+The total with the drift is 0.164 LSB to 0.170 LSB at the 1.62 V corners, so the budget's
+0.15 LSB is still missed there. On C_5 of 0.5 pF, with the sample read on the held charge, the
+bench's own terms came to 192 uV at ss_1v62 in place of 205 uV (the bench's noise run on the
+0.5 pF cells, outside CI), because the sampling term is kT C_d / (C_5 (C_d + C_5)). The smaller
+C_5 costs that noise and takes a good part of the bend out of the codes (Codes against the noise
+seeds, below), and the bend was the larger term.
 
 The LSB is the one the fit on V5 measures, within 0.01 mV of the ramp's. On the first sizes the
 level 0.2 LSB above threshold 101 read 101, because the comparator did not decide 0.2 LSB within
 the 8 us before BITX changed. The re-sized comparator decides it at every corner, in line with the
 decision bench, where at most 0.24 LSB of 1.2 mV decides within 10 us. The errors beside thresholds
-(up to 0.34 LSB) are then the quantization of the levels' own positions. The noise in the bench
-leaves out the drift below 1 kHz. With the drift of the comparator's noise table added by hand the
-total is 0.11 LSB to 0.17 LSB, above the 0.15 LSB of the budget at the 1.62 V corners (0.165 LSB at
-ss_1v62 and 0.169 LSB at ff_1v62). The comparator's own noise table misses the budget at ss_1v62
-and the slow-cold crossing as well (its datasheet, Noise).
+(up to 0.35 LSB at the 1.62 V corners) are then mostly the quantization of the levels' own
+positions. At tt and ss_1v98 they reach 0.73 LSB and 0.68 LSB, where a level 0.5 LSB above a
+threshold also carries the noise. The comparator's own noise table misses the budget at ss_1v62 and
+the slow-cold crossing as well (its datasheet, Noise).
 
 T_c is the comparator datasheet's 10 us. A conversion takes 2.69 ms of planes, and the bench's run
 3.10 ms with the 300 us autozero, integration and sampling. Each corner's run takes about 9 minutes
@@ -1018,71 +1136,170 @@ error after the fit, LSB):
 
 The first row ran with the start step of 16 LSB (it also had the range end above wrong at
 ff_1v62), the second before the pixel level was read as S0 closes, and the last two with the ramp's
-LSB still set for a share of 5 / 5.75. The tile takes the last design (see Sizing), which met the
-row with 0.08 LSB to 0.14 LSB to spare in single runs on the first sizes.
+LSB still set for a share of 5 / 5.75. The tile took the last design, which met the row with
+0.08 LSB to 0.14 LSB to spare in single runs on the first sizes. The seed scores below then took
+C_5 down to 0.3 pF.
 
 At the crossings the bench ran outside CI with ``signoff sim doc/crossings/mcbs.toml conversion
---corner NAME --schematic``, once each, on a copy of the schematics of this landing:
+--schematic``, once each with its own seed, on the schematics of this landing:
 
 .. list-table:: Conversion bench at the crossings (LSB)
    :header-rows: 1
 
    * - Crossing
+     - Seed
      - Codes, 16 levels
      - Beside thresholds
      - Range ends wrong
      - Weak reads
+     - Dark code
      - Noise in the bench
    * - ss_1v62_cold
-     - +1.31
-     - -0.30
+     - 106
+     - -0.90
+     - -0.31
      - 0
-     - 90 of 256
-     - 0.137
+     - 93 of 256
+     - -3.0 (0)
+     - 0.136
    * - ff_1v62_hot
-     - -6.97
-     - +4.27
+     - 107
+     - +6.07
+     - +7.25
      - 0
      - 0
+     - 37.6
      - 0.158
    * - ss_fastrc
-     - +0.82
+     - 108
+     - +0.91
      - -0.34
      - 0
      - 0
-     - 0.154
+     - 25.2
+     - 0.152
    * - ff_slowrc
-     - +0.89
-     - +0.30
+     - 109
+     - -0.61
+     - -0.34
      - 0
      - 0
-     - 0.141
+     - -2.6 (0)
+     - 0.142
 
-At the fast-hot crossing V5 droops 14.4 LSB over the conversion (Hold droop), so each plane
-compares a different V5 and the Gray bits disagree: the codes miss by up to 7.0 LSB and the levels
-beside thresholds by up to 4.3 LSB. The range ends read right in this run, where on the first sizes
-both dark pixels read 1. At the slow-cold crossing M1 writes too slowly for its 2 us: every stored
-one reads BL at 0.27 to 0.45 of VDD through the 100 kohm pull-up, and it reads as a one only because
-the reference sits at VDD/2. The codes there miss the row at 1.31 LSB, at the last spread level as
-at ss_1v62 above, and a single run does not tell how much of that is noise. Both cases stay on the
-pending list as crossing rows.
+At the fast-hot crossing V5 droops 23.2 LSB over the conversion (Hold droop), so each plane
+compares a different V5 and the Gray bits disagree: the codes miss by up to 6.1 LSB and the levels
+beside thresholds by up to 7.2 LSB. The range ends read right in this run. At the slow-cold
+crossing M1 writes too slowly for its 2 us: 93 of the 256 reads land between a quarter and three
+quarters of VDD, and a stored one reads as a one only because the reference sits at VDD/2. The
+codes there are met in this run (-0.90 LSB), where on C_5 of 0.5 pF they missed at 1.31 LSB at the
+last level. Both cases stay on the pending list as crossing rows.
 
-On the comparator's first sizes, twenty conversions at ss_1v62 with noise seeds 1 to 20, outside
-CI, showed how far the single run of CI can be trusted. The seed sets the two ``trrandom`` steps of
-each pixel, and ``trnoise`` draws anew in every run. They ran with ``python -m winplane.conversion
---seeds 20 --jobs 8`` on the header and cells of that landing's ss_1v62 run (``SIGNOFF_HEADER``,
-``SIGNOFF_NETLIST``, ``SIGNOFF_DIR`` and ``SIGNOFF_VDD`` set to that folder's files, 1.62 V and a
-folder of its own), first pass only, in 11.5 minutes on eight cores. Three of the twenty missed the
-codes row (seeds 3, 10 and 17, at 1.22 LSB, 1.00 LSB and 1.23 LSB), and the other seventeen read
-0.54 LSB to 0.88 LSB. Over the twenty seeds the code minus fit of each level scattered by 0.06 LSB
-to 0.40 LSB, 0.29 LSB rms over the levels, against the 0.15 LSB that the design review asks. The
-noise in the bench was 0.148 LSB there, and the drift below 1 kHz, which the bench leaves out, adds
-to it, so the codes row at 1.62 V missed about one run in seven. The seeds have not been run again
-on the re-sized comparator, whose bench noise at ss_1v62 is again 0.148 LSB. The levers are a lower
-pixel floor than 0.23 V, which widens the LSB at the cost of clamp current during integration, and a
-longer T_c, which narrows the decision noise (145 uV at 10 us, about 103 uV at 20 us, on the first
-sizes). The row stays on the pending list.
+Codes against the noise seeds
+-----------------------------
 
+With its seed fixed, CI's codes figure is one draw of the noise. Twenty seeds at each corner,
+outside CI, show the odds behind it. They ran with ``python -m winplane.conversion --seeds 20
+--jobs 2`` on the header and cells of each corner's run of this landing (``SIGNOFF_HEADER``,
+``SIGNOFF_NETLIST``, ``SIGNOFF_DIR``, ``SIGNOFF_VDD`` and ``SIGNOFF_CORNER`` set to that folder's
+files, the corner's supply and name and a folder of its own), seeds 1 to 20, first pass only. The
+seed sets every ``trrandom`` source of the sixteen tiles, so it moves the three noise terms of the
+bench but not the drift.
+
+.. list-table:: Codes row over noise seeds 1 to 20, first pass only (LSB)
+   :header-rows: 1
+
+   * - Corner
+     - Seeds within 1 LSB
+     - Seeds that miss (figure)
+     - Worst of the others
+     - Scatter of code minus fit, rms over the levels
+     - CI's seed (101 to 105)
+   * - tt
+     - 20
+     - none
+     - +0.70 (seed 16)
+     - 0.20
+     - +0.63
+   * - ss_1v62
+     - 18
+     - 6 (-1.02), 14 (+1.22)
+     - +0.94 (seed 18)
+     - 0.28
+     - +1.06
+   * - ss_1v98
+     - 20
+     - none
+     - -0.78 (seed 11)
+     - 0.22
+     - +0.65
+   * - ff_1v62
+     - 20
+     - none
+     - +0.90 (seed 9), -0.90 (seed 19)
+     - 0.31
+     - +0.68
+   * - ff_1v98
+     - 20
+     - none
+     - +0.97 (seed 17)
+     - 0.26
+     - +0.92
+
+At four corners every one of the twenty seeds holds the row, and at ss_1v62 eighteen do, short of
+the 19 of 20 that the codes row's margin asks. CI's own seed there misses as well (+1.06 LSB). The
+row stays pending at ss_1v62 with these figures. The mean of code minus fit over the seeds shows the
+bend that is left: at ss_1v62 it is +0.47 LSB and +0.43 LSB at the last two levels and -0.41 LSB
+near the middle, so a level that lands next to a threshold needs only about 0.1 LSB of noise to be
+read a code high. Each seed's scatter per level is 0.09 LSB to 0.48 LSB, the larger figures at the
+levels that sit within a fraction of the noise of a threshold. These runs leave the drift below
+1 kHz out, so with it the odds at 1.62 V are somewhat worse than the table's.
+
+The seed scores were first run on the design of the landing before (C_5 of 0.5 pF and the pixel
+floor at 0.23 V, with the autozero sample still read on V5 alone), and missed at ss_1v62 in 8 of 20
+seeds. Their mean over the seeds was a bow, ends high and middle low, of about ±0.4 LSB at every
+corner, which is the sharing of the pixel onto C_5 (V5 against the pixel level bends by ±0.3 LSB to
+±0.5 LSB at C_5 = 0.1 C_d), and at ss_1v62 a further +0.5 LSB or so at the last level from the
+comparator's trip. Four levers were tried on scratch copies, each at the three corners that had
+missed in single runs, with the autozero sample read on V5 as before (seeds within 1 LSB, worst
+figure):
+
+.. list-table:: Attempts on the codes row's margin
+   :header-rows: 1
+
+   * - Attempt
+     - tt
+     - ss_1v62
+     - ff_1v98
+   * - A. C_5 0.5 pF, floor 0.23 V (the landing before)
+     - not run
+     - 12 of 20: seeds 2, 3, 6, 9, 12, 13, 17, 18 miss (up to 1.40)
+     - not run
+   * - B. C_5 0.5 pF, floor 0.26 V
+     - 5 of 5 (0.96)
+     - 4 of 5 (seed 2, -1.00)
+     - 5 of 5 (0.98)
+   * - C. C_5 0.3 pF, floor 0.23 V
+     - 5 of 5 (0.88)
+     - 2 of 5 (seeds 2, 3, 4 miss, up to 1.37)
+     - 5 of 5 (0.91)
+   * - D. C_5 0.3 pF, floor 0.25 V
+     - 6 of 6 (0.60)
+     - 6 of 6 (0.97)
+     - 6 of 6 (0.89)
+   * - E. C_5 0.3 pF, floor 0.28 V, stopped after one seed
+     - 1 of 1 (0.73)
+     - 1 of 1 (0.75)
+     - 1 of 1 (0.47)
+
+Raising the floor alone (B) narrows the LSB by 8 % and pulls the last code away from the window's
+bottom, and helps little. A smaller C_5 alone (C) halves the sharing's bend, but with the floor at
+0.23 V the larger share takes V5 to 0.253 V at the last code, deeper into the trip's bend, and
+ss_1v62 gets worse. Together (D) the floor of 0.25 V puts the last code's V5 back at about 0.27 V
+and keeps the LSB within 1 % of the first design's, while the sharing's bend scales down with
+C_5 / C_d, from 0.1 to 0.06. The tile takes D. E narrows the LSB by a further 8 % and was stopped to leave the cores to the final runs. A
+longer T_c was not tried: the decision term falls only as sqrt(T_c), and the conversion bench is
+already the longest run of CI.
 Latch retention
 ---------------
 
@@ -1146,11 +1363,11 @@ Open items
 ----------
 
 - The offset row misses at the fast-hot crossing, where V5 droops through the off select switches.
-- The codes row missed in 3 of 20 noise seeds at ss_1v62 on the comparator's first sizes, where the
-  noise with its drift is about 0.17 LSB against the budget's 0.15 LSB. The seed scatter has not
-  been run on the re-sized comparator, whose single run at each corner missed at ss_1v62
-  (1.09 LSB) and at the slow-cold crossing (1.31 LSB), at the last level, where its trip moves with
-  the input level (the comparator's datasheet, Trip against the input level).
+- The codes row holds in 18 of 20 noise seeds at ss_1v62, short of 19, and CI's seed there misses
+  at 1.06 LSB, at the last level, where the comparator's trip moves with the input level (the
+  comparator's datasheet, Trip against the input level). The other four corners hold in 20 of 20.
+- The noise with its drift is 0.164 LSB to 0.170 LSB at the 1.62 V corners, against the budget's
+  0.15 LSB.
 - The hold droop misses at the fast-hot crossing, and with it the conversion there.
 - At the slow-cold crossing M1's 2 us of write leave weak stored ones.
 - Nothing is laid out, so there is no area, no extraction and no check of the abutment.

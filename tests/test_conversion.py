@@ -455,3 +455,15 @@ def test_dark_code_on_the_fit_by_hand():
 def test_a_calibration_without_one_dark_tile_fails(trial):
     with pytest.raises(ConversionError):
         conversion.dark_code(trial, conversion.Fit(-700.0, 440.0))
+
+
+def test_the_seed_score_lists_each_miss_with_its_seed(capsys):
+    # just past 1 LSB in both signs, and just inside it
+    runs = [conversion.Run(Path("h"), Path("c"), Path("b"), Path("f"), 1.62, seed) for seed in (1, 2, 3, 4)]
+    worsts = [1.001, -0.999, -1.001, 0.999]
+    results = [({"code_error_lsb": value, "weak_reads": 0, "dark_code": 23.0}, [], [value, 0.0, -value])
+               for value in worsts]
+    conversion.scatter_report(runs, results)
+    printed = capsys.readouterr().out
+    assert "seeds that miss 1 LSB: 1 3\n" in printed
+    assert "misses = 2\n" in printed
