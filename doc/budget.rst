@@ -23,54 +23,59 @@ of each item beside the wall time measured for what exists so far. Each landing 
      - 4
      - 3 min
      - 2 min
-     - 37 s
-     - 44 s
+     - 48 s
+     - 39 s
    * - pytest
      -
      - 4
      - 2 min
      - 1 min
-     - 247 s
-     - 227 s (with the sizing, hold, tile-bench, retention and conversion tests' ngspice runs)
+     - 357 s
+     - 314 s (with the sizing, hold, tile-bench, retention, conversion and decision-noise tests'
+       ngspice runs)
    * - primitives: DRC, LVS, extraction, Wilson at 5 corners, injection, layout-check faults
      - 10
      - 6
      - 3 min
      - 2 min
-     - 22 s
-     - 17 s (7 of 7 cells, 3 benches, 3 faults)
+     - 27 s
+     - 18 s (7 of 7 cells, 3 benches, 3 faults)
    * - mcbs: offset, ``autozero_open``, ac, static, decision, retention, conversion
      - 430
      - 81
      - 42 min
      - 13 min
-     - 1983 s
-     - 745 s (on the schematics: ac, decision, static, retention and conversion at 5 corners,
+     - 2055 s
+     - 703 s (on the schematics: ac, decision, static, retention and conversion at 5 corners,
        offset over 40 samples, hold at 2, and ``autozero_open`` over the same 200 offset runs)
    * - readout: pattern test and the 1.4 V bench
      - 65
      - 18
      - 9 min
      - 3 min
-     - 1 s
+     - 2 s
      - 2 s (no bench yet)
    * - all of CI
      - about 500
      - about 113
      - about 59 min
      - about 21 min
-     - 2291 s
-     - 1035 s
+     - 2489 s
+     - 1076 s
 
-The measured figures come from ``.ci/run`` on fresh clones with an empty HOME, each with the
-machine to itself: on all eight cores at commit ff634b9 and under ``taskset -c 0,1`` at commit
-961fb01, of the landing that re-sized the comparator and lengthened the autozero to 300 us. The
-second commit changed only documents and the sizing target of the Makefile, which CI does not run.
-``.ci/run`` calls ``make`` (the environment, the build and the three sign-off runs) and then
-``make test``. The install and build row is the wall time of ``make`` less its three sign-off runs.
-Both runs passed, with SIGNOFF PASS for the primitives and SIGNOFF OPEN for mcbs and readout. The
-landing before, at 222ae77, measured 1917 s on two cores and 864 s on eight. The eight-core figures
-of one commit have varied by about a quarter from run to run.
+The measured figures come from ``.ci/run`` on fresh clones with an empty HOME: on all eight cores
+at commit 0d2a744, with the machine to itself, and under ``taskset -c 0,1`` at commit d0842da, of
+the landing that made the conversion's noise repeat with its seed. During the two-core run the
+other six cores were busy with the conversion's seed scores outside CI, so it shared the memory
+and caches of a loaded machine. The two commits have the same product code and benches. The second
+added documents and one short test. ``.ci/run`` calls ``make`` (the environment, the build and the
+three sign-off runs) and then ``make test``. The install and build row is the wall time of ``make``
+less its three sign-off runs. Both runs passed, with SIGNOFF PASS for the primitives and SIGNOFF
+OPEN for mcbs and readout, and both printed the same conversion figures and tables of levels at the
+five corners. The landing before measured 2291 s on two cores (961fb01) and 1035 s on eight
+(ff634b9). The eight-core figures of one commit have varied by about a quarter from run to run.
+The pytest row grew by about 90 s on eight cores with this landing's tests, most of it the
+decision-noise comparison, which shares its tile noise run with the conversion test.
 
 The mcbs row now carries every bench of the plan: the offset row's 40 samples at five corners (its
 lower end and the autozero's settling from a saturated pixel are read from the same runs), the 200
@@ -81,14 +86,15 @@ conversion is a command that makes four ngspice runs
 at each corner (the noise of the autozero state, a calibration of 404 us and two passes of 3.10 ms
 on sixteen tiles), about 9 minutes of one core per corner and 45 CPU-minutes for the five, against
 the plan's 18. It is the longest run of CI, and on eight cores the mcbs row ends with it. On two
-cores the mcbs row took 33 minutes, and all of CI 38 minutes, within the 60.
+cores the mcbs row took 34 minutes, and all of CI 41 minutes, within the 60.
 The pytest row gains least from more cores, because pytest runs one test at a time; its ngspice
 runs are the sizing calibrations, the hold decks, the tile benches' planted cases, the retention
 bench's planted leaks and one noise run of the conversion bench. The install downloads scipy into
 a fresh environment on every run, because the empty HOME leaves pip no cache. ``make sizing``,
 ``make hold-sizing`` and ``make datasheet`` are outside CI. ``make sizing``, which now leaves out the
 area search, took about 2.5 min on eight cores, and with the search it took 27 min on the first
-sizes. ``make hold-sizing`` took 53 s on eight cores. The
+sizes. ``make hold-sizing`` took 53 s on eight cores on the landing before, and 3 min 21 s in this
+landing while seed runs held the other cores. The
 ``make datasheet`` run that wrote the committed figures, with the compliance sweeps at four
 currents, took 11 min 17 s on eight cores. The signed-off areas took 23 s of it and the pair and
 array mismatch samples 9 min.

@@ -40,3 +40,23 @@ def ngspice():
         return done.stdout
 
     return run
+
+
+@pytest.fixture(scope="session")
+def tile_at_tt(tmp_path_factory):
+    """The tile and the conversion bench netlisted once, and the bench's noise run at tt."""
+    from pathlib import Path
+
+    from winplane import conversion
+    from winplane.netlist import netlist
+
+    root = Path(__file__).resolve().parent.parent
+    folder = tmp_path_factory.mktemp("tile_at_tt")
+    cells = netlist(root / "xschem/mcbs_tile.sch", folder / "cells.spice", subckt=True)
+    bench = netlist(root / "xschem/conversion_tb.sch", folder / "bench.spice")
+    header = folder / "header.spice"
+    header.write_text(f".lib {os.environ['PDK_ROOT']}/sky130A/libs.tech/combined/sky130.lib.spice tt\n"
+                      ".temp 27\n.param vdd=1.8\n.option seed=1\n")
+    run = conversion.Run(header, cells, bench, folder / "run", 1.8)
+    run.prepare()
+    return cells, bench, run.noise()

@@ -10,7 +10,6 @@ from winplane.conversion import (BESIDE, CODES, COLUMNS, ENDS, ROWS, T_C, TILES,
                                  bench_body, fit, gray, noise_sources, read_codes, schedule, stimulus, thresholds,
                                  worst)
 
-ROOT = Path(__file__).resolve().parent.parent
 VDD = 1.62
 VAZ = VDD / 2 - 0.18
 
@@ -367,20 +366,10 @@ def test_spread_levels_start_past_a_dark_pixel():
 
 # noise of the tile against the hand figures
 
-def test_noise_of_the_tile_against_hand_figures(tmp_path):
-    import os
-
-    from winplane.netlist import netlist
+def test_noise_of_the_tile_against_hand_figures(tile_at_tt):
     from winplane.sizing.noise import autozero_noise, sampling_noise
 
-    cells = netlist(ROOT / "xschem/mcbs_tile.sch", tmp_path / "cells.spice", subckt=True)
-    bench = netlist(ROOT / "xschem/conversion_tb.sch", tmp_path / "bench.spice")
-    header = tmp_path / "header.spice"
-    header.write_text(f".lib {os.environ['PDK_ROOT']}/sky130A/libs.tech/combined/sky130.lib.spice tt\n"
-                      ".temp 27\n.param vdd=1.8\n.option seed=1\n")
-    run = conversion.Run(header, cells, bench, tmp_path / "run", 1.8)
-    run.prepare()
-    noise = run.noise()
+    noise = tile_at_tt[2]
 
     # Autozero sample against sqrt(F 4kT / (kappa C)) with the sizing run's figures at tt (kappa 0.52,
     # MR carrying 0.33 of the tail, a mirror of 3.03:1, so F = 1.5) and C_d + C_5 of 5.3 pF (95 uV).

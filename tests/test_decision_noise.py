@@ -1,6 +1,4 @@
 import math
-import os
-from pathlib import Path
 
 import numpy as np
 import pytest
@@ -8,9 +6,7 @@ from scipy import signal
 
 from winplane import conversion
 from winplane.conversion import T_C
-from winplane.netlist import netlist
 
-ROOT = Path(__file__).resolve().parent.parent
 SEED = conversion.seed_of("tt")
 
 # Grid and spectrum of the comparison. Over 10000 steps and 99 half-overlapping Welch segments of 200
@@ -56,14 +52,6 @@ def misfits(white_nv, steps, interpolated):
     return [name for name, (value, target) in checks.items() if abs(value / target - 1) > 0.2]
 
 
-@pytest.fixture(scope="module")
-def netlists(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("netlists")
-    cells = netlist(ROOT / "xschem/mcbs_tile.sch", folder / "cells.spice", subckt=True)
-    bench = netlist(ROOT / "xschem/conversion_tb.sch", folder / "bench.spice")
-    return cells, bench
-
-
 # the bench's source line
 
 @pytest.mark.parametrize("text", [
@@ -76,8 +64,8 @@ def test_a_missing_or_garbled_noise_line_is_refused(text):
         noise_line(text)
 
 
-def test_decision_noise_repeats_with_the_seed(netlists, tmp_path):
-    line = noise_line(netlists[1].read_text())
+def test_decision_noise_repeats_with_the_seed(tile_at_tt, tmp_path):
+    line = noise_line(tile_at_tt[1].read_text())
     node = line.split()[1]
     times = [(step + 0.5) * T_C for step in range(0, 20, 3)]
     control = [f"tran {T_C / SAMPLES:g} {20 * T_C:g}"]
@@ -99,14 +87,8 @@ def test_decision_noise_repeats_with_the_seed(netlists, tmp_path):
 
 # the bench's source against the noise run and trnoise at tt
 
-def test_decision_noise_against_the_noise_run(netlists, tmp_path):
-    cells, bench = netlists
-    header = tmp_path / "header.spice"
-    header.write_text(f".lib {os.environ['PDK_ROOT']}/sky130A/libs.tech/combined/sky130.lib.spice tt\n"
-                      ".temp 27\n.param vdd=1.8\n.option seed=1\n")
-    run = conversion.Run(header, cells, bench, tmp_path / "run", 1.8)
-    run.prepare()
-    noise = run.noise()
+def test_decision_noise_against_the_noise_run(tile_at_tt, tmp_path):
+    _, bench, noise = tile_at_tt
 
     # Beside the bench's line, trnoise of the same density and two trrandom sources that the checks must
     # catch, one with twice the sigma and one with twice the step.
