@@ -23,59 +23,58 @@ of each item beside the wall time measured for what exists so far. Each landing 
      - 4
      - 3 min
      - 2 min
-     - 48 s
-     - 39 s
+     - 49 s
+     - 45 s
    * - pytest
      -
      - 4
      - 2 min
      - 1 min
-     - 357 s
-     - 314 s (with the sizing, hold, tile-bench, retention, conversion and decision-noise tests'
+     - 253 s
+     - 259 s (with the sizing, hold, tile-bench, retention, conversion and decision-noise tests'
        ngspice runs)
    * - primitives: DRC, LVS, extraction, Wilson at 5 corners, injection, layout-check faults
      - 10
      - 6
      - 3 min
      - 2 min
-     - 27 s
-     - 18 s (7 of 7 cells, 3 benches, 3 faults)
+     - 30 s
+     - 19 s (7 of 7 cells, 3 benches, 3 faults)
    * - mcbs: offset, ``autozero_open``, ac, static, decision, retention, conversion
      - 430
      - 81
      - 42 min
      - 13 min
-     - 2055 s
-     - 703 s (on the schematics: ac, decision, static, retention and conversion at 5 corners,
+     - 2201 s
+     - 665 s (on the schematics: ac, decision, static, retention and conversion at 5 corners,
        offset over 40 samples, hold at 2, and ``autozero_open`` over the same 200 offset runs)
    * - readout: pattern test and the 1.4 V bench
      - 65
      - 18
      - 9 min
      - 3 min
-     - 2 s
-     - 2 s (no bench yet)
+     - 1 s
+     - 1 s (no bench yet)
    * - all of CI
      - about 500
      - about 113
      - about 59 min
      - about 21 min
-     - 2489 s
-     - 1076 s
+     - 2533 s
+     - 989 s
 
-The measured figures come from ``.ci/run`` on fresh clones with an empty HOME: on all eight cores
-at commit 0d2a744, with the machine to itself, and under ``taskset -c 0,1`` at commit d0842da, of
-the landing that made the conversion's noise repeat with its seed. During the two-core run the
-other six cores were busy with the conversion's seed scores outside CI, so it shared the memory
-and caches of a loaded machine. The two commits have the same product code and benches. The second
-added documents and one short test. ``.ci/run`` calls ``make`` (the environment, the build and the
-three sign-off runs) and then ``make test``. The install and build row is the wall time of ``make``
-less its three sign-off runs. Both runs passed, with SIGNOFF PASS for the primitives and SIGNOFF
-OPEN for mcbs and readout, and both printed the same conversion figures and tables of levels at the
-five corners. The landing before measured 2291 s on two cores (961fb01) and 1035 s on eight
-(ff634b9). The eight-core figures of one commit have varied by about a quarter from run to run.
-The pytest row grew by about 90 s on eight cores with this landing's tests, most of it the
-decision-noise comparison, which shares its tile noise run with the conversion test.
+The measured figures come from ``.ci/run`` on fresh clones with an empty HOME at commit ed53fda,
+of the landing that made the conversion's noise repeat with its seed: on all eight cores with the
+machine to itself, and under ``taskset -c 0,1`` while, for its first 20 minutes, seed runs of the
+conversion outside CI held three of the other six cores. ``.ci/run`` calls ``make`` (the
+environment, the build and the three sign-off runs) and then ``make test``. The install and build
+row is the wall time of ``make`` less its three sign-off runs. Both runs passed, with SIGNOFF PASS
+for the primitives and SIGNOFF OPEN for mcbs and readout, and both printed the same conversion
+figures and tables of levels at the five corners. Two earlier runs of this landing, with the same
+product code, measured 2489 s on two cores (d0842da, the other six cores busy) and 1076 s on eight
+(0d2a744, before the tile's noise run was shared between two tests). The landing before measured
+2291 s on two cores and 1035 s on eight. The eight-core figures of one commit have varied by about
+a quarter from run to run.
 
 The mcbs row now carries every bench of the plan: the offset row's 40 samples at five corners (its
 lower end and the autozero's settling from a saturated pixel are read from the same runs), the 200
@@ -86,7 +85,7 @@ conversion is a command that makes four ngspice runs
 at each corner (the noise of the autozero state, a calibration of 404 us and two passes of 3.10 ms
 on sixteen tiles), about 9 minutes of one core per corner and 45 CPU-minutes for the five, against
 the plan's 18. It is the longest run of CI, and on eight cores the mcbs row ends with it. On two
-cores the mcbs row took 34 minutes, and all of CI 41 minutes, within the 60.
+cores the mcbs row took 37 minutes, and all of CI 42 minutes, within the 60.
 The pytest row gains least from more cores, because pytest runs one test at a time; its ngspice
 runs are the sizing calibrations, the hold decks, the tile benches' planted cases, the retention
 bench's planted leaks and one noise run of the conversion bench. The install downloads scipy into

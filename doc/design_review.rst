@@ -568,8 +568,8 @@ netlists and benches, raised the findings below. Each run named in the last colu
      - ``tests/test_decision_noise.py`` (the bench's source run twice, and against ``trnoise``
        and ``.noise`` at tt), the seed tests in ``tests/test_conversion.py``, and the 20-seed
        scores at the five corners outside CI.
-     - Two runs of the bench on one commit printed the same figures: tt in CI's run at d0842da and
-       in ``signoff sim doc/crossings/mcbs.toml conversion`` both read +0.62841 LSB. In CI's run the
+     - Two runs of ``.ci/run`` on commit ed53fda (eight cores and two) printed the same conversion
+       figures and tables of levels at the five corners, as did the runs at d0842da and 0d2a744. In CI's run the
        codes row holds at four corners and misses at ss_1v62 (+1.06 LSB, seed 102). Seeds 1 to 20:
        20 of 20 within 1 LSB at tt, ss_1v98, ff_1v62 and ff_1v98, 18 of 20 at ss_1v62 (the tile's
        datasheet, Codes against the noise seeds). The noise with the drift is 0.164 LSB to

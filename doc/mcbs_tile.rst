@@ -990,9 +990,11 @@ the noise. The seed scores below give the odds at each corner.
 
 These are from ``signoff run signoff/mcbs.toml`` in ``.ci/run`` under ``taskset -c 0,1`` at commit
 d0842da, one run per corner, with each run's table of levels in ``conversion.txt`` of its folder.
-The same figures came out of a separate ``signoff sim doc/crossings/mcbs.toml conversion
---schematic`` on the same schematics at tt (codes +0.62841 LSB, beside -0.73303 LSB, dark code
--1.8985 in both), so a run of the bench repeats with its seed.
+Both CI runs of commit ed53fda, on eight cores and on two, and the eight-core run of 0d2a744 (the
+same benches and product code) printed the same figures and the same tables of levels at every
+corner, and a separate ``signoff sim doc/crossings/mcbs.toml conversion --schematic`` gave the
+same figures at tt (codes +0.62841 LSB, beside -0.73303 LSB, dark code -1.8985), so a run of the
+bench repeats with its seed.
 
 The dark code is the code that a pixel with no light reads after its 100 us of integration: the
 calibration's dark tile, placed on the fit of code against V5 of the spread levels (``dark_code``).
@@ -1253,7 +1255,11 @@ bend that is left: at ss_1v62 it is +0.47 LSB and +0.43 LSB at the last two leve
 near the middle, so a level that lands next to a threshold needs only about 0.1 LSB of noise to be
 read a code high. Each seed's scatter per level is 0.09 LSB to 0.48 LSB, the larger figures at the
 levels that sit within a fraction of the noise of a threshold. These runs leave the drift below
-1 kHz out, so with it the odds at 1.62 V are somewhat worse than the table's.
+1 kHz out. Once, outside CI, the drift of the noise table was folded into each pixel's autozero
+step on a scratch copy of the command (sigma sqrt(sample² + drift²), with 103 uV at ss_1v62 and
+121 uV at ff_1v62), seeds 1 to 10 at the two 1.62 V corners. All ten held the row at both, worst
+-0.97 LSB at ss_1v62 (seed 6) and +0.95 LSB at ff_1v62 (seed 9). Ten seeds are too few to tell 19
+of 20 from 18, so the table above stands as the score.
 
 The seed scores were first run on the design of the landing before (C_5 of 0.5 pF and the pixel
 floor at 0.23 V, with the autozero sample still read on V5 alone), and missed at ss_1v62 in 8 of 20
