@@ -38,7 +38,7 @@ T_INT = 100e-6
 EDGE = 10e-9
 T_ROW = 2e-6
 
-# Timing of one conversion before the planes (s). The comparator slews the 5.5 pF of pixel and hold
+# Timing of one conversion before the planes (s). The comparator slews the 5.3 pF of pixel and hold
 # node up from the clamp level at its load current less the pixel's photocurrent, so the autozero
 # lasts 300 us.
 AZ_OFF = 300e-6

@@ -17,8 +17,9 @@ from winplane.sizing.text import table
 
 
 # The comparator was sized with C_d of 2.5 pF and C_5 of 0.75 pF. The tile doubles the photodiode and
-# takes C_5 down to 0.5 pF, because sharing the junction's charge onto C_5 bent the codes by up to
-# 1.8 LSB at 0.3 C_d; every noise term but the sampling one falls with the larger C_d.
+# takes C_5 down to 0.3 pF, because sharing the junction's charge onto C_5 bent the codes by up to
+# 1.8 LSB at 0.3 C_d and still by about 0.5 LSB at 0.1 C_d; every noise term but the sampling one falls
+# with the larger C_d.
 PIXEL = replace(DESIGN, cd_pf=5.0, c5_pf=0.3)
 
 DROOP_LIMIT_LSB = 0.25
