@@ -535,7 +535,7 @@ netlists and benches, raised the findings below. Each run named in the last colu
        this landing: -2.90 mV to 2.79 mV, and -3.24 mV to 2.50 mV on the 0.3 pF C_5 of E3 (CI's
        run at d0842da). At the crossings ``signoff sim doc/crossings/mcbs.toml
        offset`` gives 3.35 mV at worst, but the fast-hot crossing misses (-6.96 mV), where V5
-       droops 14 LSB over a conversion (E4).
+       droops 14 LSB over a conversion (``crossing:mcbs:hold_ff_1v62_hot``).
    * - E2
      - Every bench started the pixel and V5 at the autozero level. From a saturated pixel the 60 us
        autozero left V5 some 220 mV short, because the comparator slews 5.5 pF at about 7 mV/us.
@@ -574,3 +574,10 @@ netlists and benches, raised the findings below. Each run named in the last colu
        20 of 20 within 1 LSB at tt, ss_1v98, ff_1v62 and ff_1v98, 18 of 20 at ss_1v62 (the tile's
        datasheet, Codes against the noise seeds). The noise with the drift is 0.164 LSB to
        0.170 LSB at 1.62 V. Not met; ``mcbs:spec:codes*``.
+   * - E4
+     - The ac bench holds V5 at V_az. At the last code's level at ss_1v62 MR leaves saturation and
+       the gain fails 60 dB.
+     - serious
+     - None yet.
+     - None yet.
+     - A scratch ac deck outside CI. Not met; ``mcbs:spec:gain``.

@@ -296,7 +296,7 @@ the ac bench, and within 0.9 dB at every corner but the slow-cold crossing.
 The equation and model columns below come from this landing's sizing printout, run again on the
 re-sized comparator.
 
-.. list-table:: Gain and GBW with the tile's load on COMP, sizing model against the ac bench
+.. list-table:: Gain and GBW with the tile's load on COMP and V5 at V_az, sizing model against the ac bench
    :header-rows: 1
 
    * - Corner
@@ -1344,4 +1344,5 @@ over the comparator's share of the core. The sizing run's noise total misses 0.1
 and the slow-cold crossing, and the lever table and area search have not been run on the re-sized
 comparator. The noise and decision benches still have to run on the extracted tile, the mismatch of
 the decision is not simulated, and the tail_shrunk fault waits for the layout. At ss_1v62 the trip
-moves 2.3 mV over the conversion's range (Trip against the input level).
+moves 2.3 mV over the conversion's range, and with V5 at the last code's level the schematic's
+open-loop gain fails the 60 dB row (Trip against the input level).

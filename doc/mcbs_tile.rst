@@ -835,13 +835,14 @@ command at each corner, writes the sources, the levels and the noise figures for
      - 263 comparisons (255 thresholds and 8 start steps) and 8 reads of 8 us make 2.69 ms of
        planes
 
-Threshold k of the ramp is at V_az - (k + 1) LSB, so a dark pixel passes at the first step with
-two LSB to spare and a pixel below V_az - 256 LSB is never passed. The ramp is ratiometric: its 256
-LSB span the pixel's range from V_az down to 0.25 V after sharing onto C_5, which is 1.40 mV at
-1.62 V, 1.73 mV at 1.8 V and 2.06 mV at 1.98 V. The decision and hold rows count in 1.2 mV, so they
-are the stricter. 0.25 V keeps the last code's pixel clear of its clamp (see Sizing), and at 1.62 V
-it puts the last code's V5 at about 0.27 V, the bottom of the comparator's input window at ss_1v62
-(the comparator's datasheet, Trip against the input level).
+Threshold k of the ramp is at V_az - (k + 1) LSB, so a pixel left at V_az passes at the first step
+with two LSB to spare (at 85 C a dark pixel reads the dark code below) and a pixel below V_az - 256
+LSB is never passed. The ramp is ratiometric: its 256 LSB span the pixel's range from V_az down to
+0.25 V after sharing onto C_5, which is 1.40 mV at 1.62 V, 1.73 mV at 1.8 V and 2.06 mV at 1.98 V.
+The decision and hold rows count in 1.2 mV, so they are the stricter. 0.25 V keeps the last code's
+pixel clear of its clamp (see Sizing), and at 1.62 V it puts the last code's V5 at about 0.27 V, the
+bottom of the comparator's input window at ss_1v62 (the comparator's datasheet, Trip against the
+input level).
 
 BITX must lag RAMP. When it changed with RAMP's step, every pixel that the step passed wrote the new
 interval's bit for the 0.5 us to 2 us its comparator took to turn WRITE off, and the first run read
