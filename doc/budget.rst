@@ -23,30 +23,30 @@ of each item beside the wall time measured for what exists so far. Each landing 
      - 4
      - 3 min
      - 2 min
-     - 49 s
-     - 45 s
+     - 37 s
+     - 35 s
    * - pytest
      -
      - 4
      - 2 min
      - 1 min
-     - 253 s
-     - 259 s (with the sizing, hold, tile-bench, retention, conversion and decision-noise tests'
+     - 244 s
+     - 253 s (with the sizing, hold, tile-bench, retention, conversion and decision-noise tests'
        ngspice runs)
    * - primitives: DRC, LVS, extraction, Wilson at 5 corners, injection, layout-check faults
      - 10
      - 6
      - 3 min
      - 2 min
-     - 30 s
-     - 19 s (7 of 7 cells, 3 benches, 3 faults)
+     - 22 s
+     - 13 s (7 of 7 cells, 3 benches, 3 faults)
    * - mcbs: offset, ``autozero_open``, ac, static, decision, retention, conversion
      - 430
      - 81
      - 42 min
      - 13 min
-     - 2201 s
-     - 665 s (on the schematics: ac, decision, static, retention and conversion at 5 corners,
+     - 2071 s
+     - 807 s (on the schematics: ac, decision, static, retention and conversion at 5 corners,
        offset over 40 samples, hold at 2, and ``autozero_open`` over the same 200 offset runs)
    * - readout: pattern test and the 1.4 V bench
      - 65
@@ -60,21 +60,18 @@ of each item beside the wall time measured for what exists so far. Each landing 
      - about 113
      - about 59 min
      - about 21 min
-     - 2533 s
-     - 989 s
+     - 2375 s
+     - 1109 s
 
-The measured figures come from ``.ci/run`` on fresh clones with an empty HOME at commit ed53fda,
-of the landing that made the conversion's noise repeat with its seed: on all eight cores with the
-machine to itself, and under ``taskset -c 0,1`` while, for its first 20 minutes, seed runs of the
-conversion outside CI held three of the other six cores. ``.ci/run`` calls ``make`` (the
+The measured figures come from ``.ci/run`` on fresh clones with an empty HOME at commit 6d12364,
+whose product code is that of ed53fda (the change since is in documents and comments): on all eight
+cores and under ``taskset -c 0,1``, each with the machine to itself. ``.ci/run`` calls ``make`` (the
 environment, the build and the three sign-off runs) and then ``make test``. The install and build
 row is the wall time of ``make`` less its three sign-off runs. Both runs passed, with SIGNOFF PASS
-for the primitives and SIGNOFF OPEN for mcbs and readout, and both printed the same conversion
-figures and tables of levels at the five corners. Two earlier runs of this landing, with the same
-product code, measured 2489 s on two cores (d0842da, the other six cores busy) and 1076 s on eight
-(0d2a744, before the tile's noise run was shared between two tests). The landing before measured
-2291 s on two cores and 1035 s on eight. The eight-core figures of one commit have varied by about
-a quarter from run to run.
+for the primitives and SIGNOFF OPEN for mcbs and readout, and both printed the conversion figures
+and dark codes of the tile datasheet's CI table at the five corners. The two runs of ed53fda
+measured 2533 s on two cores, while seed runs held three other cores for 20 minutes, and 989 s on
+eight. The eight-core figures of one commit have varied by about a quarter from run to run.
 
 The mcbs row now carries every bench of the plan: the offset row's 40 samples at five corners (its
 lower end and the autozero's settling from a saturated pixel are read from the same runs), the 200
@@ -85,7 +82,7 @@ conversion is a command that makes four ngspice runs
 at each corner (the noise of the autozero state, a calibration of 404 us and two passes of 3.10 ms
 on sixteen tiles), about 9 minutes of one core per corner and 45 CPU-minutes for the five, against
 the plan's 18. It is the longest run of CI, and on eight cores the mcbs row ends with it. On two
-cores the mcbs row took 37 minutes, and all of CI 42 minutes, within the 60.
+cores the mcbs row took 35 minutes, and all of CI 40 minutes, within the 60.
 The pytest row gains least from more cores, because pytest runs one test at a time; its ngspice
 runs are the sizing calibrations, the hold decks, the tile benches' planted cases, the retention
 bench's planted leaks and one noise run of the conversion bench. The install downloads scipy into
